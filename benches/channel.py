@@ -86,15 +86,21 @@ def table(path, columns):
     return data
 
 
+# Gmin stepping from the default 1e-12 S never settles the summing nodes, which only the
+# pseudo-resistors hold at DC, so the operating point starts lower and takes more iterations.
+CONVERGENCE = "\n.option gmin=1e-14 itl1=1000"
+
+# The whole channel starts from a supply ramp, as on the chip: the DC operating point of the
+# calibrating channel does not converge from ngspice's own start.
 TRANSIENT = """
-vdd vdd 0 {vdd}
-vddd vddd 0 {vddd}
-iref vdd iref 1u
+vddd vddd 0 pwl(0 0 10u {vddd})
+vdd vdd 0 pwl(0 0 10u 0 30u {vdd})
+iref vdd iref pwl(0 0 10u 0 30u 1u)
 rext rext 0 1meg
 cext rext 0 20p
 vclk clock 0 pulse(0 {vddd} 5u 20n 20n 4.98u 10u)
 rclk clock clk 1k
-vrst reset 0 pwl(0 0 2u 0 2.02u {vddd})
+vrst reset 0 pwl(0 0 40u 0 40.02u {vddd})
 rrst reset rst_n 1k
 vsp sourcep 0 dc 0 sin(0 10m 1k {start})
 vsn sourcen 0 dc 0 sin(0 -10m 1k {start})
@@ -105,7 +111,7 @@ cloadp outp 0 2p
 cloadn outn 0 2p
 .control
 save v(outp) v(outn) v(inp) v(inn) v(sourcep) v(sourcen) i(vdd) v(xdut.done) {code_nodes}
-tran 0.5u {stop} 0 0.5u
+tran 0.5u {stop} 0 0.5u uic
 meas tran tdone when v(xdut.done)={half} rise=1
 meas tran idd avg i(vdd) from={window} to={stop}
 {code_measures}
@@ -114,13 +120,40 @@ wrdata tone.txt v(outp)-v(outn) v(sourcep)-v(sourcen)
 .end
 """
 
-SMALL_SIGNAL = """
+# The small-signal runs start from the state that a ramp with the code held reaches, written
+# out as node sets, because the summing nodes only the pseudo-resistors hold at DC leave
+# Newton's iteration without a start of its own.
+HELD = """
+vddd vddd 0 pwl(0 0 10u {vddd})
+vdd vdd 0 pwl(0 0 10u 0 30u {vdd})
+iref vdd iref pwl(0 0 10u 0 30u 1u)
+rext rext 0 1meg
+cext rext 0 20p
+{logic}
+vsettle settle_lv 0 pwl(0 0 10u {vddd} 200u {vddd} 200.02u 0)
+rsp inp 0 10k
+rsn inn 0 10k
+xdut inp inn outp outn iref rext cal_en strobe cmp {levels} settle_lv vdd vddd 0 channel_core
+ccmp cmp 0 20f
+cloadp outp 0 2p
+cloadn outn 0 2p
+.control
+save v(outp) v(outn)
+tran 0.5u 300u 0 1u uic
+wrnodev held.txt
+.endc
+.end
+"""
+
+SMALL_SIGNAL = CONVERGENCE + """
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
 iref vdd iref 1u
 rext rext 0 1meg
 cext rext 0 20p
 {logic}
+vsettle settle_lv 0 0
+.include held.spice
 vsp sourcep 0 dc 0 ac 0.5
 vsn sourcen 0 dc 0 ac 0.5 180
 rsp sourcep inp 10k noisy=0
@@ -152,7 +185,7 @@ def calibrate(env, folder):
     nodes = " ".join(f"v(xdut.{node})" for node in LOGIC_LEVELS)
     measures = "\n".join(f"meas tran bit{5 - index} find v(xdut.{node}) at={TONE_START - 10e-6}"
                          for index, node in enumerate(LOGIC_LEVELS))
-    deck = preamble(env, folder, "channel calibration and tone") + TRANSIENT.format(
+    deck = preamble(env, folder, "channel calibration and tone") + CONVERGENCE + TRANSIENT.format(
         vdd=env["vdd"], vddd=vddd, start=TONE_START, stop=STOP, half=vddd / 2, window=STOP - TONE_PERIODS / TONE_HZ,
         code_nodes=nodes, code_measures=measures)
     log = run(folder, "tone", deck)
@@ -173,7 +206,12 @@ def calibrate(env, folder):
 def small_signal(env, folder, code):
     vddd = float(env["vddd"])
     logic = [f"vcode{bit} code_lv{bit} 0 {vddd * ((code >> bit) & 1)}" for bit in range(6)]
-    logic += ["vcal cal_en 0 0", "vstrobe strobe 0 0", "vsettle settle_lv 0 0"]
+    logic += ["vcal cal_en 0 0", "vstrobe strobe 0 0"]
+    deck = preamble(env, folder, "channel settled with the code held") + HELD.format(
+        vdd=env["vdd"], vddd=vddd, logic="\n".join(logic), levels=" ".join(LOGIC_LEVELS))
+    run(folder, "held", deck)
+    held = (folder / "held.txt").read_text()
+    (folder / "held.spice").write_text(re.sub(r"(?m)^\.ic ", ".nodeset ", held))
     deck = preamble(env, folder, "channel small signal at the code found") + SMALL_SIGNAL.format(
         vdd=env["vdd"], vddd=vddd, logic="\n".join(logic), levels=" ".join(LOGIC_LEVELS))
     log = run(folder, "small", deck)

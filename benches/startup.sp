@@ -14,9 +14,9 @@
 .param ramp=20u stop=1.2m
 
 * supplies and reference
-vdd vdd 0 pwl(0 0 {ramp} {vdd})
-vddd vddd 0 pwl(0 0 {ramp} {vddd})
-iref vdd iref pwl(0 0 {ramp} 1u)
+vddd vddd 0 pwl(0 0 10u {vddd})
+vdd vdd 0 pwl(0 0 10u 0 {10u + ramp} {vdd})
+iref vdd iref pwl(0 0 10u 0 {10u + ramp} 1u)
 
 * off-chip reference resistor, pad and package
 rext rext 0 1meg
@@ -25,7 +25,7 @@ cext rext 0 20p
 * clock from the start, reset released after the ramp
 vclk clock 0 pulse(0 {vddd} 5u 20n 20n 4.98u 10u)
 rclk clock clk 1k
-vrst reset 0 pwl(0 0 30u 0 30.02u {vddd})
+vrst reset 0 pwl(0 0 40u 0 40.02u {vddd})
 rrst reset rst_n 1k
 
 * electrodes at rest

@@ -1,0 +1,134 @@
+* comparator: kickback and trip point with the real source impedances
+.include ../spice/comparator.spice
+.include ../spice/rbank.spice
+
+vdd vdd 0 {vdd}
+vddd vddd 0 {vddd}
+ven en 0 {vdd}
+ib ibias 0 1u
+
+* reference side: rext 1 Mohm with 20 pF of pad and package, half-lsb segment
+vref ref 0 1.0
+rext ref pad 1meg
+cpad pad 0 20p
+xrhalf pad inp 0 rhigh w=0.5u l=1.831u b=0
+
+* replica side: the bank itself at code 21 plus 0.3 pF, driven from its far end
+vrep rep 0 pwl(0 1.020 25u 1.020 25.01u 0.980 45u 0.980 45.01u 1.005 845u 0.995)
+xbank inn rep vdd 0 vdd 0 vdd 0 0 vdd 0 vdd 0 vdd vdd 0 rbank
+crep inn 0 0.3p
+
+* strobe from a 3.3 V gate, 20 us period
+vstrobe strobe 0 pulse(0 {vdd} 10u 10n 10n 10u 20u)
+
+xcmp inp inn strobe en ibias out vdd 0 comparator
+
+* next stage: inverter on vddd
+xmpl outl out vddd vddd sg13_hv_pmos w=1u l=0.4u as=0.6p ad=0.6p ps=3.2u pd=3.2u
+xmnl outl out 0 0 sg13_hv_nmos w=0.5u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+
+.tran 20n 850u
+.save v(inp) v(inn) v(out) v(strobe) v(vdd) i(vdd)
+
+.control
+run
+let diff = v(inp) - v(inn)
+let half = 0.5 * v(vdd)[0]
+
+* kickback at the first four strobe edges
+let kick = 0
+let bad = 0
+foreach edge 10 20 30 40
+  let t0 = ($edge - 0.05) * 1e-6
+  let t1 = $edge * 1e-6
+  let t2 = ($edge + 2) * 1e-6
+  foreach node inp inn
+    let before = -1e9
+    let top = -1e9
+    let bottom = -1e9
+    meas tran before find v($node) at=$&t0
+    meas tran top max v($node) from=$&t1 to=$&t2
+    meas tran bottom min v($node) from=$&t1 to=$&t2
+    if (before < -1e8) | (top < -1e8) | (bottom < -1e8)
+      let bad = bad + 1
+    end
+    let step = top - before
+    if (before - bottom) > step
+      let step = before - bottom
+    end
+    if step > kick
+      let kick = step
+    end
+  end
+end
+
+* decisions at plus and minus 20 mV
+let errors = 0
+let d0 = -1e9
+let d1 = -1e9
+meas tran d0 find v(out) at=19.9u
+meas tran d1 find v(out) at=39.9u
+let delay = 1
+meas tran delay trig v(strobe) val=$&half rise=2 targ v(out) val=$&half rise=1
+if (d0 < -1e8) | (d1 < -1e8)
+  let bad = bad + 1
+end
+if d0 > half
+  let errors = errors + 1
+end
+if d1 < half
+  let errors = errors + 1
+end
+
+* trip point from the slow ramp, one strobe every 20 us
+* near the trip the decisions can dither by the simulator's tolerance, so the
+* trip is the middle of the band between the highest 0 and the lowest 1
+let k = 2
+let high0 = -1
+let low1 = 1
+while k < 42
+  let ts = (20 * k + 10) * 1e-6
+  let te = (20 * k + 19.9) * 1e-6
+  let dk = -1e9
+  let ok = -1e9
+  meas tran dk find diff at=$&ts
+  meas tran ok find v(out) at=$&te
+  if (dk < -1e8) | (ok < -1e8)
+    let bad = bad + 1
+  end
+  if (ok > half) & (dk < low1)
+    let low1 = dk
+  end
+  if (ok < half) & (dk > high0)
+    let high0 = dk
+  end
+  let k = k + 1
+end
+let trip = 0.5 * (high0 + low1)
+let spread = high0 - low1
+if spread < 0
+  let spread = 0
+end
+if (high0 < -0.5) | (low1 > 0.5)
+  let trip = 999
+end
+if bad > 0
+  let kick = 999
+  let trip = 999
+end
+
+let decision_ns = 1e9 * delay
+let kickback_mv = 1000 * kick
+let trip_mv = 1000 * trip
+let idd = 1e9
+meas tran idd avg i(vdd) from=32u to=39u
+let idd_ua = -1e6 * idd
+echo "kickback_mv = $&kickback_mv"
+echo "trip_mv = $&trip_mv"
+let spread_mv = 1000 * spread
+echo "trip_spread_mv = $&spread_mv"
+echo "decision_ns = $&decision_ns"
+echo "decision_errors = $&errors"
+echo "idd_ua = $&idd_ua"
+.endc
+.end

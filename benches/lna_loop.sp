@@ -1,0 +1,122 @@
+* lna loop gain by double injection at the amplifier outputs
+.include ../spice/lna_ota.spice
+.include ../spice/lna.spice
+
+* supplies and bias
+vdd vdd 0 {vdd}
+vcm vcm 0 {vdd/2}
+ib ibias 0 2u
+vsettle settle 0 0
+vsettleb settleb 0 {vdd}
+
+* electrode through 10 kohm a side
+vsp srcp 0 0
+vsn srcn 0 0
+rsp srcp inp 10k
+rsn srcn inn 10k
+
+* the lna from its own cells, opened between the output stage and everything it drives
+xnetp inp sumn loadp settle settleb vdd 0 lna_network
+xnetn inn sump loadn settle settleb vdd 0 lna_network
+xcore sump sumn corep coren cmfb ibias vdd 0 lna_ota_core
+xcmfb loadp loadn vcm cmfb ibias vdd 0 lna_ota_cmfb
+
+* dc hold across each pseudo-resistor
+* Newton cannot settle the summing nodes through the pseudo-resistors (about 1e-17 S
+* at ss, 0 C), so an inductor ties them to the outputs at dc.
+lholdp sumn loadp 1e24
+lholdn sump loadn 1e24
+
+* probes
+vprobep loadp corep dc 0 ac 0
+vproben loadn coren dc 0 ac 0
+iprobep 0 loadp dc 0 ac 0
+iproben 0 loadn dc 0 ac 0
+
+* filter input: r1 to its virtual ground, c and wiring
+vfilt filt 0 {vdd/2}
+r1p loadp filt 4meg
+r1n loadn filt 4meg
+c1p loadp 0 0.5p
+c1n loadn 0 0.5p
+cwp loadp 0 0.3p
+cwn loadn 0 0.3p
+
+.control
+op
+let half = vdd/2
+set opok = 0
+if abs((v(corep) + v(coren))/2 - half) < 0.1
+  set opok = 1
+end
+
+* Newton misses the core's operating point at ss, 0 C. A shunt of 1e14 ohm on every
+* node finds it and leaves the loop above 100 Hz unchanged.
+if $opok = 0
+  option rshunt=1e14
+  op
+  let half = vdd/2
+  set opok = 0
+  if abs((v(corep) + v(coren))/2 - half) < 0.1
+    set opok = 1
+  end
+  echo "operating point found with rshunt"
+end
+print v(corep) v(coren) v(sump) v(sumn) i(vdd)
+
+* differential: voltage, then current
+alter @vprobep[acmag] = 1
+alter @vproben[acmag] = -1
+ac dec 40 100 100meg
+let tv = -(v(corep) - v(coren))/(v(loadp) - v(loadn))
+set vplot = $curplot
+alter @vprobep[acmag] = 0
+alter @vproben[acmag] = 0
+alter @iprobep[acmag] = 1
+alter @iproben[acmag] = -1
+ac dec 40 100 100meg
+let iab = -(i(vprobep) - i(vproben))
+let ti = -iab/(iab + 2)
+let t = ({$vplot}.tv*ti - 1)/({$vplot}.tv + ti + 2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+let pm_dm_deg = -999
+meas ac fdm when tdb=0 fall=last
+meas ac phdm find tph at=fdm
+let pm_dm_deg = 180 + phdm
+meas ac tdm1k find tdb at=1k
+set pmdm = $&pm_dm_deg
+
+* common mode: voltage, then current
+alter @iprobep[acmag] = 0
+alter @iproben[acmag] = 0
+alter @vprobep[acmag] = 1
+alter @vproben[acmag] = 1
+ac dec 40 100 100meg
+let tv = -(v(corep) + v(coren))/(v(loadp) + v(loadn))
+set vplot = $curplot
+alter @vprobep[acmag] = 0
+alter @vproben[acmag] = 0
+alter @iprobep[acmag] = 1
+alter @iproben[acmag] = 1
+ac dec 40 100 100meg
+let iab = -(i(vprobep) + i(vproben))
+let ti = -iab/(iab + 2)
+let t = ({$vplot}.tv*ti - 1)/({$vplot}.tv + ti + 2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+let pm_cm_deg = -999
+meas ac fcm when tdb=0 fall=last
+meas ac phcm find tph at=fcm
+let pm_cm_deg = 180 + phcm
+meas ac tcm1k find tdb at=1k
+set pmcm = $&pm_cm_deg
+
+if $opok = 0
+  echo "operating point out of range"
+  set pmdm = -999
+  set pmcm = -999
+end
+echo "pm_dm_deg = $pmdm"
+echo "pm_cm_deg = $pmcm"
+.endc

@@ -1,0 +1,84 @@
+.subckt filter_opamp inp inn outp outn vcm ibias1 ibias2 vdd vss
+xcore inp inn outp outn vcm ibias1 ibias2 cm1 cm1 cm2 cm2 vdd vss filter_opamp_core
+.ends filter_opamp
+
+* Both common-mode loops close at a gate, and the core brings both sides of those gates
+* out so that filter_loop can open them with a probe and keep the operating point.
+.subckt filter_opamp_core inp inn outp outn vcm ibias1 ibias2 cm1 cm1g cm2 cm2g vdd vss
+
+* bias
+xpb1 ibias1 ibias1 vdd vdd sg13_hv_pmos w=10u l=2u as=6p ad=6p ps=21.2u pd=21.2u
+xpt1a tail1 ibias1 vdd vdd sg13_hv_pmos w=10u l=2u as=6p ad=6p ps=21.2u pd=21.2u
+xpt1b tail1 ibias1 vdd vdd sg13_hv_pmos w=10u l=2u as=6p ad=6p ps=21.2u pd=21.2u
+xptc1 tailc1 ibias1 vdd vdd sg13_hv_pmos w=10u l=2u as=6p ad=6p ps=21.2u pd=21.2u
+xpb2 ibias2 ibias2 vdd vdd sg13_hv_pmos w=10u l=2u as=6p ad=6p ps=21.2u pd=21.2u
+xpr vref1 ibias2 vdd vdd sg13_hv_pmos w=5u l=2u as=3p ad=3p ps=11.2u pd=11.2u
+* replica of the output driver at 1 uA sets the stage-1 output level
+xnr vref1 vref1 vss vss sg13_hv_nmos w=4u l=1u as=2.4p ad=2.4p ps=9.2u pd=9.2u
+xntc2a tailc2 vref1 vss vss sg13_hv_nmos w=4u l=1u as=2.4p ad=2.4p ps=9.2u pd=9.2u
+xntc2b tailc2 vref1 vss vss sg13_hv_nmos w=4u l=1u as=2.4p ad=2.4p ps=9.2u pd=9.2u
+
+* input pair
+* 60u/1.5u: weak inversion for gm1, area for flicker noise
+xp1 o1p inp tail1 tail1 sg13_hv_pmos w=60u l=1.5u as=36p ad=36p ps=121.2u pd=121.2u
+xp2 o1n inn tail1 tail1 sg13_hv_pmos w=60u l=1.5u as=36p ad=36p ps=121.2u pd=121.2u
+
+* stage-1 loads
+* 3u/8u units: low gm and large area for flicker noise
+xn1a o1p cm1g vss vss sg13_hv_nmos w=3u l=8u as=1.8p ad=1.8p ps=7.2u pd=7.2u
+xn1b o1p cm1g vss vss sg13_hv_nmos w=3u l=8u as=1.8p ad=1.8p ps=7.2u pd=7.2u
+xn2a o1n cm1g vss vss sg13_hv_nmos w=3u l=8u as=1.8p ad=1.8p ps=7.2u pd=7.2u
+xn2b o1n cm1g vss vss sg13_hv_nmos w=3u l=8u as=1.8p ad=1.8p ps=7.2u pd=7.2u
+
+* stage-1 cm sense
+* 8 Mohm keeps the sense off the stage-1 output resistance
+xrs1p o1p sense1 vss rhigh w=0.5u l=2470.5u b=0
+xrs1n o1n sense1 vss rhigh w=0.5u l=2470.5u b=0
+xcs1p o1p sense1 cap_cmim w=8.15u l=8.15u
+xcs1n o1n sense1 cap_cmim w=8.15u l=8.15u
+
+* stage-1 cmfb, reference side diode drives the loads
+xpc1a dc1 sense1 tailc1 tailc1 sg13_hv_pmos w=4u l=1u as=2.4p ad=2.4p ps=9.2u pd=9.2u
+xpc1b cm1 vref1 tailc1 tailc1 sg13_hv_pmos w=4u l=1u as=2.4p ad=2.4p ps=9.2u pd=9.2u
+xnc1a dc1 dc1 vss vss sg13_hv_nmos w=3u l=8u as=1.8p ad=1.8p ps=7.2u pd=7.2u
+xnc1b cm1 cm1 vss vss sg13_hv_nmos w=3u l=8u as=1.8p ad=1.8p ps=7.2u pd=7.2u
+
+* output stage, class a
+* 20u/1u at 5 uA: gm2 near 80 uS against 3.5 pF
+xn3 outp o1p vss vss sg13_hv_nmos w=20u l=1u as=12p ad=12p ps=41.2u pd=41.2u
+xn4 outn o1n vss vss sg13_hv_nmos w=20u l=1u as=12p ad=12p ps=41.2u pd=41.2u
+xp3 outp cm2g vdd vdd sg13_hv_pmos w=25u l=1u as=15p ad=15p ps=51.2u pd=51.2u
+xp4 outn cm2g vdd vdd sg13_hv_pmos w=25u l=1u as=15p ad=15p ps=51.2u pd=51.2u
+
+* miller compensation
+* rz near 1.5/gm2 puts the zero just above the output pole
+xrzp o1p nzp vss rhigh w=0.5u l=5.46u b=0
+xrzn o1n nzn vss rhigh w=0.5u l=5.46u b=0
+* 4 pF: gbw near 1.4 MHz
+xccp nzp outp cap_cmim w=51.6u l=51.6u
+xccn nzn outn cap_cmim w=51.6u l=51.6u
+
+* output cm sense
+xrs2p outp sense2 vss rhigh w=0.5u l=1235.2u b=0
+xrs2n outn sense2 vss rhigh w=0.5u l=1235.2u b=0
+xcs2p outp sense2 cap_cmim w=11.5u l=11.5u
+xcs2n outn sense2 cap_cmim w=11.5u l=11.5u
+
+* output cmfb, vcm side diode drives the pmos loads
+xnc2a dc2 sense2 tailc2 vss sg13_hv_nmos w=4u l=1u as=2.4p ad=2.4p ps=9.2u pd=9.2u
+xnc2b cm2 vcm tailc2 vss sg13_hv_nmos w=4u l=1u as=2.4p ad=2.4p ps=9.2u pd=9.2u
+xpc2a dc2 dc2 vdd vdd sg13_hv_pmos w=5u l=1u as=3p ad=3p ps=11.2u pd=11.2u
+xpc2b cm2 cm2 vdd vdd sg13_hv_pmos w=5u l=1u as=3p ad=3p ps=11.2u pd=11.2u
+
+* wire and bottom plates
+cw_o1p o1p vss 10f
+cw_o1n o1n vss 10f
+cw_tail1 tail1 vss 5f
+cw_sense1 sense1 vss 5f
+cw_sense2 sense2 vss 5f
+cw_cm1 cm1g vss 5f
+cw_cm2 cm2g vss 5f
+cw_outp outp vss 80f
+cw_outn outn vss 80f
+
+.ends filter_opamp_core
