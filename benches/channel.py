@@ -164,17 +164,17 @@ cloadp outp 0 2p
 cloadn outn 0 2p
 .option sparse
 .control
-op
-print v(outp) v(outn)
-ac dec 40 10 1meg
-wrdata wide.txt v(outp)-v(outn)
-ac lin 721 300 7500
-wrdata band.txt v(outp)-v(outn)
 noise v(outp,outn) vsp lin 721 300 7500 1
 setplot noise1
 wrdata noise.txt onoise_spectrum
 setplot noise2
 print all
+ac dec 40 10 1meg
+wrdata wide.txt v(outp)-v(outn)
+ac lin 721 300 7500
+wrdata band.txt v(outp)-v(outn)
+op
+print v(outp) v(outn)
 .endc
 .end
 """
@@ -215,6 +215,9 @@ def small_signal(env, folder, code):
     deck = preamble(env, folder, "channel small signal at the code found") + SMALL_SIGNAL.format(
         vdd=env["vdd"], vddd=vddd, logic="\n".join(logic), levels=" ".join(LOGIC_LEVELS))
     log = run(folder, "small", deck)
+    common = (measured(log, r"v\(outp\)") + measured(log, r"v\(outn\)")) / 2
+    if abs(common - float(env["vdd"]) / 2) > 0.2:
+        raise BenchError(f"the operating point of the small-signal runs has its output common mode at {common:.3f} V")
 
     wide = table(folder / "wide.txt", 1)
     frequency, magnitude = wide[:, 0], np.hypot(wide[:, 1], wide[:, 2])
