@@ -56,14 +56,16 @@ def preamble(env, folder, title):
     return "\n".join(lines)
 
 
-def run(folder, name, deck):
+def run(folder, name, deck, transient_op=False):
+    """Run a deck. transient_op accepts an operating point that only ngspice's transient continuation
+    found, which the caller must then check."""
     (folder / f"{name}.sp").write_text(deck)
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=1500)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     problems = [line for line in log.splitlines()
-                if re.search(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|transient op finished", line, re.I)
-                and "ambiguous" not in line]
+                if re.search(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", line, re.I)
+                or not transient_op and re.search("transient op finished", line, re.I)]
     if done.returncode != 0 or problems:
         raise BenchError(f"ngspice {name}: {problems[:2] or ['exit code %d' % done.returncode]}; see {folder / name}.log")
     return log
@@ -203,18 +205,29 @@ def calibrate(env, folder):
     return code, done_at, thd, 20 * np.log10(gain), -measured(log, "idd")
 
 
-def small_signal(env, folder, code):
+def held_code(env, code):
+    """Sources for the controller's outputs after calibration: the code held, cal_en and strobe low."""
     vddd = float(env["vddd"])
     logic = [f"vcode{bit} code_lv{bit} 0 {vddd * ((code >> bit) & 1)}" for bit in range(6)]
-    logic += ["vcal cal_en 0 0", "vstrobe strobe 0 0"]
+    return "\n".join(logic + ["vcal cal_en 0 0", "vstrobe strobe 0 0"])
+
+
+def settle_held(env, folder, code):
+    """Ramp the channel up with the code held and write its state as node sets in held.spice."""
     deck = preamble(env, folder, "channel settled with the code held") + HELD.format(
-        vdd=env["vdd"], vddd=vddd, logic="\n".join(logic), levels=" ".join(LOGIC_LEVELS))
+        vdd=env["vdd"], vddd=env["vddd"], logic=held_code(env, code), levels=" ".join(LOGIC_LEVELS))
     run(folder, "held", deck)
     held = (folder / "held.txt").read_text()
     (folder / "held.spice").write_text(re.sub(r"(?m)^\.ic ", ".nodeset ", held))
+
+
+def small_signal(env, folder, code):
+    vddd = float(env["vddd"])
+    logic = held_code(env, code)
+    settle_held(env, folder, code)
     deck = preamble(env, folder, "channel small signal at the code found") + SMALL_SIGNAL.format(
-        vdd=env["vdd"], vddd=vddd, logic="\n".join(logic), levels=" ".join(LOGIC_LEVELS))
-    log = run(folder, "small", deck)
+        vdd=env["vdd"], vddd=vddd, logic=logic, levels=" ".join(LOGIC_LEVELS))
+    log = run(folder, "small", deck, transient_op=True)
     common = (measured(log, r"v\(outp\)") + measured(log, r"v\(outn\)")) / 2
     if abs(common - float(env["vdd"]) / 2) > 0.2:
         raise BenchError(f"the operating point of the small-signal runs has its output common mode at {common:.3f} V")

@@ -37,7 +37,7 @@ cloadp outp 0 2p
 cloadn outn 0 2p
 
 .control
-save v(vdd) v(outp) v(outn) v(xdut.done)
+save v(vdd) v(vddd) v(outp) v(outn) v(xdut.done)
 tran 0.5u 1.2m 0 1u uic
 let vd = v(outp) - v(outn)
 let vc = (v(outp) + v(outn)) / 2

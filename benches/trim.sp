@@ -6,6 +6,8 @@
 .include ../spice/cal.spice
 .include ../spice/cal_ctrl.spice
 
+.param period=10u
+
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
 iref vdd iref 1u
@@ -22,7 +24,7 @@ rext rext 0 1meg
 cext rext 0 20p
 
 * clock and reset through their pads
-vclk clock 0 pulse(0 {vddd} 5u 20n 20n 4.98u 10u)
+vclk clock 0 pulse(0 {vddd} 5u 20n 20n {period/2-20n} {period})
 rclk clock clk 1k
 vrst reset 0 pwl(0 0 2u 0 2.02u {vddd})
 rrst reset rst_n 1k
@@ -47,9 +49,12 @@ ccodeb0 codeb0 0 0.2p
 csettle settle 0 0.1p
 csettleb settleb 0 0.1p
 
+* 42 cycles from reset to done, and one more
+.tran 0.2u {5u + 43 * period} 0 0.5u
+
 .control
-save v(xcal.rep) @n.xcal.xrep.xrbase.nr1[ibody] v(code_lv5) v(code_lv4) v(code_lv3) v(code_lv2) v(code_lv1) v(code_lv0) v(done) v(rext) v(vddd)
-tran 0.2u 430u 0 0.5u
+save v(xcal.rep) @n.xcal.xrep.xrbase.nr1[ibody] v(code_lv5) v(code_lv4) v(code_lv3) v(code_lv2) v(code_lv1) v(code_lv0) v(done) v(rext) v(vddd) v(clock)
+run
 
 * replica resistance at each trial and in the hold cycles
 let rref = 1e6
@@ -60,11 +65,15 @@ let sum_r = 0
 let sum_cc = 0
 let sum_cr = 0
 let count = 0
+* sampled 2 % of a period ahead of the edges that end each strobe cycle and the hold
+meas tran edge1 when v(clock)=$&half rise=1
+meas tran edge2 when v(clock)=$&half rise=2
+let period = edge2 - edge1
 let step = 0
 while step < 7
-  let t = 254.8u + 20u * step
+  let t = edge1 + (24.98 + 2 * step) * period
   if step = 6
-    let t = 374u
+    let t = edge1 + 36.98 * period
   end
   meas tran b5 find v(code_lv5) at=$&t
   meas tran b4 find v(code_lv4) at=$&t

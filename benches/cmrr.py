@@ -1,0 +1,74 @@
+#!/usr/bin/env python3
+"""CMRR at 1 kHz: the channel after calibration with code 22 held, one mismatch sample a run.
+The code of the corner's own calibration is not searched for here, because the banks scale
+both halves alike and the rejection at 1 kHz barely moves with it."""
+
+import sys
+from math import log10
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from channel import (CONVERGENCE, LOGIC_LEVELS, BenchError, environment, held_code, measured,  # noqa: E402
+                     preamble, run, settle_held)
+
+CODE = 22
+
+REJECTION = CONVERGENCE + """
+.param common=0
+vdd vdd 0 {vdd}
+vddd vddd 0 {vddd}
+iref vdd iref 1u
+rext rext 0 1meg
+cext rext 0 20p
+{logic}
+vsettle settle_lv 0 0
+.include held.spice
+vsp sourcep 0 dc 0 ac 0.5
+vsn sourcen 0 dc 0 ac 0.5 {{180 * (1 - common)}}
+rsp sourcep inp 10k
+rsn sourcen inn 10k
+xdut inp inn outp outn iref rext cal_en strobe cmp {levels} settle_lv vdd vddd 0 channel_core
+ccmp cmp 0 20f
+cloadp outp 0 2p
+cloadn outn 0 2p
+.control
+ac lin 1 1k 1k
+let differential = mag(v(outp) - v(outn))
+print differential
+alterparam common=1
+reset
+ac lin 1 1k 1k
+let converted = mag(v(outp) - v(outn))
+print converted
+op
+print v(outp) v(outn)
+.endc
+.end
+"""
+
+
+def main():
+    env = environment()
+    folder = Path(env["dir"])
+    settle_held(env, folder, CODE)
+    deck = preamble(env, folder, "channel common-mode rejection") + REJECTION.format(
+        vdd=env["vdd"], vddd=env["vddd"], logic=held_code(env, CODE), levels=" ".join(LOGIC_LEVELS))
+    log = run(folder, "rejection", deck, transient_op=True)
+    common = (measured(log, r"v\(outp\)") + measured(log, r"v\(outn\)")) / 2
+    if abs(common - float(env["vdd"]) / 2) > 0.2:
+        raise BenchError(f"the operating point has its output common mode at {common:.3f} V")
+    differential, converted = measured(log, "differential"), measured(log, "converted")
+    if not (differential > 0 and converted > 0):
+        raise BenchError(f"gains of {differential} and {converted} give no rejection")
+    print(f"gain_dm = {differential:.6g}")
+    print(f"gain_cm_to_dm = {converted:.6g}")
+    print(f"cmrr_db = {20 * log10(differential / converted):.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        print(f"cmrr bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
