@@ -92,8 +92,9 @@ def table(path, columns):
 # pseudo-resistors hold at DC, so the operating point starts lower and takes more iterations.
 CONVERGENCE = "\n.option gmin=1e-14 itl1=1000"
 
-# The whole channel starts from a supply ramp, as on the chip: the DC operating point of the
-# calibrating channel does not converge from ngspice's own start.
+# The whole channel starts from a supply ramp, as on the chip, because the DC operating point of
+# the calibrating channel does not converge from ngspice's own start. vddd comes up first: with
+# both supplies ramping together the run stalled a few microseconds in.
 TRANSIENT = """
 vddd vddd 0 pwl(0 0 10u {vddd})
 vdd vdd 0 pwl(0 0 10u 0 30u {vdd})

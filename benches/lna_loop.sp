@@ -43,24 +43,16 @@ cwp loadp 0 0.3p
 cwn loadn 0 0.3p
 
 .control
+* Newton misses the core's operating point at ss, 0 C from its own start, and a failed
+* first try voids the run. A shunt of 1e14 ohm on every node finds it at every corner. It
+* leaves the loop above 100 Hz unchanged. It sets the high-pass corner at tt and ss (below
+* 0.01 Hz either way) and moves it at ff, 70 C from 0.49 to 0.48 Hz.
+option rshunt=1e14
 op
 let half = vdd/2
 set opok = 0
 if abs((v(corep) + v(coren))/2 - half) < 0.1
   set opok = 1
-end
-
-* Newton misses the core's operating point at ss, 0 C. A shunt of 1e14 ohm on every
-* node finds it and leaves the loop above 100 Hz unchanged.
-if $opok = 0
-  option rshunt=1e14
-  op
-  let half = vdd/2
-  set opok = 0
-  if abs((v(corep) + v(coren))/2 - half) < 0.1
-    set opok = 1
-  end
-  echo "operating point found with rshunt"
 end
 print v(corep) v(coren) v(sump) v(sumn) i(vdd)
 

@@ -13,7 +13,7 @@
 
 .param ramp=20u stop=1.2m
 
-* supplies and reference
+* supplies and reference, logic supply first
 vddd vddd 0 pwl(0 0 10u {vddd})
 vdd vdd 0 pwl(0 0 10u 0 {10u + ramp} {vdd})
 iref vdd iref pwl(0 0 10u 0 {10u + ramp} 1u)

@@ -53,7 +53,7 @@ csettleb settleb 0 0.1p
 .tran 0.2u {5u + 43 * period} 0 0.5u
 
 .control
-save v(xcal.rep) @n.xcal.xrep.xrbase.nr1[ibody] v(code_lv5) v(code_lv4) v(code_lv3) v(code_lv2) v(code_lv1) v(code_lv0) v(done) v(rext) v(vddd) v(clock)
+save v(xcal.rep) @n.xcal.xrep.xrbase.nr1[ibody] v(code_lv5) v(code_lv4) v(code_lv3) v(code_lv2) v(code_lv1) v(code_lv0) v(done) v(rext) v(vddd) v(clock) v(strobe) v(cal_en)
 run
 
 * replica resistance at each trial and in the hold cycles
@@ -65,16 +65,19 @@ let sum_r = 0
 let sum_cc = 0
 let sum_cr = 0
 let count = 0
-* sampled 2 % of a period ahead of the edges that end each strobe cycle and the hold
+* sampled 2 % of a period ahead of the end of each strobe and of the hold cycles
 meas tran edge1 when v(clock)=$&half rise=1
 meas tran edge2 when v(clock)=$&half rise=2
 let period = edge2 - edge1
 let step = 0
 while step < 7
-  let t = edge1 + (24.98 + 2 * step) * period
-  if step = 6
-    let t = edge1 + 36.98 * period
+  if step < 6
+    let fall = step + 1
+    meas tran ends when v(strobe)=$&half fall=$&fall
+  else
+    meas tran ends when v(cal_en)=$&half fall=1
   end
+  let t = ends - 0.02 * period
   meas tran b5 find v(code_lv5) at=$&t
   meas tran b4 find v(code_lv4) at=$&t
   meas tran b3 find v(code_lv3) at=$&t

@@ -75,6 +75,9 @@ and the part stands in ``signoff/pending``.
        1.8 % low, so bit 5 is rejected and the search ends two codes low (-2.3 %, 4 % with the other
        errors).
      - Breaks trim
-     - At most 20 pF in total at ``rext``, and the controller waits 24 cycles before the first trial
-       (8 time constants at 150 kHz), which keeps the sequence at 42 cycles.
-     - Benches ``trim``, ``channel`` and ``startup`` carry 20 pF at ``rext``.
+     - At most 20 pF in total at ``rext``. The controller waits 24 cycles before the first trial,
+       8 time constants at 150 kHz, so the sequence takes 42 cycles (420 us at 100 kHz).
+     - Benches ``trim``, ``channel`` and ``startup`` carry 20 pF at ``rext``. Row ``trim_fast_clock``
+       runs the trim bench at 150 kHz at every corner, and row ``trim_fast_clock_rounding`` holds the
+       code found to the nearest code there. With an eight-cycle wait the same bench ended one code
+       low at tt and ss (21 and 1 against 22 and 2), so that row fails on the old sequence.

@@ -13,10 +13,10 @@ xlss settle_lv settle settleb vdd vddd vss level_shift
 xlse cal_en en enb vdd vddd vss level_shift
 xlst strobe strobe_hv strobe_hvb vdd vddd vss level_shift
 
-* reference leg, cascode gate on the ibias pin 250 kohm below g1
+* reference leg, left on after calibration because a starved bias sink stalled supply ramps
+* cascode gate on the ibias pin, 250 kohm below g1
 * 5u/32u: gm/id 2.8, so about 0.14 % current mismatch (1 sigma) from threshold alone
-xmr sr g1 vdd vdd sg13_hv_pmos w=5u l=32u as=3p ad=3p ps=11.2u pd=11.2u
-xsr tr enb sr vdd sg13_hv_pmos w=2u l=0.4u as=1.2p ad=1.2p ps=5.2u pd=5.2u
+xmr tr g1 vdd vdd sg13_hv_pmos w=5u l=32u as=3p ad=3p ps=11.2u pd=11.2u
 * 10u/1u: cascodes near weak inversion leave the mirror in saturation at ff
 xcr g1 ibias tr vdd sg13_hv_pmos w=10u l=1u as=6p ad=6p ps=21.2u pd=21.2u
 xrc g1 ibias vss rhigh w=0.5u l=77.1u b=0

@@ -1,15 +1,11 @@
-* six-bit switched rhigh bank, R = scale * (0.73 + 0.0125 * code) Mohm at 1360 ohm/sq
-* rhigh at w = 0.5u gives 3.2381 kohm/um plus 0.32 kohm of heads and contacts, so each
-* length below takes the heads off. Bits are inserted when code is high. The switched
-* segments sit at the b end, which the filter puts on its quiet node.
-
 .subckt rbank a b code5 code4 code3 code2 code1 code0 codeb5 codeb4 codeb3 codeb2 codeb1 codeb0 vdd vss
 + scale=1
 
 * base, 0.73 Mohm
+* lengths take off the 0.32 kohm of heads, at 3.2381 kohm/um for w = 0.5u
 xrbase a n5 vss rhigh w=0.5u l={(730e3*scale-320)/3.2381e9} b=0
 
-* binary segments, lsb 12.5 kohm
+* binary segments, lsb 12.5 kohm, inserted while the bit is high
 xr5 n5 n4 vss rhigh w=0.5u l={(400e3*scale-320)/3.2381e9} b=0
 xr4 n4 n3 vss rhigh w=0.5u l={(200e3*scale-320)/3.2381e9} b=0
 xr3 n3 n2 vss rhigh w=0.5u l={(100e3*scale-320)/3.2381e9} b=0
