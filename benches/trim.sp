@@ -8,9 +8,10 @@
 
 .param period=10u
 
-vdd vdd 0 {vdd}
-vddd vddd 0 {vddd}
-iref vdd iref 1u
+* supplies from a ramp, logic supply first
+vddd vddd 0 pwl(0 0 10u {vddd})
+vdd vdd 0 pwl(0 0 10u 0 30u {vdd})
+iref vdd iref pwl(0 0 10u 0 30u 1u)
 xbias iref ib_lna ib_flt1 ib_flt2 ib_cal vcm vdd 0 bias
 
 * the other blocks' bias diodes
@@ -26,7 +27,7 @@ cext rext 0 20p
 * clock and reset through their pads
 vclk clock 0 pulse(0 {vddd} 5u 20n 20n {period/2-20n} {period})
 rclk clock clk 1k
-vrst reset 0 pwl(0 0 2u 0 2.02u {vddd})
+vrst reset 0 pwl(0 0 40u 0 40.02u {vddd})
 rrst reset rst_n 1k
 
 xcal rext ib_cal cal_en strobe cmp code_lv5 code_lv4 code_lv3 code_lv2 code_lv1 code_lv0
@@ -50,7 +51,7 @@ csettle settle 0 0.1p
 csettleb settleb 0 0.1p
 
 * 42 cycles from reset to done, and one more
-.tran 0.2u {5u + 43 * period} 0 0.5u
+.tran 0.2u {45u + 43 * period} 0 0.5u uic
 
 .control
 save v(xcal.rep) @n.xcal.xrep.xrbase.nr1[ibody] v(code_lv5) v(code_lv4) v(code_lv3) v(code_lv2) v(code_lv1) v(code_lv0) v(done) v(rext) v(vddd) v(clock) v(strobe) v(cal_en)
