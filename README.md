@@ -30,21 +30,25 @@ and then runs .ac and .noise with the code it found.
 
 | Figure | Bench | Typical | Worst of tt, ss, ff | Limit |
 |---|---|---|---|---|
-| Gain at 1 kHz | channel | @GAIN_TT@ dB | @GAIN_WORST@ dB | 31 to 33 dB |
-| Cutoff (-3 dB) | channel | @CUTOFF_TT@ kHz | typical only | 7.125 to 7.875 kHz |
-| THD, 40 mVpp at 1 kHz | channel | @THD_TT@ dB | @THD_WORST@ dB | -60 dB |
-| Input-referred noise, 300 Hz to 7.5 kHz | channel | @NOISE_TT@ uVrms | @NOISE_WORST@ uVrms | 8 uVrms |
-| Supply current after calibration | channel | @IDD_TT@ uA | typical only | 90 uA |
-| Code found | channel | @CODE_TT@ | 2 at ss, 59 at ff | 0 to 63 |
-| Trim error under mismatch | trim | @TRIM_TT@ % | @TRIM_WORST@ % | 3 % |
-| Phase margin, input amplifier | lna_loop | @PMLNA_TT@ deg | @PMLNA_WORST@ deg | 50 deg |
-| Phase margin, input amplifier CM loop | lna_loop | @PMLNACM_TT@ deg | @PMLNACM_WORST@ deg | 50 deg |
-| Phase margin, filter op-amp | filter_loop | @PMF_TT@ deg | @PMF_WORST@ deg | 50 deg |
-| Phase margin, filter stage-1 CM loop | filter_loop | @PMF1_TT@ deg | @PMF1_WORST@ deg | 50 deg |
-| Phase margin, filter output CM loop | filter_loop | @PMF2_TT@ deg | @PMF2_WORST@ deg | 50 deg |
-| Start-up, supply at 90 % to settled | startup | @SU_TT@ us | @SU_WORST@ us | 1000 us |
-| Comparator kickback | comparator | @KICK_TT@ mV | @KICK_WORST@ mV | 1 mV |
-| CMRR at 1 kHz under mismatch (stretch) | cmrr | @CMRR_TT@ dB | tt only | 70 dB |
+| Gain at 1 kHz | channel | 31.79 dB | 31.75 dB | 31 to 33 dB |
+| Cutoff (-3 dB) | channel | 7.567 kHz | typical only | 7.125 to 7.875 kHz |
+| THD, 40 mVpp at 1 kHz | channel | -109.1 dB | -99.3 dB | -60 dB |
+| Input-referred noise, 300 Hz to 7.5 kHz | channel | 4.41 uVrms | 4.79 uVrms | 8 uVrms |
+| Supply current after calibration | channel | 51.0 uA | typical only | 90 uA |
+| Code found | channel | 22 | 2 at ss, 59 at ff | |
+| Trim error under mismatch | trim | 0.95 % (worst of 10 samples) | 1.17 % | 3 % |
+| Phase margin, input amplifier | lna_loop | 117 deg | 112 deg | 50 deg |
+| Phase margin, input amplifier CM loop | lna_loop | 80.4 deg | 79.9 deg | 50 deg |
+| Phase margin, filter op-amp | filter_loop | 89.5 deg | 78.9 deg | 50 deg |
+| Phase margin, filter stage-1 CM loop | filter_loop | 69.1 deg | 69.1 deg | 50 deg |
+| Phase margin, filter output CM loop | filter_loop | 86.6 deg | 86.3 deg | 50 deg |
+| Start-up, supply at 90 % to settled | startup | 427 us | 427 us | 1000 us |
+| Comparator kickback (project row) | comparator | 0.065 mV | 0.070 mV | 1 mV |
+| CMRR at 1 kHz under mismatch (stretch) | cmrr | 65.1 to 93.0 (10 samples) dB | tt only | 70 dB |
+
+THD figures below about -90 dB are at the level of the transient's own accuracy (reltol of 1e-4,
+steps of at most 0.5 us), so they show only that the distortion is far below the limit. The
+input amplifier's high-pass corner is 0.48 Hz at ff and 70 C (lna_ac), well below 30 Hz.
 
 The dynamic-range and model rows wait for the model, and the controller's own bench and flow
 are not built yet. Every open item, with its reason, is listed in `signoff/pending`, which
