@@ -92,16 +92,39 @@ def table(path, columns):
 # pseudo-resistors hold at DC, so the operating point starts lower and takes more iterations.
 CONVERGENCE = "\n.option gmin=1e-14 itl1=1000"
 
-# The whole channel starts from a supply ramp, as on the chip, because the DC operating point of
-# the calibrating channel does not converge from ngspice's own start. vddd comes up first: with
-# both supplies ramping together the run stalled a few microseconds in.
-TRANSIENT = """
+# supplies from a ramp, logic supply first, and the off-chip reference
+RAMP = """
 vddd vddd 0 pwl(0 0 10u {vddd})
 vdd vdd 0 pwl(0 0 10u 0 30u {vdd})
 iref vdd iref pwl(0 0 10u 0 30u 1u)
 rext rext 0 1meg
 cext rext 0 20p
-vclk clock 0 pulse(0 {vddd} 5u 20n 20n 4.98u 10u)
+"""
+
+# supplies after calibration with the controller's outputs held, from the settled state
+STEADY = """
+vdd vdd 0 {vdd}
+vddd vddd 0 {vddd}
+iref vdd iref 1u
+rext rext 0 1meg
+cext rext 0 20p
+{logic}
+vsettle settle_lv 0 0
+.include held.spice
+"""
+
+# the channel without its controller, loaded by the ADC
+CORE = """
+xdut inp inn outp outn iref rext cal_en strobe cmp {levels} settle_lv vdd vddd 0 channel_core
+ccmp cmp 0 20f
+cloadp outp 0 2p
+cloadn outn 0 2p
+"""
+
+# The whole channel starts from a supply ramp, as on the chip, because the DC operating point of
+# the calibrating channel does not converge from ngspice's own start. vddd comes up first: with
+# both supplies ramping together the run stalled a few microseconds in.
+TRANSIENT = RAMP + """vclk clock 0 pulse(0 {vddd} 5u 20n 20n 4.98u 10u)
 rclk clock clk 1k
 vrst reset 0 pwl(0 0 40u 0 40.02u {vddd})
 rrst reset rst_n 1k
@@ -126,21 +149,11 @@ wrdata tone.txt v(outp)-v(outn) v(sourcep)-v(sourcen)
 # The small-signal runs start from the state that a ramp with the code held reaches, written
 # out as node sets, because the summing nodes only the pseudo-resistors hold at DC leave
 # Newton's iteration without a start of its own.
-HELD = """
-vddd vddd 0 pwl(0 0 10u {vddd})
-vdd vdd 0 pwl(0 0 10u 0 30u {vdd})
-iref vdd iref pwl(0 0 10u 0 30u 1u)
-rext rext 0 1meg
-cext rext 0 20p
-{logic}
+HELD = RAMP + """{logic}
 vsettle settle_lv 0 pwl(0 0 10u {vddd} 200u {vddd} 200.02u 0)
 rsp inp 0 10k
 rsn inn 0 10k
-xdut inp inn outp outn iref rext cal_en strobe cmp {levels} settle_lv vdd vddd 0 channel_core
-ccmp cmp 0 20f
-cloadp outp 0 2p
-cloadn outn 0 2p
-.control
+""" + CORE + """.control
 save v(outp) v(outn)
 tran 0.5u 300u 0 1u uic
 wrnodev held.txt
@@ -148,24 +161,11 @@ wrnodev held.txt
 .end
 """
 
-SMALL_SIGNAL = CONVERGENCE + """
-vdd vdd 0 {vdd}
-vddd vddd 0 {vddd}
-iref vdd iref 1u
-rext rext 0 1meg
-cext rext 0 20p
-{logic}
-vsettle settle_lv 0 0
-.include held.spice
-vsp sourcep 0 dc 0 ac 0.5
+SMALL_SIGNAL = CONVERGENCE + STEADY + """vsp sourcep 0 dc 0 ac 0.5
 vsn sourcen 0 dc 0 ac 0.5 180
 rsp sourcep inp 10k noisy=0
 rsn sourcen inn 10k noisy=0
-xdut inp inn outp outn iref rext cal_en strobe cmp {levels} settle_lv vdd vddd 0 channel_core
-ccmp cmp 0 20f
-cloadp outp 0 2p
-cloadn outn 0 2p
-.option sparse
+""" + CORE + """.option sparse
 .control
 noise v(outp,outn) vsp lin 721 300 7500 1
 setplot noise1

@@ -9,29 +9,18 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from channel import (CONVERGENCE, LOGIC_LEVELS, BenchError, environment, held_code, measured,  # noqa: E402
+from channel import (CONVERGENCE, CORE, LOGIC_LEVELS, STEADY, BenchError, environment, held_code, measured,  # noqa: E402
                      preamble, run, settle_held)
 
 CODE = 22
 
-REJECTION = CONVERGENCE + """
+REJECTION = CONVERGENCE + STEADY + """
 .param common=0
-vdd vdd 0 {vdd}
-vddd vddd 0 {vddd}
-iref vdd iref 1u
-rext rext 0 1meg
-cext rext 0 20p
-{logic}
-vsettle settle_lv 0 0
-.include held.spice
 vsp sourcep 0 dc 0 ac 0.5
 vsn sourcen 0 dc 0 ac 0.5 {{180 * (1 - common)}}
 rsp sourcep inp 10k
 rsn sourcen inn 10k
-xdut inp inn outp outn iref rext cal_en strobe cmp {levels} settle_lv vdd vddd 0 channel_core
-ccmp cmp 0 20f
-cloadp outp 0 2p
-cloadn outn 0 2p
+""" + CORE + """
 .control
 ac lin 1 1k 1k
 let differential = mag(v(outp) - v(outn))
