@@ -255,10 +255,12 @@ def small_signal(env, folder, code):
 
 
 def contributions(log, gain):
-    """Each element's integrated output noise, 300 Hz to 7.5 kHz, and the same over the 1 kHz gain."""
-    found = re.findall(rf"(?m)^onoise_total_(\S+) = ({NUMBER})$", log)
-    rows = sorted(((float(value), name) for name, value in found if float(value) > 0), reverse=True)
-    lines = [f"noise contributions, {len(rows)} elements, output uVrms and over the 1 kHz gain (log only):"]
+    """Each element's integrated output noise, 300 Hz to 7.5 kHz, and the same over the 1 kHz gain.
+    ngspice also lists each element's sources (name_flicker, name_thermal and so on), which are left out."""
+    found = dict(re.findall(rf"(?m)^onoise_total_(\S+) = ({NUMBER})$", log))
+    elements = [name for name in found if not any(name.startswith(other + "_") for other in found if other != name)]
+    rows = sorted(((float(found[name]), name) for name in elements if float(found[name]) > 0), reverse=True)
+    lines = [f"noise contributions of {len(rows)} elements, output uVrms and over the 1 kHz gain (log only):"]
     lines += [f"  {name:60s} {value * 1e6:10.4f} {value / gain * 1e6:10.4f}" for value, name in rows]
     return "\n".join(lines)
 
