@@ -79,5 +79,6 @@ and the part stands in ``signoff/pending``.
        8 time constants at 150 kHz, so the sequence takes 42 cycles (420 us at 100 kHz).
      - Benches ``trim``, ``channel`` and ``startup`` carry 20 pF at ``rext``. Row ``trim_fast_clock``
        runs the trim bench at 150 kHz at every corner, and row ``trim_fast_clock_rounding`` holds the
-       code found to the nearest code there. With an eight-cycle wait the same bench ended one code
-       low at tt and ss (21 and 1 against 22 and 2), so that row fails on the old sequence.
+       code found to the nearest code there. With the controller rebuilt for an eight-cycle wait, the
+       same bench (``signoff sim``, schematic, no mismatch) ended one code low at tt and ss (21 and 1
+       against 22 and 2), so that row fails on the old sequence.

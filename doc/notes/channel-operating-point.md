@@ -6,9 +6,9 @@ filter outputs near 0.76 V).
 
 ## Cause
 
-The summing nodes of the input amplifier are held at DC only by the pseudo-resistors, about
-1e-15 S at tt and 1e-17 S at ss and 0 C, which Newton's iteration cannot settle from a cold
-start. Each block on its own converged with its own bench.
+The summing nodes of the input amplifier are held at DC only by the pseudo-resistors (about
+1e-17 S at ss and 0 C, estimated from the high-pass corner), which Newton's iteration cannot
+settle from a cold start. Each block on its own converged with its own bench.
 
 ## Fix
 

@@ -12,4 +12,4 @@ the latch for the next strobe.
 
 Equal inverter buffers on both latch outputs feed a NAND set-reset latch, so both latch nodes
 see the same load whatever is held. The comparator bench prints the width of the band where the
-decisions dither (trip_spread_mv), 0 at every corner.
+decisions dither (trip_spread_mv), 0 at tt, ss and ff on the schematic.

@@ -17,4 +17,5 @@ include. The loop and .ac benches of the amplifier still hold each summing node 
 with a 1e24 H inductor, open over the whole sweep, and put a 1e14 ohm shunt on every node,
 because Newton cannot settle the amplifier at ss and 0 C from its own start. The shunt sets the
 high-pass corner that lna_ac reads at tt and ss (below 0.01 Hz either way) and moves it at ff
-and 70 C, where the corner is highest, from 0.49 to 0.48 Hz.
+and 70 C, where the corner is highest, from 0.49 to 0.48 Hz (lna_ac, schematic, before and
+after the shunt).
