@@ -8,13 +8,14 @@
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
 
-* bias block with the other blocks' diodes
-iref vdd iref 1u
-xbias iref ib_lna ib_flt1 ib_flt2 ibias vcm vdd 0 bias
-rlna vdd ib_lna 1meg
-rflt1 vdd ib_flt1 1meg
-rflt2 vdd ib_flt2 1meg
-cvcm vcm 0 0.2p
+* bias block on a supply of its own, so that i(vdd) is the current of cal
+vbias vbias 0 {vdd}
+iref vbias iref 1u
+xbias iref ib_lna ib_flt1 ib_flt2 ibias vcm_bias vbias 0 bias
+rlna vbias ib_lna 1meg
+rflt1 vbias ib_flt1 1meg
+rflt2 vbias ib_flt2 1meg
+cvcm vcm_bias 0 0.2p
 
 * off-chip reference with pad and package
 rext rext 0 1meg

@@ -19,7 +19,8 @@ xbank inn rep vdd 0 vdd 0 vdd 0 0 vdd 0 vdd 0 vdd vdd 0 rbank
 crep inn 0 0.3p
 
 * strobe from a 3.3 V gate, 20 us period
-vstrobe strobe 0 pulse(0 {vdd} 10u 10n 10n 10u 20u)
+vstrobe strobe_source 0 pulse(0 {vdd} 10u 10n 10n 10u 20u)
+rstrobe strobe_source strobe 1k
 
 xcmp inp inn strobe en ibias out vdd 0 comparator
 
