@@ -97,7 +97,7 @@ later and `done` rises, 42 cycles after reset (420 us at 100 kHz). The clock may
 |---|---|
 | spice/ | one subcircuit a block: bias, lna_ota, lna, filter_opamp, rbank, filter, comparator, level_shift, cal, cal_ctrl (d_cosim wrapper), channel |
 | rtl/ | the calibration controller and its one-vector wrapper for d_cosim |
-| benches/ | ngspice decks, and the channel and cmrr command benches |
+| benches/ | ngspice decks, and the channel and cmrr command benches; filter_ac and cal_dc are block decks for design work, which no row reads |
 | mairo/ | THD and noise-integration code used by the benches |
 | tests/ | known-answer tests of that code |
 | signoff/ | the configuration, the locked limits and the pending list |
