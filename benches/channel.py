@@ -222,6 +222,13 @@ def settle_held(env, folder, code):
     (folder / "held.spice").write_text(re.sub(r"(?m)^\.ic ", ".nodeset ", held))
 
 
+def check_operating_point(env, log):
+    """The printed output common mode must be within 0.2 V of vdd/2."""
+    common = (measured(log, r"v\(outp\)") + measured(log, r"v\(outn\)")) / 2
+    if abs(common - float(env["vdd"]) / 2) > 0.2:
+        raise BenchError(f"the operating point has its output common mode at {common:.3f} V")
+
+
 def small_signal(env, folder, code):
     vddd = float(env["vddd"])
     logic = held_code(env, code)
@@ -229,9 +236,7 @@ def small_signal(env, folder, code):
     deck = preamble(env, folder, "channel small signal at the code found") + SMALL_SIGNAL.format(
         vdd=env["vdd"], vddd=vddd, logic=logic, levels=" ".join(LOGIC_LEVELS))
     log = run(folder, "small", deck, transient_op=True)
-    common = (measured(log, r"v\(outp\)") + measured(log, r"v\(outn\)")) / 2
-    if abs(common - float(env["vdd"]) / 2) > 0.2:
-        raise BenchError(f"the operating point of the small-signal runs has its output common mode at {common:.3f} V")
+    check_operating_point(env, log)
 
     wide = table(folder / "wide.txt", 1)
     frequency, magnitude = wide[:, 0], np.hypot(wide[:, 1], wide[:, 2])

@@ -9,8 +9,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from channel import (CONVERGENCE, CORE, LOGIC_LEVELS, STEADY, BenchError, environment, held_code, measured,  # noqa: E402
-                     preamble, run, settle_held)
+from channel import (CONVERGENCE, CORE, LOGIC_LEVELS, STEADY, BenchError, check_operating_point, environment,  # noqa: E402
+                     held_code, measured, preamble, run, settle_held)
 
 CODE = 22
 
@@ -44,9 +44,7 @@ def main():
     deck = preamble(env, folder, "channel common-mode rejection") + REJECTION.format(
         vdd=env["vdd"], vddd=env["vddd"], logic=held_code(env, CODE), levels=" ".join(LOGIC_LEVELS))
     log = run(folder, "rejection", deck, transient_op=True)
-    common = (measured(log, r"v\(outp\)") + measured(log, r"v\(outn\)")) / 2
-    if abs(common - float(env["vdd"]) / 2) > 0.2:
-        raise BenchError(f"the operating point has its output common mode at {common:.3f} V")
+    check_operating_point(env, log)
     differential, converted = measured(log, "differential"), measured(log, "converted")
     if not (differential > 0 and converted > 0):
         raise BenchError(f"gains of {differential} and {converted} give no rejection")
