@@ -124,7 +124,7 @@ cloadn outn 0 2p
 # The whole channel starts from a supply ramp, as on the chip, because the DC operating point of
 # the calibrating channel does not converge from ngspice's own start. vddd comes up first: with
 # both supplies ramping together the run stalled a few microseconds in.
-TRANSIENT = RAMP + """vclk clock 0 pulse(0 {vddd} 5u 20n 20n 4.98u 10u)
+TRANSIENT = CONVERGENCE + RAMP + """vclk clock 0 pulse(0 {vddd} 5u 20n 20n 4.98u 10u)
 rclk clock clk 1k
 vrst reset 0 pwl(0 0 40u 0 40.02u {vddd})
 rrst reset rst_n 1k
@@ -188,7 +188,7 @@ def calibrate(env, folder):
     nodes = " ".join(f"v(xdut.{node})" for node in LOGIC_LEVELS)
     measures = "\n".join(f"meas tran bit{5 - index} find v(xdut.{node}) at={TONE_START - 10e-6}"
                          for index, node in enumerate(LOGIC_LEVELS))
-    deck = preamble(env, folder, "channel calibration and tone") + CONVERGENCE + TRANSIENT.format(
+    deck = preamble(env, folder, "channel calibration and tone") + TRANSIENT.format(
         vdd=env["vdd"], vddd=vddd, start=TONE_START, stop=STOP, half=vddd / 2, window=STOP - TONE_PERIODS / TONE_HZ,
         code_nodes=nodes, code_measures=measures)
     log = run(folder, "tone", deck)
@@ -270,6 +270,15 @@ def contributions(log, gain):
     return "\n".join(lines)
 
 
+def bench_main(main, name):
+    """Run a bench's main, turning a failed simulation into a message and exit code 1."""
+    try:
+        main()
+    except (BenchError, subprocess.TimeoutExpired) as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
 def main():
     env = environment()
     folder = Path(env["dir"])
@@ -287,8 +296,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, subprocess.TimeoutExpired) as error:
-        print(f"channel bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench_main(main, "channel")

@@ -9,8 +9,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from channel import (CONVERGENCE, CORE, LOGIC_LEVELS, STEADY, BenchError, check_operating_point, environment,  # noqa: E402
-                     held_code, measured, preamble, run, settle_held)
+from channel import (CONVERGENCE, CORE, LOGIC_LEVELS, STEADY, BenchError, bench_main, check_operating_point,  # noqa: E402
+                     environment, held_code, measured, preamble, run, settle_held)
 
 CODE = 22
 
@@ -54,8 +54,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except BenchError as error:
-        print(f"cmrr bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench_main(main, "cmrr")
