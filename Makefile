@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: build typical check test signoff pending clean
+.PHONY: build typical corners check test signoff pending clean
 
 build: build/cal_ctrl.vvp
 
@@ -13,6 +13,9 @@ build/cal_ctrl.vvp: rtl/cal_ctrl.sv rtl/cal_ctrl_cosim.sv
 
 typical: build
 	$(SIGNOFF) sim signoff/mairo.toml channel --corner tt
+
+corners: build
+	$(PYTHON) sweeps/corners.py
 
 test:
 	$(PYTHON) -m pytest -q tests

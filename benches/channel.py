@@ -56,16 +56,14 @@ def preamble(env, folder, title):
     return "\n".join(lines)
 
 
-def run(folder, name, deck, transient_op=False):
-    """Run a deck. transient_op accepts an operating point that only ngspice's transient continuation
-    found, which the caller must then check."""
+def run(folder, name, deck):
+    """Run a deck. An operating point that only ngspice's transient continuation found fails it."""
     (folder / f"{name}.sp").write_text(deck)
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=1500)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     problems = [line for line in log.splitlines()
-                if re.search(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", line, re.I)
-                or not transient_op and re.search("transient op finished", line, re.I)]
+                if re.search(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|transient op", line, re.I)]
     if done.returncode != 0 or problems:
         raise BenchError(f"ngspice {name}: {problems[:2] or ['exit code %d' % done.returncode]}; see {folder / name}.log")
     return log
@@ -92,6 +90,18 @@ def table(path, columns):
 # pseudo-resistors hold at DC, so the operating point starts lower and takes more iterations.
 CONVERGENCE = "\n.option gmin=1e-14 itl1=1000"
 
+# DC aids of the small-signal runs. A 1e24 H inductor ties each summing node of the input
+# amplifier to the output that its pseudo-resistor returns to, which is where the pseudo-resistor
+# holds it at DC, and is open at every frequency analysed. The off legs of cal and the
+# pseudo-resistor chains are held only by leakage, so every node also gets 1e16 ohm to ground.
+# That shunt pulls the pseudo-resistor chains' inner nodes about 0.5 V below the output at ss
+# and 0 C, which raised the integrated input noise there from 4.28 to 4.35 uVrms (schematic).
+DC_AIDS = """
+.option rshunt=1e16
+lholdp xdut.xlna.sumn xdut.lna_outp 1e24
+lholdn xdut.xlna.sump xdut.lna_outn 1e24
+"""
+
 # supplies from a ramp, logic supply first, and the off-chip reference
 RAMP = """
 vddd vddd 0 pwl(0 0 10u {vddd})
@@ -101,7 +111,7 @@ rext rext 0 1meg
 cext rext 0 20p
 """
 
-# supplies after calibration with the controller's outputs held, from the settled state
+# supplies after calibration with the controller's outputs held
 STEADY = """
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
@@ -110,7 +120,6 @@ rext rext 0 1meg
 cext rext 0 20p
 {logic}
 vsettle settle_lv 0 0
-.include held.spice
 """
 
 # the channel without its controller, loaded by the ADC
@@ -140,33 +149,24 @@ save v(outp) v(outn) v(inp) v(inn) v(sourcep) v(sourcen) i(vdd) v(xdut.done) {co
 tran 0.5u {stop} 0 0.5u uic
 meas tran tdone when v(xdut.done)={half} rise=1
 meas tran idd avg i(vdd) from={window} to={stop}
+let differential = v(outp) - v(outn)
+let common = (v(outp) + v(outn)) / 2
+meas tran rest_dm avg differential from={window} to={stop}
+meas tran rest_cm avg common from={window} to={stop}
 {code_measures}
 wrdata tone.txt v(outp)-v(outn) v(sourcep)-v(sourcen)
 .endc
 .end
 """
 
-# The small-signal runs start from the state that a ramp with the code held reaches, written
-# out as node sets, because the summing nodes only the pseudo-resistors hold at DC leave
-# Newton's iteration without a start of its own.
-HELD = RAMP + """{logic}
-vsettle settle_lv 0 pwl(0 0 10u {vddd} 200u {vddd} 200.02u 0)
-rsp inp 0 10k
-rsn inn 0 10k
-""" + CORE + """.control
-save v(outp) v(outn)
-tran 0.5u 300u 0 1u uic
-wrnodev held.txt
-.endc
-.end
-"""
-
-SMALL_SIGNAL = CONVERGENCE + STEADY + """vsp sourcep 0 dc 0 ac 0.5
+SMALL_SIGNAL = CONVERGENCE + DC_AIDS + STEADY + """vsp sourcep 0 dc 0 ac 0.5
 vsn sourcen 0 dc 0 ac 0.5 180
 rsp sourcep inp 10k noisy=0
 rsn sourcen inn 10k noisy=0
 """ + CORE + """.option sparse
 .control
+op
+print v(outp) v(outn)
 noise v(outp,outn) vsp lin 721 300 7500 1
 setplot noise1
 wrdata noise.txt onoise_spectrum
@@ -176,8 +176,6 @@ ac dec 40 10 1meg
 wrdata wide.txt v(outp)-v(outn)
 ac lin 721 300 7500
 wrdata band.txt v(outp)-v(outn)
-op
-print v(outp) v(outn)
 .endc
 .end
 """
@@ -203,7 +201,8 @@ def calibrate(env, folder):
         gain = amplitude(time, output, TONE_HZ, TONE_PERIODS) / amplitude(time, source, TONE_HZ, TONE_PERIODS)
     except RecordError as error:
         raise BenchError(f"tone record: {error}") from None
-    return code, done_at, thd, 20 * np.log10(gain), -measured(log, "idd")
+    rest = measured(log, "rest_dm"), measured(log, "rest_cm")
+    return code, done_at, thd, 20 * np.log10(gain), -measured(log, "idd"), rest
 
 
 def held_code(env, code):
@@ -213,30 +212,30 @@ def held_code(env, code):
     return "\n".join(logic + ["vcal cal_en 0 0", "vstrobe strobe 0 0"])
 
 
-def settle_held(env, folder, code):
-    """Ramp the channel up with the code held and write its state as node sets in held.spice."""
-    deck = preamble(env, folder, "channel settled with the code held") + HELD.format(
-        vdd=env["vdd"], vddd=env["vddd"], logic=held_code(env, code), levels=" ".join(LOGIC_LEVELS))
-    run(folder, "held", deck)
-    held = (folder / "held.txt").read_text()
-    (folder / "held.spice").write_text(re.sub(r"(?m)^\.ic ", ".nodeset ", held))
+def output_levels(log):
+    """Differential and common-mode output of the printed operating point."""
+    positive, negative = measured(log, r"v\(outp\)"), measured(log, r"v\(outn\)")
+    return positive - negative, (positive + negative) / 2
 
 
-def check_operating_point(env, log):
-    """The printed output common mode must be within 0.2 V of vdd/2."""
-    common = (measured(log, r"v\(outp\)") + measured(log, r"v\(outn\)")) / 2
-    if abs(common - float(env["vdd"]) / 2) > 0.2:
+def check_common_mode(env, log):
+    """The operating point's output common mode must be within 50 mV of vdd/2."""
+    common = output_levels(log)[1]
+    if abs(common - float(env["vdd"]) / 2) > 0.05:
         raise BenchError(f"the operating point has its output common mode at {common:.3f} V")
 
 
-def small_signal(env, folder, code):
-    vddd = float(env["vddd"])
-    logic = held_code(env, code)
-    settle_held(env, folder, code)
+def small_signal(env, folder, code, rest):
+    """.noise and .ac at the code found. The operating point must lie within 20 mV differential and
+    50 mV common mode of the outputs' mean over the tone's last periods, so a false DC state fails."""
     deck = preamble(env, folder, "channel small signal at the code found") + SMALL_SIGNAL.format(
-        vdd=env["vdd"], vddd=vddd, logic=logic, levels=" ".join(LOGIC_LEVELS))
-    log = run(folder, "small", deck, transient_op=True)
-    check_operating_point(env, log)
+        vdd=env["vdd"], vddd=env["vddd"], logic=held_code(env, code), levels=" ".join(LOGIC_LEVELS))
+    log = run(folder, "small", deck)
+    differential, common = output_levels(log)
+    errors = abs(differential - rest[0]), abs(common - rest[1])
+    if errors[0] > 0.02 or errors[1] > 0.05:
+        raise BenchError(f"the operating point's outputs ({differential:.4f} V differential, {common:.4f} V common mode) "
+                         f"are not the transient's ({rest[0]:.4f} V, {rest[1]:.4f} V)")
 
     wide = table(folder / "wide.txt", 1)
     frequency, magnitude = wide[:, 0], np.hypot(wide[:, 1], wide[:, 2])
@@ -256,7 +255,7 @@ def small_signal(env, folder, code):
         total = input_referred(noise[:, 0], noise[:, 1], np.hypot(band[:, 1], band[:, 2]), 300, 7500)
     except RecordError as error:
         raise BenchError(f"noise record: {error}") from None
-    return 20 * np.log10(reference), cutoff / 1e3, total * 1e6, contributions(log, reference)
+    return 20 * np.log10(reference), cutoff / 1e3, total * 1e6, contributions(log, reference), errors
 
 
 def contributions(log, gain):
@@ -282,9 +281,11 @@ def bench_main(main, name):
 def main():
     env = environment()
     folder = Path(env["dir"])
-    code, done_at, thd, tone_gain, idd = calibrate(env, folder)
-    gain, cutoff, noise, log = small_signal(env, folder, code)
+    code, done_at, thd, tone_gain, idd, rest = calibrate(env, folder)
+    gain, cutoff, noise, log, errors = small_signal(env, folder, code, rest)
     print(log)
+    print(f"op_dm_error_mv = {errors[0] * 1e3:.3f}")
+    print(f"op_cm_error_mv = {errors[1] * 1e3:.3f}")
     print(f"code = {code}")
     print(f"done_us = {done_at * 1e6:.3f}")
     print(f"tone_gain_db = {tone_gain:.4f}")

@@ -9,12 +9,12 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from channel import (CONVERGENCE, CORE, LOGIC_LEVELS, STEADY, BenchError, bench_main, check_operating_point,  # noqa: E402
-                     environment, held_code, measured, preamble, run, settle_held)
+from channel import (CONVERGENCE, CORE, DC_AIDS, LOGIC_LEVELS, STEADY, BenchError, bench_main,  # noqa: E402
+                     check_common_mode, environment, held_code, measured, output_levels, preamble, run)
 
 CODE = 22
 
-REJECTION = CONVERGENCE + STEADY + """
+REJECTION = CONVERGENCE + DC_AIDS + STEADY + """
 .param common=0
 vsp sourcep 0 dc 0 ac 0.5
 vsn sourcen 0 dc 0 ac 0.5 {{180 * (1 - common)}}
@@ -22,6 +22,8 @@ rsp sourcep inp 10k
 rsn sourcen inn 10k
 """ + CORE + """
 .control
+op
+print v(outp) v(outn)
 ac lin 1 1k 1k
 let differential = mag(v(outp) - v(outn))
 print differential
@@ -30,8 +32,6 @@ reset
 ac lin 1 1k 1k
 let converted = mag(v(outp) - v(outn))
 print converted
-op
-print v(outp) v(outn)
 .endc
 .end
 """
@@ -40,17 +40,17 @@ print v(outp) v(outn)
 def main():
     env = environment()
     folder = Path(env["dir"])
-    settle_held(env, folder, CODE)
     deck = preamble(env, folder, "channel common-mode rejection") + REJECTION.format(
         vdd=env["vdd"], vddd=env["vddd"], logic=held_code(env, CODE), levels=" ".join(LOGIC_LEVELS))
-    log = run(folder, "rejection", deck, transient_op=True)
-    check_operating_point(env, log)
+    log = run(folder, "rejection", deck)
+    check_common_mode(env, log)
     differential, converted = measured(log, "differential"), measured(log, "converted")
     if not (differential > 0 and converted > 0):
         raise BenchError(f"gains of {differential} and {converted} give no rejection")
     print(f"gain_dm = {differential:.6g}")
     print(f"gain_cm_to_dm = {converted:.6g}")
     print(f"cmrr_db = {20 * log10(differential / converted):.3f}")
+    print(f"offset_mv = {output_levels(log)[0] * 1e3:.3f}")
 
 
 if __name__ == "__main__":
