@@ -18,7 +18,7 @@ rsn vcm inn 1meg
 
 * filter with its amplifier opened at three probes
 xnet inp inn outp outn sump sumn code code code code code code codeb codeb codeb codeb codeb codeb vdd 0 filter_network
-xcore gatep gaten outp outn vcm ibias1 ibias2 cm1 cm1g cm2 cm2g vdd 0 filter_opamp_core
+xop gatep gaten outp outn vcm ibias1 ibias2 cm1 cm1g cm2 cm2g vdd 0 filter_opamp
 
 * differential probe between the summing nodes and the input gates, p side turned round
 * so that acmag=1 on both sides injects a differential signal

@@ -1,6 +1,6 @@
 .subckt filter inp inn outp outn vcm code5 code4 code3 code2 code1 code0 codeb5 codeb4 codeb3 codeb2 codeb1 codeb0 ibias1 ibias2 vdd vss
 xnet inp inn outp outn sump sumn code5 code4 code3 code2 code1 code0 codeb5 codeb4 codeb3 codeb2 codeb1 codeb0 vdd vss filter_network
-xop sumn sump outp outn vcm ibias1 ibias2 vdd vss filter_opamp
+xop sumn sump outp outn vcm ibias1 ibias2 cm1 cm1 cm2 cm2 vdd vss filter_opamp
 .ends filter
 
 * The passive network is a subcircuit of its own so that filter_loop can close it around

@@ -1,10 +1,6 @@
-.subckt filter_opamp inp inn outp outn vcm ibias1 ibias2 vdd vss
-xcore inp inn outp outn vcm ibias1 ibias2 cm1 cm1 cm2 cm2 vdd vss filter_opamp_core
-.ends filter_opamp
-
-* Both common-mode loops close at a gate, and the core brings both sides of those gates
-* out so that filter_loop can open them with a probe and keep the operating point.
-.subckt filter_opamp_core inp inn outp outn vcm ibias1 ibias2 cm1 cm1g cm2 cm2g vdd vss
+* The common-mode loops close outside the cell, from cm1 to cm1g and cm2 to cm2g, so
+* that filter_loop can open them at the pins of the drawn cell.
+.subckt filter_opamp inp inn outp outn vcm ibias1 ibias2 cm1 cm1g cm2 cm2g vdd vss
 
 * bias
 xpb1 ibias1 ibias1 vdd vdd sg13_hv_pmos w=10u l=2u as=6p ad=6p ps=21.2u pd=21.2u
@@ -47,8 +43,15 @@ xnc1b cm1 cm1 vss vss sg13_hv_nmos w=3u l=8u as=1.8p ad=1.8p ps=7.2u pd=7.2u
 * 20u/1u at 5 uA: gm2 near 80 uS against 3.5 pF
 xn3 outp o1p vss vss sg13_hv_nmos w=20u l=1u as=12p ad=12p ps=41.2u pd=41.2u
 xn4 outn o1n vss vss sg13_hv_nmos w=20u l=1u as=12p ad=12p ps=41.2u pd=41.2u
-xp3 outp cm2g vdd vdd sg13_hv_pmos w=25u l=1u as=15p ad=15p ps=51.2u pd=51.2u
-xp4 outn cm2g vdd vdd sg13_hv_pmos w=25u l=1u as=15p ad=15p ps=51.2u pd=51.2u
+* 30u/1u carries the driver's 5 uA and the bleed's 1 uA at the cmfb's balance
+xp3 outp cm2g vdd vdd sg13_hv_pmos w=30u l=1u as=18p ad=18p ps=61.2u pd=61.2u
+xp4 outn cm2g vdd vdd sg13_hv_pmos w=30u l=1u as=18p ad=18p ps=61.2u pd=61.2u
+
+* output bleed, 1 uA a side
+* With the input pair starved (input common mode near vdd) stage 1 falls to vss and the
+* drivers turn off, so without a fixed pull-down the outputs stayed at vdd.
+xn5 outp vref1 vss vss sg13_hv_nmos w=4u l=1u as=2.4p ad=2.4p ps=9.2u pd=9.2u
+xn6 outn vref1 vss vss sg13_hv_nmos w=4u l=1u as=2.4p ad=2.4p ps=9.2u pd=9.2u
 
 * miller compensation
 * rz near 1.5/gm2 puts the zero just above the output pole
@@ -81,4 +84,4 @@ cw_cm2 cm2g vss 5f
 cw_outp outp vss 80f
 cw_outn outn vss 80f
 
-.ends filter_opamp_core
+.ends filter_opamp

@@ -1,0 +1,68 @@
+* opamp_rail: recovery of the filter op-amp from outputs forced to a rail
+.include ../spice/rbank.spice
+.include ../spice/filter_opamp.spice
+.include ../spice/filter.spice
+
+.param level=0 split=0
+
+vsup vdd 0 {vdd}
+vcm vcm 0 {vdd/2}
+ib1 ibias1 0 2u
+ib2 ibias2 0 2u
+
+* op-amp in the filter at code 63, fed from a 1 Mohm lna output
+vcode code 0 {vdd}
+vcodeb codeb 0 0
+rsp vcm inp 1meg
+rsn vcm inn 1meg
+xfilter inp inn outp outn vcm code code code code code code codeb codeb codeb codeb codeb codeb ibias1 ibias2 vdd 0 filter
+cloadp outp 0 2p
+cloadn outn 0 2p
+
+* op-amp alone as a differential follower, so its input common mode is its output common mode
+xop fon fop fop fon vcm ibias1 ibias2 fcm1 fcm1 fcm2 fcm2 vdd 0 filter_opamp
+cfp fop 0 2p
+cfn fon 0 2p
+
+.ic v(outp)={level} v(outn)={split ? vdd - level : level} v(fop)={level} v(fon)={level}
+
+.control
+* the right state has both output common modes at vcm
+let supply = @vsup[dc]
+set supply = "$&supply"
+let half = supply / 2
+set half = "$&half"
+set worst = 0
+foreach start 0 1 2
+  if $start = 0
+    alterparam level = 0
+    alterparam split = 0
+  end
+  if $start = 1
+    alterparam level = $supply
+    alterparam split = 0
+  end
+  if $start = 2
+    alterparam level = $supply
+    alterparam split = 1
+  end
+  reset
+  tran 1u 1m
+  meas tran fp find v(outp) at=1m
+  meas tran fn find v(outn) at=1m
+  meas tran gp find v(fop) at=1m
+  meas tran gn find v(fon) at=1m
+  let errors = vector(5)
+  let errors[0] = $worst
+  let errors[1] = abs((fp + fn) / 2 - $half)
+  let errors[2] = abs(fp - fn)
+  let errors[3] = abs((gp + gn) / 2 - $half)
+  let errors[4] = abs(gp - gn)
+  let largest = vecmax(errors)
+  set worst = "$&largest"
+  echo "start $start: filter $&fp $&fn, follower $&gp $&gn"
+end
+let rail_error_mv = 1000 * $worst
+echo "rail_error_mv = $&rail_error_mv"
+.endc
+.end
