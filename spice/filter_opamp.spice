@@ -28,8 +28,9 @@ xn2b o1n cm1g vss vss sg13_hv_nmos w=3u l=8u as=1.8p ad=1.8p ps=7.2u pd=7.2u
 
 * stage-1 cm sense
 * 8 Mohm keeps the sense off the stage-1 output resistance
-xrs1p o1p sense1 vss rhigh w=0.5u l=2470.5u b=0
-xrs1n o1n sense1 vss rhigh w=0.5u l=2470.5u b=0
+* 50 segments of 48.745u as drawn: leff 2470.4u, the straight 2470.5u
+xrs1p o1p sense1 vss rhigh w=0.5u l=48.745u b=49
+xrs1n o1n sense1 vss rhigh w=0.5u l=48.745u b=49
 xcs1p o1p sense1 cap_cmim w=8.15u l=8.15u
 xcs1n o1n sense1 cap_cmim w=8.15u l=8.15u
 
@@ -62,8 +63,9 @@ xccp nzp outp cap_cmim w=51.6u l=51.6u
 xccn nzn outn cap_cmim w=51.6u l=51.6u
 
 * output cm sense
-xrs2p outp sense2 vss rhigh w=0.5u l=1235.2u b=0
-xrs2n outn sense2 vss rhigh w=0.5u l=1235.2u b=0
+* 26 segments of 46.855u: leff 1235.2u
+xrs2p outp sense2 vss rhigh w=0.5u l=46.855u b=25
+xrs2n outn sense2 vss rhigh w=0.5u l=46.855u b=25
 xcs2p outp sense2 cap_cmim w=11.5u l=11.5u
 xcs2n outn sense2 cap_cmim w=11.5u l=11.5u
 
@@ -72,16 +74,5 @@ xnc2a dc2 sense2 tailc2 vss sg13_hv_nmos w=4u l=1u as=2.4p ad=2.4p ps=9.2u pd=9.
 xnc2b cm2 vcm tailc2 vss sg13_hv_nmos w=4u l=1u as=2.4p ad=2.4p ps=9.2u pd=9.2u
 xpc2a dc2 dc2 vdd vdd sg13_hv_pmos w=5u l=1u as=3p ad=3p ps=11.2u pd=11.2u
 xpc2b cm2 cm2 vdd vdd sg13_hv_pmos w=5u l=1u as=3p ad=3p ps=11.2u pd=11.2u
-
-* wire and bottom plates
-cw_o1p o1p vss 10f
-cw_o1n o1n vss 10f
-cw_tail1 tail1 vss 5f
-cw_sense1 sense1 vss 5f
-cw_sense2 sense2 vss 5f
-cw_cm1 cm1g vss 5f
-cw_cm2 cm2g vss 5f
-cw_outp outp vss 80f
-cw_outn outn vss 80f
 
 .ends filter_opamp
