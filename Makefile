@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: build typical check test signoff pending clean
+.PHONY: build gds png typical check test signoff pending clean
 
 build: build/cal_ctrl.vvp
 
@@ -11,13 +11,25 @@ build/cal_ctrl.vvp: rtl/cal_ctrl.sv rtl/cal_ctrl_cosim.sv
 	mkdir -p build
 	iverilog -g2012 -Wall -o $@ $^
 
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+gds: build/gds/filter_opamp.gds
+
+build/gds/filter_opamp.gds: layout/filter_opamp.py
+	$(KLAYOUT) -r layout/filter_opamp.py -rd gds=$@
+
+png: doc/filter_opamp_layout.png
+
+doc/filter_opamp_layout.png: layout/filter_opamp.py
+	$(KLAYOUT) -r layout/filter_opamp.py -rd gds=build/gds/filter_opamp.gds -rd png=$@
+
 typical: build
 	$(SIGNOFF) sim signoff/mairo.toml channel --corner tt
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: build
+signoff: build gds
 	@status=0; for config in $(RUNS); do \
 	  $(SIGNOFF) run $$config | tee build/signoff-$$(basename $$config .toml).txt; \
 	  tail -n 1 build/signoff-$$(basename $$config .toml).txt | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
