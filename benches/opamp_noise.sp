@@ -14,12 +14,15 @@ rin srcn sump 1meg noisy=0
 rfp outp sumn 1meg noisy=0
 rfn outn sump 1meg noisy=0
 
-xop sumn sump outp outn vcm ibias1 ibias2 cm1 cm1 cm2 cm2 vdd 0 filter_opamp
+xop sump sumn outp outn vcm ibias1 ibias2 cm1 cm1 cm2 cm2 vdd 0 filter_opamp
 cloadp outp 0 2p
 cloadn outn 0 2p
 
 .option sparse
 .control
+* Newton's dc operating point of the extracted cell can fail, and ngspice's transient
+* fallback then stops after 10 us, before the 8 Mohm sense loops settle. Run it for 2 ms.
+optran 1 1 1 1u 2m 0
 op
 let vocm = (v(outp) + v(outn)) / 2 - v(vcm)
 set vocm = "$&vocm"
