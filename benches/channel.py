@@ -167,6 +167,8 @@ rsp sourcep inp 10k noisy=0
 rsn sourcen inn 10k noisy=0
 """ + CORE + """.option sparse
 .control
+* a 2 ms transient fallback, so the op-amp's sense loops settle when Newton's iteration fails
+optran 1 1 1 10u 2m 0
 noise v(outp,outn) vsp lin 721 300 7500 1
 setplot noise1
 wrdata noise.txt onoise_spectrum

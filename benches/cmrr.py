@@ -22,6 +22,8 @@ rsp sourcep inp 10k
 rsn sourcen inn 10k
 """ + CORE + """
 .control
+* a 2 ms transient fallback, so the op-amp's sense loops settle when Newton's iteration fails
+optran 1 1 1 1u 2m 0
 ac lin 1 1k 1k
 let differential = mag(v(outp) - v(outn))
 print differential
