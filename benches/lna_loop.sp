@@ -1,4 +1,4 @@
-* lna loop gain by double injection at the amplifier outputs
+* lna loop gain by double injection at the amplifier output pins and at cm/cmg
 .include ../spice/lna_ota.spice
 .include ../spice/lna.spice
 
@@ -15,23 +15,28 @@ vsn srcn 0 0
 rsp srcp inp 10k
 rsn srcn inn 10k
 
-* the lna from its own cells, opened between the output stage and everything it drives
+* the lna from its own cells, opened at the amplifier's output pins and at cm/cmg
 xnetp inp sumn loadp settle settleb vdd 0 lna_network
 xnetn inn sump loadn settle settleb vdd 0 lna_network
-xcore sump sumn corep coren cmfb ibias vdd 0 lna_ota_core
-xcmfb loadp loadn vcm cmfb ibias vdd 0 lna_ota_cmfb
+xota sump sumn corep coren vcm cmo cmg ibias vdd 0 lna_ota
 
 * dc hold across each pseudo-resistor
-* Newton cannot settle the summing nodes through the pseudo-resistors (about 1e-17 S
-* at ss, 0 C), so an inductor ties them to the outputs at dc.
+* Newton cannot settle the nodes that only pseudo-resistors hold (about 1e-17 S at ss,
+* 0 C), so inductors tie the summing nodes to the outputs, the common-mode sense node to
+* both outputs and its reference copy to vcm at dc.
 lholdp sumn loadp 1e24
 lholdn sump loadn 1e24
+lsensep xota.sense corep 1e24
+lsensen xota.sense coren 1e24
+lref xota.ref vcm 1e24
 
 * probes
 vprobep loadp corep dc 0 ac 0
 vproben loadn coren dc 0 ac 0
 iprobep 0 loadp dc 0 ac 0
 iproben 0 loadn dc 0 ac 0
+vprobecm cmg cmo dc 0 ac 0
+iprobecm 0 cmg dc 0 ac 0
 
 * filter input: r1 to its virtual ground, c and wiring
 vfilt filt 0 {vdd/2}
@@ -77,23 +82,22 @@ meas ac fdm when tdb=0 fall=last
 meas ac phdm find tph at=fdm
 let pm_dm_deg = 180 + phdm
 meas ac tdm1k find tdb at=1k
+let loop_gain_1k = 10^(tdm1k/20)
 set pmdm = $&pm_dm_deg
+set tdm = $&loop_gain_1k
 
-* common mode: voltage, then current
+* common mode at cm/cmg: voltage, then current
 alter @iprobep[acmag] = 0
 alter @iproben[acmag] = 0
-alter @vprobep[acmag] = 1
-alter @vproben[acmag] = 1
+alter @vprobecm[acmag] = 1
 ac dec 40 100 100meg
-let tv = -(v(corep) + v(coren))/(v(loadp) + v(loadn))
+let tv = -v(cmo)/v(cmg)
 set vplot = $curplot
-alter @vprobep[acmag] = 0
-alter @vproben[acmag] = 0
-alter @iprobep[acmag] = 1
-alter @iproben[acmag] = 1
+alter @vprobecm[acmag] = 0
+alter @iprobecm[acmag] = 1
 ac dec 40 100 100meg
-let iab = -(i(vprobep) + i(vproben))
-let ti = -iab/(iab + 2)
+let iab = -i(vprobecm)
+let ti = -iab/(iab + 1)
 let t = ({$vplot}.tv*ti - 1)/({$vplot}.tv + ti + 2)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
@@ -108,7 +112,9 @@ if $opok = 0
   echo "operating point out of range"
   set pmdm = -999
   set pmcm = -999
+  set tdm = 0
 end
 echo "pm_dm_deg = $pmdm"
 echo "pm_cm_deg = $pmcm"
+echo "loop_gain_1k = $tdm"
 .endc

@@ -1,7 +1,7 @@
 .subckt lna inp inn outp outn vcm settle settleb ibias vdd vss
 xnetp inp sumn outp settle settleb vdd vss lna_network
 xnetn inn sump outn settle settleb vdd vss lna_network
-xota sump sumn outp outn vcm ibias vdd vss lna_ota
+xota sump sumn outp outn vcm cmfb cmfb ibias vdd vss lna_ota
 .ends lna
 
 * One half of the capacitive network. It is a separate cell so that the loop bench
