@@ -18,15 +18,11 @@ rsn srcn inn 10k
 xlna inp inn outp outn vcm settle settleb ibias vdd 0 lna
 
 * dc hold across each pseudo-resistor
-* Newton cannot settle the nodes that only pseudo-resistors hold (about 1e-17 S at ss,
-* 0 C), so inductors tie the summing nodes to the outputs, the common-mode sense node to
-* both outputs and its reference copy to vcm at dc. They stay far above the
-* pseudo-resistors down to 1 uHz.
+* Newton cannot settle the summing nodes through the pseudo-resistors (about 1e-17 S
+* at ss, 0 C), so an inductor ties them to the outputs at dc. It stays far above the
+* pseudo-resistor down to 1 uHz.
 lholdp xlna.sumn outp 1e24
 lholdn xlna.sump outn 1e24
-lsensep xlna.xota.sense outp 1e24
-lsensen xlna.xota.sense outn 1e24
-lref xlna.xota.ref vcm 1e24
 
 * filter input: r1 to its virtual ground, c and wiring
 vfilt filt 0 {vdd/2}

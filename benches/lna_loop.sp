@@ -21,14 +21,10 @@ xnetn inn sump loadn settle settleb vdd 0 lna_network
 xota sump sumn corep coren vcm cmo cmg ibias vdd 0 lna_ota
 
 * dc hold across each pseudo-resistor
-* Newton cannot settle the nodes that only pseudo-resistors hold (about 1e-17 S at ss,
-* 0 C), so inductors tie the summing nodes to the outputs, the common-mode sense node to
-* both outputs and its reference copy to vcm at dc.
+* Newton cannot settle the summing nodes through the pseudo-resistors (about 1e-17 S
+* at ss, 0 C), so an inductor ties them to the outputs at dc.
 lholdp sumn loadp 1e24
 lholdn sump loadn 1e24
-lsensep xota.sense corep 1e24
-lsensen xota.sense coren 1e24
-lref xota.ref vcm 1e24
 
 * probes
 vprobep loadp corep dc 0 ac 0

@@ -20,7 +20,7 @@ xn1 foldn nref vss vss sg13_hv_nmos w=14u l=16u ng=14 as=8.4p ad=8.4p ps=29.2u p
 xn2 foldp nref vss vss sg13_hv_nmos w=14u l=16u ng=14 as=8.4p ad=8.4p ps=29.2u pd=29.2u
 
 * common-mode controlled sinks, 2.5 uA
-* l=12u keeps their gate load, and so the mirror pole, above the common-mode crossover
+* l=12u keeps their gate load, and so the mirror pole, well above the common-mode crossover
 xn3 foldn cmg vss vss sg13_hv_nmos w=5u l=12u ng=5 as=3p ad=3p ps=11.2u pd=11.2u
 xn4 foldp cmg vss vss sg13_hv_nmos w=5u l=12u ng=5 as=3p ad=3p ps=11.2u pd=11.2u
 
@@ -45,35 +45,31 @@ xn8 vbnc vbnc vss vss sg13_hv_nmos w=0.5u l=40u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 xn9 vbpc nref vss vss sg13_hv_nmos w=0.5u l=16u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 xp9 vbpc vbpc vdd vdd sg13_hv_pmos w=0.5u l=20u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 
-* common-mode sense
-* Capacitors average the outputs, so the sense stays linear over the whole swing and
-* loads the outputs with no resistance. Pseudo-resistors set the dc level of sense.
-* They are odd in voltage, so a large differential swing leaves no dc on sense.
-xcsp outp sense cap_cmim w=25.8u l=25.8u
-xcsn outn sense cap_cmim w=25.8u l=25.8u
-xrsp outp sense lna_ota_pseudo
-xrsn outn sense lna_ota_pseudo
+* common-mode sense, 0.25 uA a tail
+* Each output is compared with vcm by a pMOS pair whose sources are split by rhigh.
+* The pair stays linear while its current in the resistor is below its tail, which at
+* about 4.3 Mohm is about 1 V a side, so the sense covers the whole output swing.
+* l=8.4u trims the tails so the static common-mode error stays within 45 mV.
+xta1 sa1 ibias vdd vdd sg13_hv_pmos w=1u l=8.4u as=0.6p ad=0.6p ps=3.2u pd=3.2u
+xta2 sa2 ibias vdd vdd sg13_hv_pmos w=1u l=8.4u as=0.6p ad=0.6p ps=3.2u pd=3.2u
+xtb1 sb1 ibias vdd vdd sg13_hv_pmos w=1u l=8.4u as=0.6p ad=0.6p ps=3.2u pd=3.2u
+xtb2 sb2 ibias vdd vdd sg13_hv_pmos w=1u l=8.4u as=0.6p ad=0.6p ps=3.2u pd=3.2u
 
-* reference copy of the sense network on vcm
-* It sees the same capacitive division from a cold start, so the outputs come up at
-* vcm even though the pseudo-resistors take seconds to level sense.
-xcrp vcm ref cap_cmim w=25.8u l=25.8u
-xcrn vcm ref cap_cmim w=25.8u l=25.8u
-xrrp vcm ref lna_ota_pseudo
-xrrn vcm ref lna_ota_pseudo
-
-* sense pair, 1 uA tail
-* 1u/8u: low gm puts the common-mode crossover near 450 kHz, below the mirror pole
-xpc tailc ibias vdd vdd sg13_hv_pmos w=2u l=4u as=1.2p ad=1.2p ps=5.2u pd=5.2u
-xc1 dump sense tailc tailc sg13_hv_pmos w=1u l=8u as=0.6p ad=0.6p ps=3.2u pd=3.2u
-xc2 cm ref tailc tailc sg13_hv_pmos w=1u l=8u as=0.6p ad=0.6p ps=3.2u pd=3.2u
+* 8u/2u with wells on the sources: weak inversion keeps the gate-source drop low, so the
+* tails stay saturated up to about 2.1 V at ss, 3.0 V, 0 C
+xa1 dump outp sa1 sa1 sg13_hv_pmos w=8u l=2u as=4.8p ad=4.8p ps=17.2u pd=17.2u
+xa2 cm vcm sa2 sa2 sg13_hv_pmos w=8u l=2u as=4.8p ad=4.8p ps=17.2u pd=17.2u
+xb1 dump outn sb1 sb1 sg13_hv_pmos w=8u l=2u as=4.8p ad=4.8p ps=17.2u pd=17.2u
+xb2 cm vcm sb2 sb2 sg13_hv_pmos w=8u l=2u as=4.8p ad=4.8p ps=17.2u pd=17.2u
+xra sa1 sa2 vss rhigh w=0.5u l=146.4u b=9
+xrb sb1 sb2 vss rhigh w=0.5u l=146.4u b=9
 
 * mirror into the sinks, 1:5 through cm and cmg
-* xnd only copies the drain voltage of xnf, so the pair splits evenly at balance
+* xnd only copies the drain voltage of xnf, so both sides of each pair see alike
 xnf cm cm vss vss sg13_hv_nmos w=1u l=12u as=0.6p ad=0.6p ps=3.2u pd=3.2u
 xnd dump dump vss vss sg13_hv_nmos w=1u l=12u as=0.6p ad=0.6p ps=3.2u pd=3.2u
 
-* wire loads and bottom plates (about 20 fF a sense capacitor)
+* wire loads
 cw_tail tail vss 10f
 cw_foldp foldp vss 10f
 cw_foldn foldn vss 10f
@@ -83,17 +79,10 @@ cw_nref nref vss 5f
 cw_vbnc vbnc vss 5f
 cw_vbpc vbpc vss 5f
 cw_cm cm vss 5f
-cw_tailc tailc vss 5f
-cb_sense sense vss 45f
-cb_ref ref vss 45f
+cw_dump dump vss 5f
+cw_sa1 sa1 vss 5f
+cw_sa2 sa2 vss 5f
+cw_sb1 sb1 vss 5f
+cw_sb2 sb2 vss 5f
 .ends lna_ota
 
-* three back-to-back pairs, as across the feedback capacitors
-.subckt lna_ota_pseudo a b
-xr1a a m1 m1 m1 sg13_hv_pmos w=0.5u l=2u as=0.3p ad=0.3p ps=2.2u pd=2.2u
-xr1b r1 m1 m1 m1 sg13_hv_pmos w=0.5u l=2u as=0.3p ad=0.3p ps=2.2u pd=2.2u
-xr2a r1 m2 m2 m2 sg13_hv_pmos w=0.5u l=2u as=0.3p ad=0.3p ps=2.2u pd=2.2u
-xr2b r2 m2 m2 m2 sg13_hv_pmos w=0.5u l=2u as=0.3p ad=0.3p ps=2.2u pd=2.2u
-xr3a r2 m3 m3 m3 sg13_hv_pmos w=0.5u l=2u as=0.3p ad=0.3p ps=2.2u pd=2.2u
-xr3b b m3 m3 m3 sg13_hv_pmos w=0.5u l=2u as=0.3p ad=0.3p ps=2.2u pd=2.2u
-.ends lna_ota_pseudo
