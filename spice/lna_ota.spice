@@ -9,13 +9,17 @@ xpt tail ibias vdd vdd sg13_hv_pmos w=36u l=4u ng=4 as=21.6p ad=21.6p ps=73.2u p
 * input pair
 * 600u/0.6u: weak inversion for about 190 uS at 9 uA, and area for flicker noise
 * wells on vdd: the reverse body bias steepens the subthreshold slope
+* Mismatch of this pair sets the CMRR. Its worst of ten samples rises from 67 to 73 dB
+* at 400u/0.9u, with the same area and within 1 % of the loop gain, but the channel
+* bench then finds no operating point at tt.
 xp1 foldn inp tail vdd sg13_hv_pmos w=600u l=0.6u ng=60 as=360p ad=360p ps=1201.2u pd=1201.2u
 xp2 foldp inn tail vdd sg13_hv_pmos w=600u l=0.6u ng=60 as=360p ad=360p ps=1201.2u pd=1201.2u
 
 * fixed sinks, 7.5 uA
-* Sink noise is flicker and scales with I/L^2, so the sinks are long. 14u/16u runs
-* near 0.45 V of overdrive, which also halves their gm against the first cut.
-* Fingers of 1u match the reference diode, whose narrow width otherwise skews the ratio.
+* Sink noise is flicker and scales with I/L^2, so the sinks are long. In the channel's
+* noise run at tt each fixed sink gives 0.32 and each common-mode sink 0.23 of an input
+* device's noise voltage, 16 % of the pair's power together, with 200 mV of Vds - Vdsat
+* at ss, 0 C. Fingers of 1u match the reference diode, whose narrow width skews the ratio.
 xn1 foldn nref vss vss sg13_hv_nmos w=14u l=16u ng=14 as=8.4p ad=8.4p ps=29.2u pd=29.2u
 xn2 foldp nref vss vss sg13_hv_nmos w=14u l=16u ng=14 as=8.4p ad=8.4p ps=29.2u pd=29.2u
 
@@ -55,8 +59,8 @@ xta2 sa2 ibias vdd vdd sg13_hv_pmos w=1u l=8.4u as=0.6p ad=0.6p ps=3.2u pd=3.2u
 xtb1 sb1 ibias vdd vdd sg13_hv_pmos w=1u l=8.4u as=0.6p ad=0.6p ps=3.2u pd=3.2u
 xtb2 sb2 ibias vdd vdd sg13_hv_pmos w=1u l=8.4u as=0.6p ad=0.6p ps=3.2u pd=3.2u
 
-* 8u/2u with wells on the sources: weak inversion keeps the gate-source drop low, so the
-* tails stay saturated up to about 2.1 V at ss, 3.0 V, 0 C
+* 8u/2u with wells on the sources: weak inversion keeps the gate-source drop low, which
+* sets the top of the sensed range at ss, 3.0 V, 0 C
 xa1 dump outp sa1 sa1 sg13_hv_pmos w=8u l=2u as=4.8p ad=4.8p ps=17.2u pd=17.2u
 xa2 cm vcm sa2 sa2 sg13_hv_pmos w=8u l=2u as=4.8p ad=4.8p ps=17.2u pd=17.2u
 xb1 dump outn sb1 sb1 sg13_hv_pmos w=8u l=2u as=4.8p ad=4.8p ps=17.2u pd=17.2u
