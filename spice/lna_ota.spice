@@ -1,11 +1,4 @@
-.subckt lna_ota inp inn outp outn vcm ibias vdd vss
-xcore inp inn outp outn cmfb ibias vdd vss lna_ota_core
-xcmfb outp outn vcm cmfb ibias vdd vss lna_ota_cmfb
-.ends lna_ota
-
-* The common-mode sense is a separate cell so that the loop bench can break the
-* output node ahead of it and see both loops at one point.
-.subckt lna_ota_core inp inn outp outn cmfb ibias vdd vss
+.subckt lna_ota inp inn outp outn vcm cm cmg ibias vdd vss
 
 * bias input, 2 uA
 xpb ibias ibias vdd vdd sg13_hv_pmos w=4u l=4u as=2.4p ad=2.4p ps=9.2u pd=9.2u
@@ -16,17 +9,24 @@ xpt tail ibias vdd vdd sg13_hv_pmos w=36u l=4u ng=4 as=21.6p ad=21.6p ps=73.2u p
 * input pair
 * 600u/0.6u: weak inversion for about 190 uS at 9 uA, and area for flicker noise
 * wells on vdd: the reverse body bias steepens the subthreshold slope
+* Mismatch of this pair sets the CMRR. Its worst of ten samples rises from 67 to 73 dB
+* at 400u/0.9u, with the same area and within 1 % of the loop gain, but the channel
+* bench then finds no operating point at tt.
 xp1 foldn inp tail vdd sg13_hv_pmos w=600u l=0.6u ng=60 as=360p ad=360p ps=1201.2u pd=1201.2u
 xp2 foldp inn tail vdd sg13_hv_pmos w=600u l=0.6u ng=60 as=360p ad=360p ps=1201.2u pd=1201.2u
 
-* fixed sinks, 8 uA
-* 14u/8u: low gm keeps their noise a few percent of the pair's
-xn1 foldn nref vss vss sg13_hv_nmos w=14u l=8u ng=2 as=8.4p ad=8.4p ps=29.2u pd=29.2u
-xn2 foldp nref vss vss sg13_hv_nmos w=14u l=8u ng=2 as=8.4p ad=8.4p ps=29.2u pd=29.2u
+* fixed sinks, 7.5 uA
+* Sink noise is flicker and scales with I/L^2, so the sinks are long. In the channel's
+* noise run at tt each fixed sink gives 0.32 and each common-mode sink 0.23 of an input
+* device's noise voltage, 16 % of the pair's power together, with 200 mV of Vds - Vdsat
+* at ss, 0 C. Fingers of 1u match the reference diode, whose narrow width skews the ratio.
+xn1 foldn nref vss vss sg13_hv_nmos w=14u l=16u ng=14 as=8.4p ad=8.4p ps=29.2u pd=29.2u
+xn2 foldp nref vss vss sg13_hv_nmos w=14u l=16u ng=14 as=8.4p ad=8.4p ps=29.2u pd=29.2u
 
-* common-mode controlled sinks, 2 uA
-xn3 foldn cmfb vss vss sg13_hv_nmos w=4u l=2u as=2.4p ad=2.4p ps=9.2u pd=9.2u
-xn4 foldp cmfb vss vss sg13_hv_nmos w=4u l=2u as=2.4p ad=2.4p ps=9.2u pd=9.2u
+* common-mode controlled sinks, 2.5 uA
+* l=12u keeps their gate load, and so the mirror pole, well above the common-mode crossover
+xn3 foldn cmg vss vss sg13_hv_nmos w=5u l=12u ng=5 as=3p ad=3p ps=11.2u pd=11.2u
+xn4 foldp cmg vss vss sg13_hv_nmos w=5u l=12u ng=5 as=3p ad=3p ps=11.2u pd=11.2u
 
 * cascodes
 xn5 outn vbnc foldn vss sg13_hv_nmos w=4u l=1u as=2.4p ad=2.4p ps=9.2u pd=9.2u
@@ -40,14 +40,38 @@ xp4 topp ibias vdd vdd sg13_hv_pmos w=2u l=4u as=1.2p ad=1.2p ps=5.2u pd=5.2u
 
 * sink reference, 0.5 uA
 xp7 nref ibias vdd vdd sg13_hv_pmos w=1u l=4u as=0.6p ad=0.6p ps=3.2u pd=3.2u
-xn7 nref nref vss vss sg13_hv_nmos w=1u l=8u as=0.6p ad=0.6p ps=3.2u pd=3.2u
+xn7 nref nref vss vss sg13_hv_nmos w=1u l=16u as=0.6p ad=0.6p ps=3.2u pd=3.2u
 
 * cascode bias, 0.25 uA each
-* long diodes set about 0.3 V across the sinks and the output sources
+* xn8 sets about 0.55 V across the sinks at ss, 0 C
 xp8 vbnc ibias vdd vdd sg13_hv_pmos w=0.5u l=4u as=0.3p ad=0.3p ps=2.2u pd=2.2u
-xn8 vbnc vbnc vss vss sg13_hv_nmos w=0.5u l=20u as=0.3p ad=0.3p ps=2.2u pd=2.2u
-xn9 vbpc nref vss vss sg13_hv_nmos w=0.5u l=8u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+xn8 vbnc vbnc vss vss sg13_hv_nmos w=0.5u l=40u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+xn9 vbpc nref vss vss sg13_hv_nmos w=0.5u l=16u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 xp9 vbpc vbpc vdd vdd sg13_hv_pmos w=0.5u l=20u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+
+* common-mode sense, 0.25 uA a tail
+* Each output is compared with vcm by a pMOS pair whose sources are split by rhigh.
+* The pair stays linear while its current in the resistor is below its tail, which at
+* about 4.3 Mohm is about 1 V a side, so the sense covers the whole output swing.
+* l=8.4u trims the tails so the static common-mode error stays within 45 mV.
+xta1 sa1 ibias vdd vdd sg13_hv_pmos w=1u l=8.4u as=0.6p ad=0.6p ps=3.2u pd=3.2u
+xta2 sa2 ibias vdd vdd sg13_hv_pmos w=1u l=8.4u as=0.6p ad=0.6p ps=3.2u pd=3.2u
+xtb1 sb1 ibias vdd vdd sg13_hv_pmos w=1u l=8.4u as=0.6p ad=0.6p ps=3.2u pd=3.2u
+xtb2 sb2 ibias vdd vdd sg13_hv_pmos w=1u l=8.4u as=0.6p ad=0.6p ps=3.2u pd=3.2u
+
+* 8u/2u with wells on the sources: weak inversion keeps the gate-source drop low, which
+* sets the top of the sensed range at ss, 3.0 V, 0 C
+xa1 dump outp sa1 sa1 sg13_hv_pmos w=8u l=2u as=4.8p ad=4.8p ps=17.2u pd=17.2u
+xa2 cm vcm sa2 sa2 sg13_hv_pmos w=8u l=2u as=4.8p ad=4.8p ps=17.2u pd=17.2u
+xb1 dump outn sb1 sb1 sg13_hv_pmos w=8u l=2u as=4.8p ad=4.8p ps=17.2u pd=17.2u
+xb2 cm vcm sb2 sb2 sg13_hv_pmos w=8u l=2u as=4.8p ad=4.8p ps=17.2u pd=17.2u
+xra sa1 sa2 vss rhigh w=0.5u l=146.4u b=9
+xrb sb1 sb2 vss rhigh w=0.5u l=146.4u b=9
+
+* mirror into the sinks, 1:5 through cm and cmg
+* xnd only copies the drain voltage of xnf, so both sides of each pair see alike
+xnf cm cm vss vss sg13_hv_nmos w=1u l=12u as=0.6p ad=0.6p ps=3.2u pd=3.2u
+xnd dump dump vss vss sg13_hv_nmos w=1u l=12u as=0.6p ad=0.6p ps=3.2u pd=3.2u
 
 * wire loads
 cw_tail tail vss 10f
@@ -58,26 +82,11 @@ cw_outn outn vss 10f
 cw_nref nref vss 5f
 cw_vbnc vbnc vss 5f
 cw_vbpc vbpc vss 5f
-.ends lna_ota_core
+cw_cm cm vss 5f
+cw_dump dump vss 5f
+cw_sa1 sa1 vss 5f
+cw_sa2 sa2 vss 5f
+cw_sb1 sb1 vss 5f
+cw_sb2 sb2 vss 5f
+.ends lna_ota
 
-.subckt lna_ota_cmfb outp outn vcm cmfb ibias vdd vss
-
-* tails, 0.5 uA each
-xpt1 tail1 ibias vdd vdd sg13_hv_pmos w=1u l=4u as=0.6p ad=0.6p ps=3.2u pd=3.2u
-xpt2 tail2 ibias vdd vdd sg13_hv_pmos w=1u l=4u as=0.6p ad=0.6p ps=3.2u pd=3.2u
-
-* sense pairs
-* 2u/4u: low gm keeps the common-mode crossover below the mirror pole
-xc1 vss outp tail1 tail1 sg13_hv_pmos w=2u l=4u as=1.2p ad=1.2p ps=5.2u pd=5.2u
-xc2 cmfb vcm tail1 tail1 sg13_hv_pmos w=2u l=4u as=1.2p ad=1.2p ps=5.2u pd=5.2u
-xc3 vss outn tail2 tail2 sg13_hv_pmos w=2u l=4u as=1.2p ad=1.2p ps=5.2u pd=5.2u
-xc4 cmfb vcm tail2 tail2 sg13_hv_pmos w=2u l=4u as=1.2p ad=1.2p ps=5.2u pd=5.2u
-
-* mirror into the sinks, 1:4
-xnf cmfb cmfb vss vss sg13_hv_nmos w=1u l=2u as=0.6p ad=0.6p ps=3.2u pd=3.2u
-
-* wire loads
-cw_cmfb cmfb vss 10f
-cw_tail1 tail1 vss 5f
-cw_tail2 tail2 vss 5f
-.ends lna_ota_cmfb
