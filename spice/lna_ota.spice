@@ -7,13 +7,12 @@ xpb ibias ibias vdd vdd sg13_hv_pmos w=4u l=4u as=2.4p ad=2.4p ps=9.2u pd=9.2u
 xpt tail ibias vdd vdd sg13_hv_pmos w=36u l=4u ng=4 as=21.6p ad=21.6p ps=73.2u pd=73.2u
 
 * input pair
-* 600u/0.6u: weak inversion for about 190 uS at 9 uA, and area for flicker noise
+* 400u/0.9u: weak inversion at 9 uA, and area for flicker noise
 * wells on vdd: the reverse body bias steepens the subthreshold slope
-* Mismatch of this pair sets the CMRR. Its worst of ten samples rises from 67 to 73 dB
-* at 400u/0.9u, with the same area and within 1 % of the loop gain, but the channel
-* bench then finds no operating point at tt.
-xp1 foldn inp tail vdd sg13_hv_pmos w=600u l=0.6u ng=60 as=360p ad=360p ps=1201.2u pd=1201.2u
-xp2 foldp inn tail vdd sg13_hv_pmos w=600u l=0.6u ng=60 as=360p ad=360p ps=1201.2u pd=1201.2u
+* Mismatch of this pair sets the CMRR. At 600u/0.6u, the same area, the worst of ten
+* samples was 67 dB against 73 dB here.
+xp1 foldn inp tail vdd sg13_hv_pmos w=400u l=0.9u ng=40 as=240p ad=240p ps=801.2u pd=801.2u
+xp2 foldp inn tail vdd sg13_hv_pmos w=400u l=0.9u ng=40 as=240p ad=240p ps=801.2u pd=801.2u
 
 * fixed sinks, 7.5 uA
 * Sink noise is flicker and scales with I/L^2, so the sinks are long. In the channel's

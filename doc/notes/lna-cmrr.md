@@ -31,10 +31,12 @@ With the pair alone mismatched, seed 6 gives 67.1 dB at 600u/0.6u, 71.5 dB at 60
 main term. A longer pair at a higher inversion level helps, and the mechanism was not isolated
 further.
 
-## Status
+## Fix
 
-At 400u/0.9u (same area, loop gain 29.2 against 29.4 at ff) all ten samples pass, 72.6 to
-103.0 dB. With that pair the channel bench's small-signal operating point fails at tt
-(transient operating point, time step too small at node iref), the fragile dc solution of the
-whole channel described in the note on its operating point. The pair therefore stays at 600u/0.6u,
-where the ten samples give 66.7 to 92.9 dB and two stay below 70 dB.
+The pair is 400u/0.9u, the same area, with a loop gain of 29.2 against 29.4 at ff. With the
+held-ramp node sets of the first channel bench this pair left the small-signal operating point
+of the channel unsolved at tt (time step too small at node iref). Once the channel's operating
+point was solved directly (see the note on it), the channel bench converged at tt, ss and ff,
+and the cmrr bench gave 71.2 to 103.0 dB over ten samples at tt with the extracted op-amp
+(`signoff sim signoff/mairo.toml cmrr --corner tt --samples 10`), every sample above 70 dB.
+The project aims at 80 dB, and the worst sample is still below it.
