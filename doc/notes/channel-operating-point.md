@@ -2,18 +2,31 @@
 
 ngspice found no DC operating point for the whole channel. Gmin and source stepping failed,
 and the transient fallback landed on a state that is not a DC solution (vcm at 1.50 V, the
-filter outputs near 0.76 V).
+filter outputs near 0.76 V). The first fix, node sets from a ramp with the code held, still
+needed the transient fallback at ss, and at 0 C crossings and one mismatch sample the held
+ramp itself stalled. From those node sets at ss the fallback once ended with the outputs at
+0.49 V.
 
 ## Cause
 
 The summing nodes of the input amplifier are held at DC only by the pseudo-resistors (about
 1e-17 S at ss and 0 C, estimated from the high-pass corner), which Newton's iteration cannot
-settle from a cold start. Each block on its own converged with its own bench.
+settle from a cold start. The inner nodes of the pseudo-resistor chains and the legs of cal
+that calibration switches off are held only by leakage, and source stepping stopped at node
+iref.
 
 ## Fix
 
-Nothing in the circuit was changed for it. The channel bench starts from a supply ramp with
-uic, as the chip does. The .ac and .noise runs first ramp the channel with the found code
-held and settle closed, write the state with wrnodev, and take it as node sets. At ss that
-still needs ngspice's transient continuation, so the bench accepts it there and checks that
-the output common mode is within 0.2 V of vdd/2 before it uses the result.
+The small-signal decks of the channel and cmrr benches tie each summing node to the output
+that its pseudo-resistor returns to with a 1e24 H inductor, which fixes it where the
+pseudo-resistor holds it at DC and is open at every frequency analysed, and give every node
+1e16 ohm to ground (rshunt). The operating point is then found by Newton's iteration with
+dynamic gmin stepping at tt, ss and ff, and no transient fallback is accepted. A higher shunt
+(1e17 ohm) did not converge at ss. The held ramp is no longer run.
+
+The shunt pulls the inner nodes of the pseudo-resistor chains about 0.5 V below the output at
+ss and 0 C, which raises the integrated input noise there. On the first-cut blocks (schematic)
+the channel bench read 4.41 uVrms at tt and 4.28 at ss with the node sets, and 4.49 and 4.35
+with the shunt, and 4.79 at ff either way. The channel bench checks that the operating
+point's outputs lie within 20 mV differential and 50 mV common mode of their mean over the last
+two periods of the tone transient, and fails otherwise.
