@@ -24,21 +24,12 @@ more than 0.1 V from vcm.
 
 ## The channel and cmrr
 
-With the extracted op-amp the channel bench failed at ss: its small-signal deck starts from
-the node sets of the held transient, Newton's iteration still failed, and the 10 us fallback
-ended with the output common mode at 0.639 V (the check wants 1.5 V within 0.2 V). On the
-schematic the same fallback had happened to land near the right point. In cmrr (tt, mismatch
-sample 1) the 10 us fallback ended at 1.503 V against vcm at 1.65 V, inside the bench's check
-but not settled.
-
-The fallback is now lengthened to 2 ms in both decks. Its step had to differ, because each
-deck stopped with "timestep too small" at the other's step (seen on copies of the two decks and
-in a cmrr run):
-
-| Deck | Case | Step 1 us | Step 5 us | Step 10 us |
-|---|---|---|---|---|
-| channel small signal | ss | timestep too small | not run | 1.502 V, right |
-| cmrr rejection | tt, sample 1 | 1.648 V, right | timestep too small | timestep too small |
-
-So channel uses `optran 1 1 1 10u 2m 0` and cmrr `optran 1 1 1 1u 2m 0`. Both remain fragile,
-and the lasting fix is a dc operating point that Newton's iteration finds, which is open.
+With the extracted op-amp the channel bench failed at ss while its small-signal deck started
+from the node sets of the held ramp: Newton's iteration failed, and the 10 us fallback ended
+with the output common mode at 0.639 V. In cmrr (tt, mismatch sample 1) the fallback ended at
+1.503 V against vcm at 1.65 V. A lengthened fallback (`optran`) was tried in both decks and
+needed a different step in each. The channel and cmrr decks instead solve their operating
+point directly with the DC aids described in the note on the channel's operating point, and
+converge at tt, ss and ff and in ten cmrr samples with the extracted op-amp, with no transient
+fallback. The op-amp's own noise bench keeps the lengthened fallback, because the same shunt
+did not bring Newton's iteration to the op-amp alone at tt and ss.
