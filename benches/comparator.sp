@@ -5,21 +5,27 @@
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
 ven en 0 {vdd}
-ib ibias 0 1u
+
+* bias sunk through an nmos mirror as in cal; an ideal source straight into the pmos
+* diode stopped some mismatch samples at strobe edges with 'timestep too small' at ibias
+ib 0 nbias 1u
+xnd nbias nbias 0 0 sg13_hv_nmos w=2u l=4u as=1.2p ad=1.2p ps=5.2u pd=5.2u
+xns ibias nbias 0 0 sg13_hv_nmos w=2u l=4u as=1.2p ad=1.2p ps=5.2u pd=5.2u
 
 * reference side: rext 1 Mohm with 20 pF of pad and package, half-lsb segment
 vref ref 0 1.0
 rext ref pad 1meg
 cpad pad 0 20p
-xrhalf pad inp 0 rhigh w=0.5u l=1.831u b=0
+xrhalf pad inp 0 rhigh w=0.5u l=1.9857u b=0
 
 * replica side: the bank itself at code 21 plus 0.3 pF, driven from its far end
-vrep rep 0 pwl(0 1.020 25u 1.020 25.01u 0.980 45u 0.980 45.01u 1.005 845u 0.995)
-xbank inn rep vdd 0 vdd 0 vdd 0 0 vdd 0 vdd 0 vdd vdd 0 rbank
+* 20 mV either side for two strobes each, then a ramp through the trip point
+vrep rep 0 pwl(0 1.020 20.5u 1.020 20.51u 0.980 45u 0.980 45.01u 1.012 845u 0.988)
+xbank inn rep 0 vdd 0 vdd 0 vdd vdd 0 vdd 0 vdd 0 vdd 0 rbank
 crep inn 0 0.3p
 
-* strobe from a 3.3 V gate, 20 us period
-vstrobe strobe_source 0 pulse(0 {vdd} 10u 10n 10n 10u 20u)
+* strobe from a 3.3 V gate, 10 us period
+vstrobe strobe_source 0 pulse(0 {vdd} 5u 10n 10n 5u 10u)
 rstrobe strobe_source strobe 1k
 
 xcmp inp inn strobe en ibias out vdd 0 comparator
@@ -29,17 +35,18 @@ xmpl outl out vddd vddd sg13_hv_pmos w=1u l=0.4u as=0.6p ad=0.6p ps=3.2u pd=3.2u
 xmnl outl out 0 0 sg13_hv_nmos w=0.5u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 
 .tran 20n 850u
-.save v(inp) v(inn) v(out) v(strobe) v(vdd) i(vdd)
+.save v(inp) v(inn) v(out) v(strobe) v(vdd) i(vdd) v(xcmp.pa) v(xcmp.pb)
 
 .control
 run
 let diff = v(inp) - v(inn)
+let preamp = v(xcmp.pb) - v(xcmp.pa)
 let half = 0.5 * v(vdd)[0]
 
-* kickback at the first four strobe edges
+* kickback at both edges of a strobe on either side of the trip
 let kick = 0
 let bad = 0
-foreach edge 10 20 30 40
+foreach edge 5 10 35 40
   let t0 = ($edge - 0.05) * 1e-6
   let t1 = $edge * 1e-6
   let t2 = ($edge + 2) * 1e-6
@@ -70,7 +77,7 @@ let d1 = -1e9
 meas tran d0 find v(out) at=19.9u
 meas tran d1 find v(out) at=39.9u
 let delay = 1
-meas tran delay trig v(strobe) val=$&half rise=2 targ v(out) val=$&half rise=1
+meas tran delay trig v(strobe) val=$&half rise=3 targ v(out) val=$&half rise=1
 if (d0 < -1e8) | (d1 < -1e8)
   let bad = bad + 1
 end
@@ -81,15 +88,15 @@ if d1 < half
   let errors = errors + 1
 end
 
-* trip point from the slow ramp, one strobe every 20 us
+* trip point from the slow ramp, one strobe every 10 us, 0.3 mV apart
 * near the trip the decisions can dither by the simulator's tolerance, so the
 * trip is the middle of the band between the highest 0 and the lowest 1
-let k = 2
+let k = 5
 let high0 = -1
 let low1 = 1
-while k < 42
-  let ts = (20 * k + 10) * 1e-6
-  let te = (20 * k + 19.9) * 1e-6
+while k < 84
+  let ts = (10 * k + 5) * 1e-6
+  let te = (10 * k + 9.9) * 1e-6
   let dk = -1e9
   let ok = -1e9
   meas tran dk find diff at=$&ts
@@ -118,11 +125,25 @@ if bad > 0
   let trip = 999
 end
 
+* preamplifier gain from two points of the ramp about 2.4 mV either side of zero, latch in reset
+let in1 = -1e9
+let in2 = -1e9
+let out1 = -1e9
+let out2 = -1e9
+meas tran in1 find diff at=364.9u
+meas tran in2 find diff at=524.9u
+meas tran out1 find preamp at=364.9u
+meas tran out2 find preamp at=524.9u
+let gain = 0
+if (in1 > -1e8) & (in2 > -1e8) & (out1 > -1e8) & (out2 > -1e8)
+  let gain = (out2 - out1) / (in2 - in1)
+end
+
 let decision_ns = 1e9 * delay
 let kickback_mv = 1000 * kick
 let trip_mv = 1000 * trip
 let idd = 1e9
-meas tran idd avg i(vdd) from=32u to=39u
+meas tran idd avg i(vdd) from=36u to=39.9u
 let idd_ua = -1e6 * idd
 echo "kickback_mv = $&kickback_mv"
 echo "trip_mv = $&trip_mv"
@@ -131,5 +152,6 @@ echo "trip_spread_mv = $&spread_mv"
 echo "decision_ns = $&decision_ns"
 echo "decision_errors = $&errors"
 echo "idd_ua = $&idd_ua"
+echo "preamp_gain = $&gain"
 .endc
 .end
