@@ -43,7 +43,7 @@ xns icmp nbias vss vss sg13_hv_nmos w=2u l=4u as=1.2p ad=1.2p ps=5.2u pd=5.2u
 
 * replica bank and half-lsb segment, same width as the bank so it tracks the sheet
 xrep rep vss code5 code4 code3 code2 code1 code0 codeb5 codeb4 codeb3 codeb2 codeb1 codeb0 vdd vss rbank
-xrhalf refs rext vss rhigh w=0.5u l=1.831u b=0
+xrhalf refs rext vss rhigh w=0.5u l=1.9857u b=0
 
 * comparator, refs against rep
 xcmp refs rep strobe_hv en icmp decision vdd vss comparator

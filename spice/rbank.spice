@@ -1,17 +1,19 @@
 .subckt rbank a b code5 code4 code3 code2 code1 code0 codeb5 codeb4 codeb3 codeb2 codeb1 codeb0 vdd vss
 + scale=1
 
-* base, 0.73 Mohm
+* base, 0.705 Mohm
+* with 63 lsb the bank spans 0.705 to 1.556 Mohm of typical sheet, so a reference 3 % off
+* 1 Mohm still lands inside the code range at sheet factors from 0.68 to 1.33
 * lengths take off the 0.32 kohm of heads, at 3.2381 kohm/um for w = 0.5u
-xrbase a n5 vss rhigh w=0.5u l={(730e3*scale-320)/3.2381e9} b=0
+xrbase a n5 vss rhigh w=0.5u l={(705e3*scale-320)/3.2381e9} b=0
 
-* binary segments, lsb 12.5 kohm, inserted while the bit is high
-xr5 n5 n4 vss rhigh w=0.5u l={(400e3*scale-320)/3.2381e9} b=0
-xr4 n4 n3 vss rhigh w=0.5u l={(200e3*scale-320)/3.2381e9} b=0
-xr3 n3 n2 vss rhigh w=0.5u l={(100e3*scale-320)/3.2381e9} b=0
-xr2 n2 n1 vss rhigh w=0.5u l={(50e3*scale-320)/3.2381e9} b=0
-xr1 n1 n0 vss rhigh w=0.5u l={(25e3*scale-320)/3.2381e9} b=0
-xr0 n0 b vss rhigh w=0.5u l={(12.5e3*scale-320)/3.2381e9} b=0
+* binary segments, lsb 13.5 kohm, inserted while the bit is high
+xr5 n5 n4 vss rhigh w=0.5u l={(432e3*scale-320)/3.2381e9} b=0
+xr4 n4 n3 vss rhigh w=0.5u l={(216e3*scale-320)/3.2381e9} b=0
+xr3 n3 n2 vss rhigh w=0.5u l={(108e3*scale-320)/3.2381e9} b=0
+xr2 n2 n1 vss rhigh w=0.5u l={(54e3*scale-320)/3.2381e9} b=0
+xr1 n1 n0 vss rhigh w=0.5u l={(27e3*scale-320)/3.2381e9} b=0
+xr0 n0 b vss rhigh w=0.5u l={(13.5e3*scale-320)/3.2381e9} b=0
 
 * shorting gates, on while the bit is low
 * 8u/0.45u with 16u/0.4u stays near 0.6 kohm at ss, 3.0 V, 0 C and 1.5 V of signal,
