@@ -13,10 +13,17 @@
 
 .param ramp=20u stop=1.2m
 
-* supplies and reference, logic supply first
-vddd vddd 0 pwl(0 0 10u {vddd})
-vdd vdd 0 pwl(0 0 10u 0 {10u + ramp} {vdd})
-iref vdd iref pwl(0 0 10u 0 {10u + ramp} 1u)
+* supply order: 0 logic supply first, 1 analog supply first, 2 both together
+.param order=0
+.param vdd_start={order == 1 ? 10n : 10u}
+.param vdd_end={order == 1 ? ramp : 10u + ramp}
+.param vddd_start={order == 1 ? ramp : (order == 2 ? 10u : 10n)}
+.param vddd_end={order == 0 ? 10u : 10u + ramp}
+
+* supplies and reference, both up by 10 us plus the ramp
+vddd vddd 0 pwl(0 0 {vddd_start} 0 {vddd_end} {vddd})
+vdd vdd 0 pwl(0 0 {vdd_start} 0 {vdd_end} {vdd})
+iref vdd iref pwl(0 0 {vdd_start} 0 {vdd_end} 1u)
 
 * off-chip reference resistor, pad and package
 rext rext 0 1meg

@@ -7,11 +7,20 @@
 .include ../spice/cal_ctrl.spice
 
 .param period=10u
+.param rref=1meg
+.csparam rref={rref}
 
-* supplies from a ramp, logic supply first
-vddd vddd 0 pwl(0 0 10u {vddd})
-vdd vdd 0 pwl(0 0 10u 0 30u {vdd})
-iref vdd iref pwl(0 0 10u 0 30u 1u)
+* supply order: 0 logic supply first, 1 analog supply first, 2 both together
+.param order=0
+.param vdd_start={order == 1 ? 10n : 10u}
+.param vdd_end={order == 1 ? 20u : 30u}
+.param vddd_start={order == 1 ? 20u : (order == 2 ? 10u : 10n)}
+.param vddd_end={order == 0 ? 10u : 30u}
+
+* supplies from a ramp, both up by 30 us
+vddd vddd 0 pwl(0 0 {vddd_start} 0 {vddd_end} {vddd})
+vdd vdd 0 pwl(0 0 {vdd_start} 0 {vdd_end} {vdd})
+iref vdd iref pwl(0 0 {vdd_start} 0 {vdd_end} 1u)
 xbias iref ib_lna ib_flt1 ib_flt2 ib_cal vcm vdd 0 bias
 
 * the other blocks' bias diodes
@@ -21,7 +30,7 @@ rflt2 vdd ib_flt2 1meg
 cvcm vcm 0 0.2p
 
 * off-chip reference with pad, package and trace, 20 pF at most
-rext rext 0 1meg
+rext rext 0 {rref}
 cext rext 0 20p
 
 * clock and reset through their pads
@@ -58,7 +67,6 @@ save v(xcal.rep) @n.xcal.xrep.xrbase.nr1[ibody] v(code_lv5) v(code_lv4) v(code_l
 run
 
 * replica resistance at each trial and in the hold cycles
-let rref = 1e6
 meas tran vddd_level find v(vddd) at=100u
 let half = vddd_level / 2
 let sum_c = 0
