@@ -1,9 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation, and the faults found are kept
-below with the test or run that covers each. Rows whose covering part is not built yet name that part,
-and the part stands in ``signoff/pending``.
+The plan was reviewed before design work by reading and hand calculation (items 1 to 8), the plan for
+corners, layout, model, controller and faults again after the first cut (items 9 to 13), and the first
+cut was then run outside CI at other clocks, references, supply orders, crossings and mismatch samples
+(items 14 to 22). Each fault is kept below with the test or run that covers it. Rows whose covering
+part is not built yet name that part, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -82,3 +84,111 @@ and the part stands in ``signoff/pending``.
        code found to the nearest code there. With the controller rebuilt for an eight-cycle wait, the
        same bench (``signoff sim``, schematic, no mismatch) ended one code low at tt and ss (21 and 1
        against 22 and 2), so that row fails on the old sequence.
+   * - 9
+     - A circuit fault aimed at a model row cannot fail it, because the model refits from the faulty
+       blocks, and a slip in the drawn op-amp's schematic reaches LVS only once the op-amp has its
+       layout key.
+     - Breaks the fault checks
+     - Circuit faults go in schematic blocks, and a project row will hold the model's gain to 31 to
+       33 dB.
+     - The circuit fault of ``signoff/mairo.toml`` swaps the gates of the comparator's preamplifier
+       pair and fails ``trim_rounding``. The model, its gain row and the fault that must move it are not
+       built yet and stand in ``signoff/pending``.
+   * - 10
+     - The filter op-amp has a second operating point with its outputs near a rail when its input common
+       mode follows its output common mode, and the only start-up bench brought vddd up first.
+     - Can stall the channel
+     - A 1 uA bleed on each output pulls the outputs down when the input pair starves. Start-up from
+       every supply order.
+     - Bench ``opamp_rail`` forces the outputs to either rail and to opposite rails, in the filter and
+       as a differential follower (row ``opamp_rail``, within 20 mV of vcm at every corner). Rows
+       ``startup``, ``startup_analog_first`` and ``startup_supplies_together`` at every corner.
+   * - 11
+     - At 40 mVpp the third harmonic lies below the transient's accuracy floor, so a cubic fit from
+       three amplitudes returns the floor.
+     - Wrong linearity records
+     - Distortion transients at a tight reltol and fixed step, a linear stand-in for the floor, and
+       only points 20 dB above it fitted.
+     - Not built yet; listed with the model in ``signoff/pending``.
+   * - 12
+     - Metal1 to Metal3 cannot reach a cap_cmim, whose plates are on Metal5 and TopMetal1, and the
+       Miller capacitors' plates carry the outputs over whatever runs beneath.
+     - Breaks LVS, couples output to input
+     - Plates reached through the kit's via_stack, and nothing routed under a Miller capacitor.
+     - DRC, LVS and extraction of ``filter_opamp`` in ``signoff/filter_opamp.toml``. Bench
+       ``filter_loop`` runs on the extracted cell.
+   * - 13
+     - ``signoff sim`` accepts only corners that its configuration defines, and corners added in
+       ``signoff/`` would run whole in CI.
+     - Breaks CI or hides the crossings
+     - ``sweeps/corners.toml``, written by ``sweeps/corners.py``, includes ``signoff/mairo.toml`` and
+       adds the corners.
+     - ``make corners`` records every result, misses too, in ``sweeps/channel.md``,
+       ``sweeps/crossings.md`` and ``sweeps/mismatch.md``.
+   * - 14
+     - Comparator offset. In 100 samples of trim at tt the worst error was 2.05 % and 36 samples
+       missed the nearest code, because the preamplifier's gain was about 5 and the pMOS latch's
+       offset was not divided down.
+     - Thins the trim margin
+     - A weak-inversion preamplifier pair into 2 Mohm loads (gain above 10 at every corner) ahead of
+       an nMOS-input latch biased near its threshold.
+     - Row ``preamp_gain`` at every corner and row ``comparator_offset`` (3 sigma of 30 samples at
+       tt, at most 6 mV). ``make corners`` runs trim with 100 samples at tt and 30 at ss and ff.
+   * - 15
+     - Trim range. The search ended at codes 2 and 59 at ss and ff, so a reference 3 % off nominal
+       landed on code 0 or 63.
+     - Breaks trim for a real resistor
+     - Bank base 0.705 Mohm and LSB 13.5 kohm, half-LSB segment 6.75 kohm.
+     - Rows ``trim_low_reference`` and ``trim_high_reference`` (0.97 and 1.03 Mohm) at every corner.
+   * - 16
+     - Supply order. With both supplies ramped together the trim bench and the channel's ramp stopped
+       at node iref while the level shifters' outputs were undefined.
+     - Stalls start-up
+     - Each level shifter has a keeper on the vdd side that holds its output low while its input is
+       low, with or without vddd.
+     - Rows ``trim_analog_first``, ``trim_supplies_together``, ``startup_analog_first`` and
+       ``startup_supplies_together`` at every corner, besides ``trim`` and ``startup`` with vddd first.
+   * - 17
+     - The channel's small-signal operating point failed at cold crossings and a mismatch sample, and
+       the transient fallback once landed in a false state.
+     - Leaves noise and gain unmeasured
+     - The small-signal decks tie each summing node to its output with a 1e24 H inductor and shunt every
+       node with 1e16 ohm, and accept no transient fallback. The shunt's noise is stated in the
+       channel bench and in the note on the channel's operating point.
+     - Bench ``channel`` fails when its operating point lies more than 20 mV differential or 50 mV
+       common mode from the outputs' mean over the tone's last periods. ``make corners`` and its
+       crossing runs.
+   * - 18
+     - The filter op-amp's second operating point (item 10).
+     - Can stall the channel
+     - The output bleed of item 10, in the schematic before drawing.
+     - Row ``opamp_rail``.
+   * - 19
+     - The input amplifier's common-mode sense was linear to about 0.2 V a side, so at 150 mVpp the
+       output common mode fell by 0.27 V and THD reached -60 dB near 128 mVpp at ss.
+     - Narrows the artifact range
+     - Each output is compared with vcm by a pMOS pair degenerated by about 4.3 Mohm of rhigh,
+       linear to about 1 V a side.
+     - Bench ``lna_swing``: rows ``lna_full_scale`` (THD crossing -60 dB at 150 mVpp or more) and
+       ``lna_cm_shift`` (common-mode shift at 40 mVpp at most 20 mV), at every corner.
+   * - 20
+     - The input amplifier's sinks added about as much noise as its input pair and kept 103 to 114 mV of
+       saturation margin.
+     - Costs noise margin
+     - Fixed sinks of 14 fingers of 1u/16u and common-mode sinks of 5 fingers of 1u/12u, with 200 and
+       253 mV of margin at ss.
+     - The channel bench's noise log by element at every corner, and row ``noise``.
+   * - 21
+     - CMRR under mismatch: two of ten samples below 70 dB, worst 65.1 dB.
+     - Misses the stretch row
+     - The samples rerun with one block's mismatch at a time put the conversion in the input
+       amplifier's pair. The pair is 400u/0.9u, the same area as before.
+     - Row ``cmrr`` over 10 samples, and 30 samples in ``make corners``.
+   * - 22
+     - The loop benches opened their loops inside private subcircuits, so the drawn op-amp would not
+       be the cell that ``filter_loop`` measures.
+     - Phase margins not extracted
+     - ``filter_opamp`` takes pins cm1, cm1g, cm2 and cm2g and ``lna_ota`` pins cm and cmg, which
+       their parents join.
+     - ``filter_loop`` and ``lna_loop`` open the loops at the listed cells' pins, and ``filter_loop``
+       simulates the extracted op-amp.
