@@ -25,13 +25,13 @@ xmp2 db inn tail vdd sg13_hv_pmos w=32u l=2u as=19.2p ad=19.2p ps=65.2u pd=65.2u
 xmc1 pa vss da vdd sg13_hv_pmos w=2u l=2u as=1.2p ad=1.2p ps=5.2u pd=5.2u
 xmc2 pb vss db vdd sg13_hv_pmos w=2u l=2u as=1.2p ad=1.2p ps=5.2u pd=5.2u
 
-* loads, 2 Mohm: the gain is gm/id times the 1 V across each, 13.6 at ff where the sheet is lowest
+* loads, 2 Mohm: the gain is gm/id times the 1 V across each, 14 at ff where the sheet is lowest
 xrla pa vss vss rhigh w=0.5u l=617.55u b=0
 xrlb pb vss vss rhigh w=0.5u l=617.55u b=0
 
 * the latch edges kick its inputs by hundreds of mV, and with the preamp driven hard the
-* cascode on the high side leaves saturation and passes the kick on; 200 fF on each
-* output keeps it near 0.25 mV at the inputs
+* cascode on the high side leaves saturation and passes the kick on. 200 fF on each
+* output keeps it under 0.4 mV at the inputs at ss
 xcpa pa vss cap_cmim w=11.55u l=11.55u
 xcpb pb vss cap_cmim w=11.55u l=11.55u
 
