@@ -6,8 +6,8 @@ vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
 ven en 0 {vdd}
 
-* bias sunk through an nmos mirror as in cal; an ideal source straight into the pmos
-* diode stopped some mismatch samples at strobe edges with 'timestep too small' at ibias
+* bias sunk through an nmos mirror as in cal. An ideal source straight into the pmos
+* diode stopped some mismatch samples at strobe edges with 'timestep too small' at ibias.
 ib 0 nbias 1u
 xnd nbias nbias 0 0 sg13_hv_nmos w=2u l=4u as=1.2p ad=1.2p ps=5.2u pd=5.2u
 xns ibias nbias 0 0 sg13_hv_nmos w=2u l=4u as=1.2p ad=1.2p ps=5.2u pd=5.2u
