@@ -17,7 +17,6 @@ ramp. The run passed with cal_en forced high during the ramp.
 The pull-down is removed and the reference leg of the mirror stays biased after calibration.
 Only the replica, reference and comparator legs are switched. The channel draws 1 uA more after
 calibration than the 0.5 uA budgeted for cal. The mismatch samples of the CMRR bench then run
-through. The benches still bring vddd up before vdd (vddd from 0 to 10 us, vdd from 10 to
-30 us), because with both supplies ramping together the held-code ramp of the channel bench
-stalled at tt. The channel therefore needs the 1.2 V supply up before the 3.3 V supply rises,
-and removing that requirement is open.
+through. With both supplies ramping together the channel still stalled at tt, because the
+level shifters had no defined output while vddd was low. That is mended separately (see the
+note on supply order), and the channel starts in every supply order.
