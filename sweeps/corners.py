@@ -78,8 +78,7 @@ def simulate(bench, corner, samples=0, jobs=1):
     """One signoff sim; returns the summary figures, the row lines, the netlists named and the output."""
     folder = OUT / (f"{bench}-{corner}" + (f"-{samples}" if samples else ""))
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(folder), "-j", str(jobs)]
-    if samples:
-        command += ["--samples", str(samples)]
+    command += ["--samples", str(samples)]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     output = done.stdout + done.stderr
     summary = re.search(rf"(?m)^{bench} {re.escape(corner)}: (.*)$", output)
