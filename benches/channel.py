@@ -122,6 +122,11 @@ cext rext 0 20p
 vsettle settle_lv 0 0
 """
 
+# The calibrated channel's state just before the tone, written by the transient, serves as node
+# sets, because the aids alone left Newton's iteration dependent on the code. Only the nodes of
+# the channel core and its pins are kept, renamed for the core alone.
+CORE_NODES = re.compile(r"^\.ic v\(xdut\.xcore\.(\S+)\) = (\S+)$|^\.ic v\((outp|outn|inp|inn|iref|rext)\) = (\S+)$")
+
 # the channel without its controller, loaded by the ADC
 CORE = """
 xdut inp inn outp outn iref rext cal_en strobe cmp {levels} settle_lv vdd vddd 0 channel_core
@@ -146,7 +151,10 @@ cloadp outp 0 2p
 cloadn outn 0 2p
 .control
 save v(outp) v(outn) v(inp) v(inn) v(sourcep) v(sourcen) i(vdd) v(xdut.done) {code_nodes}
+stop when time = {state_at}
 tran 0.5u {stop} 0 0.5u uic
+wrnodev state.txt
+resume
 meas tran tdone when v(xdut.done)={half} rise=1
 meas tran idd avg i(vdd) from={window} to={stop}
 let differential = v(outp) - v(outn)
@@ -159,7 +167,8 @@ wrdata tone.txt v(outp)-v(outn) v(sourcep)-v(sourcen)
 .end
 """
 
-SMALL_SIGNAL = CONVERGENCE + DC_AIDS + STEADY + """vsp sourcep 0 dc 0 ac 0.5
+SMALL_SIGNAL = CONVERGENCE + DC_AIDS + STEADY + """.include state.spice
+vsp sourcep 0 dc 0 ac 0.5
 vsn sourcen 0 dc 0 ac 0.5 180
 rsp sourcep inp 10k noisy=0
 rsn sourcen inn 10k noisy=0
@@ -188,6 +197,7 @@ def calibrate(env, folder):
                          for index, node in enumerate(LOGIC_LEVELS))
     deck = preamble(env, folder, "channel calibration and tone") + TRANSIENT.format(
         vdd=env["vdd"], vddd=vddd, start=TONE_START, stop=STOP, half=vddd / 2, window=STOP - TONE_PERIODS / TONE_HZ,
+        state_at=TONE_START - 5e-6,
         code_nodes=nodes, code_measures=measures)
     log = run(folder, "tone", deck)
     done_at = measured(log, "tdone")
@@ -225,9 +235,23 @@ def check_common_mode(env, log):
         raise BenchError(f"the operating point has its output common mode at {common:.3f} V")
 
 
+def node_sets(folder):
+    """state.spice: node sets of the channel core from the transient's state before the tone."""
+    try:
+        lines = (folder / "state.txt").read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"the transient wrote no state: {error}") from None
+    found = [match for match in map(CORE_NODES.match, lines) if match]
+    if len(found) < 100:
+        raise BenchError(f"state.txt holds {len(found)} nodes of the channel core")
+    sets = [f".nodeset v(xdut.{m[1]})={m[2]}" if m[1] else f".nodeset v({m[3]})={m[4]}" for m in found]
+    (folder / "state.spice").write_text("\n".join(sets) + "\n")
+
+
 def small_signal(env, folder, code, rest):
     """.noise and .ac at the code found. The operating point must lie within 20 mV differential and
     50 mV common mode of the outputs' mean over the tone's last periods, so a false DC state fails."""
+    node_sets(folder)
     deck = preamble(env, folder, "channel small signal at the code found") + SMALL_SIGNAL.format(
         vdd=env["vdd"], vddd=env["vddd"], logic=held_code(env, code), levels=" ".join(LOGIC_LEVELS))
     log = run(folder, "small", deck)

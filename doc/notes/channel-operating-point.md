@@ -21,8 +21,14 @@ The small-signal decks of the channel and cmrr benches tie each summing node to 
 that its pseudo-resistor returns to with a 1e24 H inductor, which fixes it where the
 pseudo-resistor holds it at DC and is open at every frequency analysed, and give every node
 1e16 ohm to ground (rshunt). The operating point is then found by Newton's iteration with
-dynamic gmin stepping at tt, ss and ff, and no transient fallback is accepted. A higher shunt
-(1e17 ohm) did not converge at ss. The held ramp is no longer run.
+dynamic gmin stepping, and no transient fallback is accepted. A higher shunt (1e17 ohm) did
+not converge at ss. The held ramp is no longer run.
+
+With the aids alone the operating point still depended on small details: with the repaired
+calibration blocks it failed at ss at code 3 and converged at code 2. The calibration
+transient therefore writes the channel's state 5 us before the tone starts (ngspice's stop,
+wrnodev and resume), and the small-signal deck takes the core's nodes from it as node sets.
+The channel bench then converged at tt, ss and ff with the extracted op-amp (codes 22, 3 and 57).
 
 The shunt pulls the inner nodes of the pseudo-resistor chains about 0.5 V below the output at
 ss and 0 C, which raises the integrated input noise there. On the first-cut blocks (schematic)
