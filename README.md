@@ -21,48 +21,72 @@ is an sg13_hv transistor, rhigh or cap_cmim at 3.3 V, and the controller runs at
  clk, rst_n ─► CONTROLLER (rtl/cal_ctrl.sv, 1.2 V)
 ```
 
-## Results at typical
+## Results
 
-All figures are from the schematic (no block is drawn yet), at tt, 3.3 V and 27 C, made by
-`signoff run signoff/mairo.toml`. The channel figures come from its channel bench, which
-calibrates with the controller acting, applies a 40 mVpp differential 1 kHz tone after done
-and then runs .ac and .noise with the code it found.
+The filter op-amp is drawn (layout/filter_opamp.py), and every bench that contains it simulates
+the netlist that signoff extracts from its GDS. Every other block is simulated from its
+schematic. The figures below come from two runs on that netlist: the channel's from
+`signoff sim signoff/mairo.toml channel --corner tt,ss,ff`, the others from
+`signoff run signoff/mairo.toml`. The channel bench calibrates with the controller acting,
+applies a 40 mVpp differential 1 kHz tone after done and then runs .ac and .noise with the code
+it found. Typical is tt, 3.3 V and 27 C, and the worst is taken over tt, ss (3.0 V, 0 C, wcs)
+and ff (3.6 V, 70 C, bcs).
 
 | Figure | Bench | Typical | Worst of tt, ss, ff | Limit |
 |---|---|---|---|---|
-| Gain at 1 kHz | channel | 31.79 dB | 31.75 dB | 31 to 33 dB |
-| Cutoff (-3 dB) | channel | 7.567 kHz | typical only | 7.125 to 7.875 kHz |
-| THD, 40 mVpp at 1 kHz | channel | -109.1 dB | -99.3 dB | -60 dB |
-| Input-referred noise, 300 Hz to 7.5 kHz | channel | 4.41 uVrms | 4.79 uVrms | 8 uVrms |
-| Supply current after calibration | channel | 51.0 uA | typical only | 90 uA |
-| Code found | channel | 22 | 2 at ss, 59 at ff | |
-| Trim error under mismatch | trim | 0.95 % (worst of 10 samples) | 1.17 % | 3 % |
-| Phase margin, input amplifier | lna_loop | 117 deg | 112 deg | 50 deg |
-| Phase margin, input amplifier CM loop | lna_loop | 80.4 deg | 79.9 deg | 50 deg |
-| Phase margin, filter op-amp | filter_loop | 89.5 deg | 78.9 deg | 50 deg |
-| Phase margin, filter stage-1 CM loop | filter_loop | 69.1 deg | 69.1 deg | 50 deg |
-| Phase margin, filter output CM loop | filter_loop | 86.6 deg | 86.3 deg | 50 deg |
-| Start-up, supply at 90 % to settled | startup | 427 us | 427 us | 1000 us |
-| Comparator kickback (project row) | comparator | 0.065 mV | 0.070 mV | 1 mV |
-| CMRR at 1 kHz under mismatch (stretch) | cmrr | 65.1 to 93.0 (10 samples) dB | tt only | 70 dB |
+| Gain at 1 kHz | channel | 31.79 dB | 31.76 dB | 31 to 33 dB |
+| Cutoff (-3 dB) | channel | 7.597 kHz | typical only | 7.125 to 7.875 kHz |
+| THD, 40 mVpp at 1 kHz | channel | -118.2 dB | -99.9 dB | -60 dB |
+| Input-referred noise, 300 Hz to 7.5 kHz | channel | 3.97 uVrms | 4.15 uVrms | 8 uVrms |
+| Supply current after calibration | channel | 51.9 uA | typical only | 90 uA |
+| Code found | channel | 22 | 3 at ss, 57 at ff | |
+| Trim error under mismatch, 10 samples a corner | trim | | 0.81 % | 3 % |
+| Trim error, reference 0.97 or 1.03 Mohm | trim | | 0.59 % | 3 % |
+| Phase margin, input amplifier | lna_loop | 117 deg | 114 deg | 50 deg |
+| Phase margin, input amplifier CM loop | lna_loop | 80 deg | 70 deg | 50 deg |
+| Phase margin, filter op-amp (extracted) | filter_loop | 87 deg | 76 deg | 50 deg |
+| Phase margin, filter stage-1 CM loop (extracted) | filter_loop | 65 deg | 64 deg | 50 deg |
+| Phase margin, filter output CM loop (extracted) | filter_loop | 90 deg | 87 deg | 50 deg |
+| Start-up, supply at 90 % to settled, any supply order | startup | 427 us | 437 us | 1000 us |
+| CMRR at 1 kHz under mismatch, 10 samples (stretch) | cmrr | 71.2 to 103.0 dB | tt only | 70 dB |
+
+The project's own rows hold the blocks to their design targets. Their worst figures in the same
+run are: comparator kickback 0.36 mV (at most 1 mV), preamplifier gain 14.0 (at least 10),
+comparator offset 2.8 mV at three sigma of 30 samples at tt (at most 6 mV), the input
+amplifier's high-pass corner 0.47 Hz (at most 30 Hz), its loop gain at 1 kHz 29.2 (at least 28),
+the input level where its THD crosses -60 dB 224 mVpp (at least 150 mVpp), its output
+common-mode shift at 40 mVpp 0.09 mV (at most 20 mV), and the filter op-amp's recovery from a
+rail 1.9 mV (at most 20 mV). The code found is the nearest code at every corner and at 150 kHz.
+
+The drawn op-amp passes `signoff run signoff/filter_opamp.toml`: DRC, LVS, extraction, and its
+input noise at 1 kHz alone in a gain of -1, 89.5 nV/rtHz at tt and 95.9 nV/rtHz at ff (extracted,
+at most 100). Its cell measures 154.1 by 227.8 um (35,100 um²).
 
 THD figures below about -90 dB are at the level of the transient's own accuracy (reltol of 1e-4,
 steps of at most 0.5 us), so they show only that the distortion is far below the limit. The
-input amplifier's high-pass corner is 0.48 Hz at ff and 70 C (lna_ac), well below 30 Hz.
+small-signal runs of the channel and cmrr benches shunt every node with 1e16 ohm to reach an
+operating point, which raises the integrated noise by about 2 % at tt and ss (see
+doc/notes/channel-operating-point.md).
 
-The dynamic-range and model rows wait for the model, and the controller's own bench and flow
-are not built yet. Every open item, with its reason, is listed in `signoff/pending`, which
-`make check` prints.
+`make corners` runs the channel over process, supply, temperature and passives, each block's
+shortest bench at the crossings of the ranges, and the long mismatch runs, and records every
+result in sweeps/channel.md, sweeps/crossings.md and sweeps/mismatch.md. The dynamic-range and
+model rows wait for the model, and the controller's own bench and flow are not built yet. Every
+open item, with its reason, is listed in `signoff/pending`, which `make check` prints.
 
 ## Running it
 
 The project needs `signoff` (the sign-off command, at /usr/local/bin), ngspice 45 with the
 XSPICE code models and Icarus Verilog 13 for d_cosim, the IHP SG13G2 kit under `$PDK_ROOT`,
-GNU make and Python 3 with NumPy and pytest. `.ci/run` installs the Debian and Python packages
+KLayout 0.30 with the kit's PCells, Magic and Netgen (which signoff runs for LVS and
+extraction), GNU make and Python 3 with NumPy and pytest. `.ci/run` installs the Debian and Python packages
 and then calls `make check`.
 
 ```
+make gds         # draws the filter op-amp into build/gds/filter_opamp.gds
+make png         # its layout plot, doc/filter_opamp_layout.png
 make typical     # the channel bench at tt: calibrates, takes the 1 kHz tone, prints gain, cutoff and THD
+make corners     # corners, crossings and mismatch outside CI, recorded in sweeps/ (about an hour on 8 cores)
 make check       # measurement tests, then signoff run on every configuration, then signoff/pending
 ```
 
@@ -80,14 +104,14 @@ successive-approximation search of two cycles a bit: the trial code is applied, 
 is strobed for the next cycle, and the bit is kept when the replica voltage is below the
 reference. The final code is held for two cycles, cal_en falls, settle is released four cycles
 later and `done` rises, 42 cycles after reset (420 us at 100 kHz). The clock may run at up to
-150 kHz. The 1.2 V supply must be up before the 3.3 V supply rises.
+150 kHz. The supplies may come up in either order or together.
 
 | Port | Direction | Level | Function |
 |---|---|---|---|
 | inp, inn | in | electrode | differential input, capacitively coupled |
 | outp, outn | out | vdd/2 ± 0.4 V | to the ADC, 2 pF a side |
 | iref | in | 1 uA into the pin | bias reference |
-| rext | analog | about 1 V | off-chip 1 Mohm to vss, at most 20 pF in total |
+| rext | analog | about 1 V | off-chip 1 Mohm ± 3 % to vss, at most 20 pF in total |
 | clk, rst_n | in | vddd | calibration clock (100 to 150 kHz) and reset |
 | vdd, vddd, vss | supply | 3.3 V, 1.2 V, 0 V | |
 
@@ -96,9 +120,11 @@ later and `done` rises, 42 cycles after reset (420 us at 100 kHz). The clock may
 | Path | Contents |
 |---|---|
 | spice/ | one subcircuit a block: bias, lna_ota, lna, filter_opamp, rbank, filter, comparator, level_shift, cal, cal_ctrl (d_cosim wrapper), channel |
+| layout/ | the klayout.db script that draws the filter op-amp |
 | rtl/ | the calibration controller and its one-vector wrapper for d_cosim |
-| benches/ | ngspice decks, and the channel and cmrr command benches; filter_ac and cal_dc are block decks for design work, which no row reads |
+| benches/ | ngspice decks, the channel and cmrr command benches and the post script of lna_swing; filter_ac and cal_dc are block decks for design work, which no row reads |
 | mairo/ | THD and noise-integration code used by the benches |
-| tests/ | known-answer tests of that code |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | the design-review table and notes on design failures |
+| tests/ | known-answer tests of that code and of the lna_swing post script, and the planted faults (tests/faults/) |
+| sweeps/ | make corners, its generated corners configuration and its recorded tables |
+| signoff/ | the channel's configuration, the drawn op-amp's, the locked limits and the pending list |
+| doc/ | the design-review table, notes on design failures and the layout plot |
