@@ -82,7 +82,8 @@ def simulate(bench, corner, samples=0, jobs=1):
     command += ["--samples", str(samples)]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     output = done.stdout + done.stderr
-    summary = re.search(rf"(?m)^{bench} {re.escape(corner)}: (.*)$", output)
+    (folder / "signoff-sim.txt").write_text(output)
+    summary = re.search(rf"(?m)^{bench} {re.escape(corner)}(?: mismatch)?: (.*)$", output)
     figures = dict(re.findall(r"(\w+)=([^,]+)", summary.group(1))) if summary else {}
     rows = re.findall(r"(?m)^row (\w+), (.*)$", output)
     netlist = re.search(r"(?m)^Not a sign-off\. (.*?);", output)
