@@ -25,9 +25,8 @@ is an sg13_hv transistor, rhigh or cap_cmim at 3.3 V, and the controller runs at
 
 The filter op-amp is drawn (layout/filter_opamp.py), and every bench that contains it simulates
 the netlist that signoff extracts from its GDS. Every other block is simulated from its
-schematic. The figures below come from two runs on that netlist: the channel's from
-`signoff sim signoff/mairo.toml channel --corner tt,ss,ff`, the others from
-`signoff run signoff/mairo.toml`. The channel bench calibrates with the controller acting,
+schematic. The figures below come from one `signoff run signoff/mairo.toml` in a clean clone
+under `bash .ci/run`. The channel bench calibrates with the controller acting,
 applies a 40 mVpp differential 1 kHz tone after done and then runs .ac and .noise with the code
 it found. Typical is tt, 3.3 V and 27 C, and the worst is taken over tt, ss (3.0 V, 0 C, wcs)
 and ff (3.6 V, 70 C, bcs).
@@ -42,10 +41,10 @@ and ff (3.6 V, 70 C, bcs).
 | Code found | channel | 22 | 3 at ss, 57 at ff | |
 | Trim error under mismatch, 10 samples a corner | trim | | 0.81 % | 3 % |
 | Trim error, reference 0.97 or 1.03 Mohm | trim | | 0.59 % | 3 % |
-| Phase margin, input amplifier | lna_loop | 117 deg | 114 deg | 50 deg |
+| Phase margin, input amplifier | lna_loop | 119 deg | 114 deg | 50 deg |
 | Phase margin, input amplifier CM loop | lna_loop | 80 deg | 70 deg | 50 deg |
 | Phase margin, filter op-amp (extracted) | filter_loop | 87 deg | 76 deg | 50 deg |
-| Phase margin, filter stage-1 CM loop (extracted) | filter_loop | 65 deg | 64 deg | 50 deg |
+| Phase margin, filter stage-1 CM loop (extracted) | filter_loop | 66 deg | 64 deg | 50 deg |
 | Phase margin, filter output CM loop (extracted) | filter_loop | 90 deg | 87 deg | 50 deg |
 | Start-up, supply at 90 % to settled, any supply order | startup | 427 us | 437 us | 1000 us |
 | CMRR at 1 kHz under mismatch, 10 samples (stretch) | cmrr | 71.2 to 103.0 dB | tt only | 70 dB |
@@ -58,7 +57,7 @@ the input level where its THD crosses -60 dB 224 mVpp (at least 150 mVpp), its o
 common-mode shift at 40 mVpp 0.09 mV (at most 20 mV), and the filter op-amp's recovery from a
 rail 1.9 mV (at most 20 mV). The code found is the nearest code at every corner and at 150 kHz.
 
-The drawn op-amp passes `signoff run signoff/filter_opamp.toml`: DRC, LVS, extraction, and its
+The drawn op-amp passes `signoff run signoff/filter_opamp.toml` (SIGNOFF PASS in the same CI run): DRC, LVS, extraction, and its
 input noise at 1 kHz alone in a gain of -1, 89.5 nV/rtHz at tt and 95.9 nV/rtHz at ff (extracted,
 at most 100). Its cell measures 154.1 by 227.8 um (35,100 um²).
 
