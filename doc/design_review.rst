@@ -123,8 +123,8 @@ part is not built yet name that part, and the part stands in ``signoff/pending``
      - Breaks CI or hides the crossings
      - ``sweeps/corners.toml``, written by ``sweeps/corners.py``, includes ``signoff/mairo.toml`` and
        adds the corners.
-     - ``make corners`` records every result, misses too, in ``sweeps/channel.md``,
-       ``sweeps/crossings.md`` and ``sweeps/mismatch.md``.
+     - ``make corners`` records every result, misses too, in a table for each of its parts in
+       ``sweeps/`` (channel grid, crossings, mismatch).
    * - 14
      - Comparator offset. In 100 samples of trim at tt the worst error was 2.05 % and 36 samples
        missed the nearest code, because the preamplifier's gain was about 5 and the pMOS latch's

@@ -69,7 +69,8 @@ doc/notes/channel-operating-point.md).
 
 `make corners` runs the channel over process, supply, temperature and passives, each block's
 shortest bench at the crossings of the ranges, and the long mismatch runs, and records every
-result in sweeps/channel.md, sweeps/crossings.md and sweeps/mismatch.md. The dynamic-range and
+result in a table for each part in sweeps/. Its crossing and mismatch parts have run, and its
+channel grid has not run yet. The dynamic-range and
 model rows wait for the model, and the controller's own bench and flow are not built yet. Every
 open item, with its reason, is listed in `signoff/pending`, which `make check` prints.
 
