@@ -67,6 +67,14 @@ small-signal runs of the channel and cmrr benches shunt every node with 1e16 ohm
 operating point, which raises the integrated noise by about 2 % at tt and ss (see
 doc/notes/channel-operating-point.md).
 
+Under mismatch the trim error stays within 0.96 % over 100 fixed-seed samples at tt (sample 75,
+sweeps/mismatch.md), and within 0.90 % and 0.64 % over 30 samples at ss and ff
+(`signoff sim signoff/mairo.toml trim --corner ss,ff --samples 30`, schematic). Over 30 samples
+at tt (make corners' mismatch part, extracted op-amp) the CMRR ranged from 71.2 to 103.0 dB and
+the channel's output offset, which calibration does not trim, had a mean of 0.66 mV and a sigma
+of 3.0 mV. That cmrr run is not in sweeps/mismatch.md, whose rerun had not reached it when the
+table was committed.
+
 `make corners` runs the channel over process, supply, temperature and passives, each block's
 shortest bench at the crossings of the ranges, and the long mismatch runs, and records every
 result in a table for each part in sweeps/. Its crossing and mismatch parts have run, and its
