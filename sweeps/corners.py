@@ -4,7 +4,6 @@ fixed-seed mismatch runs, and each block's shortest bench at the crossings of th
 Writes sweeps/corners.toml (the corners) and a table for each part in sweeps/ (every result, misses too)."""
 
 import argparse
-import csv
 import itertools
 import re
 import subprocess
@@ -76,12 +75,13 @@ def write_config():
 
 
 def simulate(bench, corner, samples=0, jobs=1):
-    """One signoff sim; returns the summary figures, the row lines, the netlists named and the output."""
+    """One signoff sim; returns its summary figures, row lines and netlists, and keeps its output."""
     folder = OUT / (f"{bench}-{corner}" + (f"-{samples}" if samples else ""))
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(folder), "-j", str(jobs)]
     command += ["--samples", str(samples)]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     output = done.stdout + done.stderr
+    folder.mkdir(parents=True, exist_ok=True)
     (folder / "signoff-sim.txt").write_text(output)
     summary = re.search(rf"(?m)^{bench} {re.escape(corner)}(?: mismatch)?: (.*)$", output)
     figures = dict(re.findall(r"(\w+)=([^,]+)", summary.group(1))) if summary else {}
@@ -110,7 +110,7 @@ def sample_statistics(folder, bench):
 
 
 def missed(result):
-    """Binding rows that missed. Rows that bind at named corners only and stretch rows are recorded
+    """Binding rows that missed. Rows that bind at the typical corner only and stretch rows are recorded
     in the table with their figures but are no miss here."""
     return [f"{row} ({text.split(':')[0]})" for row, text in result["rows"]
             if not text.startswith("met") and row not in LOCKED_CORNERS_ONLY | STRETCH]
@@ -162,7 +162,7 @@ def write_table(part, results, elapsed, planned=None):
         lines += ["| Corner | " + " | ".join(CHANNEL_FIGURES) + " | Rows |",
                   "|---" * (len(CHANNEL_FIGURES) + 2) + "|"]
         for result in results:
-            values = [result["figures"].get(figure, "-") for figure in CHANNEL_FIGURES]
+            values = [result["figures"].get(name, "-") for name in CHANNEL_FIGURES]
             lines.append(f"| {result['corner']} | " + " | ".join(values) + f" | {status(result)} |")
     elif part == "crossings":
         lines += ["| Bench | Corner | Rows and figures | Status |", "|---|---|---|---|"]
