@@ -7,41 +7,20 @@ import sys
 from math import log10
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 
-from channel import (CONVERGENCE, CORE, DC_AIDS, LOGIC_LEVELS, STEADY, BenchError, bench_main,  # noqa: E402
-                     check_common_mode, environment, held_code, measured, output_levels, preamble, run)
+from mairo.decks import (BenchError, bench_main, check_common_mode, code_bits, environment, fill,  # noqa: E402
+                         includes, measured, output_levels, run)
 
 CODE = 22
-
-REJECTION = CONVERGENCE + DC_AIDS + STEADY + """
-.param common=0
-vsp sourcep 0 dc 0 ac 0.5
-vsn sourcen 0 dc 0 ac 0.5 {{180 * (1 - common)}}
-rsp sourcep inp 10k
-rsn sourcen inn 10k
-""" + CORE + """
-.control
-op
-print v(outp) v(outn)
-ac lin 1 1k 1k
-let differential = mag(v(outp) - v(outn))
-print differential
-alterparam common=1
-reset
-ac lin 1 1k 1k
-let converted = mag(v(outp) - v(outn))
-print converted
-.endc
-.end
-"""
 
 
 def main():
     env = environment()
     folder = Path(env["dir"])
-    deck = preamble(env, folder, "channel common-mode rejection") + REJECTION.format(
-        vdd=env["vdd"], vddd=env["vddd"], logic=held_code(env, CODE), levels=" ".join(LOGIC_LEVELS))
+    deck = fill("channel/rejection.sp", includes=includes(env, folder), root=ROOT, vdd=env["vdd"], vddd=env["vddd"],
+                **code_bits(env, CODE))
     log = run(folder, "rejection", deck)
     check_common_mode(env, log)
     differential, converted = measured(log, "differential"), measured(log, "converted")

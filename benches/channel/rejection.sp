@@ -1,0 +1,26 @@
+* channel common-mode rejection
+{includes}
+.param supply={vdd} logic_supply={vddd}
+.param bit5={bit5} bit4={bit4} bit3={bit3} bit2={bit2} bit1={bit1} bit0={bit0}
+.include {root}/benches/channel/held.inc
+
+* electrode through 10 kohm a side, differential or common mode
+.param common=0
+vsp sourcep 0 dc 0 ac 0.5
+vsn sourcen 0 dc 0 ac 0.5 {180 * (1 - common)}
+rsp sourcep inp 10k
+rsn sourcen inn 10k
+
+.control
+op
+print v(outp) v(outn)
+ac lin 1 1k 1k
+let differential = mag(v(outp) - v(outn))
+print differential
+alterparam common=1
+reset
+ac lin 1 1k 1k
+let converted = mag(v(outp) - v(outn))
+print converted
+.endc
+.end

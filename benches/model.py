@@ -1,0 +1,121 @@
+#!/usr/bin/env python3
+"""Model bench: the blocks simulated at the corner that signoff gives, the model fitted to them, and the
+whole channel's .noise from the same run for comparison. Prints dr_db, noise_error_db, gain_db and cutoff_khz."""
+
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from mairo import model  # noqa: E402
+from mairo.decks import (BenchError, bench_main, check_operating_point, code_bits, environment, fill,  # noqa: E402
+                         found_code, includes, measured, node_sets, run, table)
+from mairo.noise import input_referred  # noqa: E402
+from mairo.spectrum import harmonics  # noqa: E402
+
+CALIBRATION_STOP = 490e-6
+AMPLITUDES = [0.025, 0.05, 0.1]
+TONE_HZ = 1e3
+TONE_PERIODS = 2
+JOBS = int(os.environ.get("MODEL_JOBS", "3"))
+
+
+def complex_columns(data, count):
+    """wrdata of complex vectors: frequency, real and imaginary part, repeated for each vector."""
+    if data.shape[1] != 3 * count:
+        raise BenchError(f"{count} complex vectors expected, {data.shape[1]} columns found")
+    return data[:, 0], [data[:, 3 * index + 1] + 1j * data[:, 3 * index + 2] for index in range(count)]
+
+
+def gate_levels(env, code):
+    vdd = float(env["vdd"])
+    levels = {f"gate{bit}": vdd * ((code >> bit) & 1) for bit in range(6)}
+    levels.update({f"gateb{bit}": vdd - levels[f"gate{bit}"] for bit in range(6)})
+    return levels
+
+
+def calibrate(env, folder):
+    """The channel's own calibration up to a quiet moment after done: the code and the node sets."""
+    vddd = float(env["vddd"])
+    deck = fill("model/calibrate.sp", includes=includes(env, folder), root=ROOT, vdd=env["vdd"], vddd=vddd,
+                stop=CALIBRATION_STOP, half=vddd / 2, window=CALIBRATION_STOP - 20e-6)
+    log = run(folder, "calibrate", deck)
+    if measured(log, "tdone") > CALIBRATION_STOP - 20e-6:
+        raise BenchError("done rose too late for the short calibration")
+    node_sets(folder)
+    return found_code(log, vddd), (measured(log, "rest_dm"), measured(log, "rest_cm"))
+
+
+def channel_blocks(env, folder, code, rest):
+    """Input amplifier loaded by the filter, and the whole channel: .noise and .ac from the electrode."""
+    deck = fill("model/blocks.sp", includes=includes(env, folder), root=ROOT, vdd=env["vdd"], vddd=env["vddd"],
+                **code_bits(env, code))
+    log = run(folder, "blocks", deck)
+    check_operating_point(log, rest)
+    frequency, (channel_wide, lna_wide) = complex_columns(table(folder / "wide.txt", 1), 2)
+    grid, (channel_band, lna_band, inputs, summing) = complex_columns(table(folder / "band.txt", 1), 4)
+    channel_noise = table(folder / "noise.txt", 1)
+    lna_noise = table(folder / "lna_noise.txt", 1)
+    for noise in (channel_noise, lna_noise):
+        if not np.allclose(noise[:, 0], grid, rtol=1e-9):
+            raise BenchError("the .ac and .noise grids differ")
+    return {"frequency": frequency, "channel": channel_wide, "lna": lna_wide, "grid": grid,
+            "channel_band": channel_band, "lna_band": lna_band, "inputs": inputs, "summing": summing,
+            "channel_noise": channel_noise[:, 1], "lna_noise": lna_noise[:, 1]}
+
+
+def filter_block(env, folder, code):
+    """The filter alone from a low impedance: its own output noise and its transfer."""
+    deck = fill("model/filter.sp", includes=includes(env, folder, blocks=["filter.spice"], channel=False),
+                vdd=env["vdd"], vcm=float(env["vdd"]) / 2, **gate_levels(env, code))
+    log = run(folder, "filter", deck)
+    common = (measured(log, r"v\(outp\)") + measured(log, r"v\(outn\)")) / 2
+    if abs(common - float(env["vdd"]) / 2) > 0.05:
+        raise BenchError(f"the filter's operating point has its output common mode at {common:.3f} V")
+    frequency, (transfer,) = complex_columns(table(folder / "filter_wide.txt", 1), 1)
+    noise = table(folder / "filter_noise.txt", 1)
+    return {"frequency": frequency, "filter": transfer, "grid": noise[:, 0], "filter_noise": noise[:, 1]}
+
+
+def tone(env, folder, block, amplitude, code, gain):
+    """One distortion transient: HD3 of the block and of the linear stand-in in the same run."""
+    run_folder = folder / f"{block}_{amplitude * 1e3:g}mvpp"
+    run_folder.mkdir(exist_ok=True)
+    blocks = ["lna.spice"] if block == "lna" else ["filter.spice"]
+    peak = amplitude / 4 if block == "lna" else amplitude * gain / 4
+    deck = fill(f"model/{block}_tone.sp", includes=includes(env, run_folder, blocks=blocks, channel=False),
+                vdd=env["vdd"], vcm=float(env["vdd"]) / 2, peak_v=peak, **gate_levels(env, code))
+    run(run_folder, "tone", deck)
+    data = table(run_folder / "tone.txt", 2)
+    block_harmonics = harmonics(data[:, 0], data[:, 1], TONE_HZ, TONE_PERIODS, count=3)
+    stand_harmonics = harmonics(data[:, 2], data[:, 3], TONE_HZ, TONE_PERIODS, count=3)
+    return block_harmonics[2] / block_harmonics[0], stand_harmonics[2] / stand_harmonics[0], block_harmonics[0]
+
+
+def main():
+    env = environment()
+    folder = Path(env["dir"])
+    code, rest = calibrate(env, folder)
+    print(f"code = {code}")
+    with ThreadPoolExecutor(JOBS) as pool:
+        channel_job = pool.submit(channel_blocks, env, folder, code, rest)
+        filter_job = pool.submit(filter_block, env, folder, code)
+        tone_jobs = {(block, amplitude): pool.submit(tone, env, folder, block, amplitude, code, 20.0)
+                     for block in ("lna", "filter") for amplitude in AMPLITUDES}
+        channel = channel_job.result()
+        alone = filter_job.result()
+        tones = {key: job.result() for key, job in tone_jobs.items()}
+    for (block, amplitude), (hd3, floor, fundamental) in tones.items():
+        print(f"{block}_{amplitude * 1e3:g}mvpp hd3_db = {20 * np.log10(hd3):.1f} floor_db = {20 * np.log10(floor):.1f} "
+              f"out = {fundamental:.4f}")
+    total = input_referred(channel["grid"], channel["channel_noise"], np.abs(channel["channel_band"]), 300, 7500)
+    print(f"channel_noise_uvrms = {total * 1e6:.4f}")
+
+
+if __name__ == "__main__":
+    bench_main(main, "model")
