@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: build gds png typical corners check test signoff pending clean
+.PHONY: build gds png typical corners logic check test signoff pending clean
 
 build: build/cal_ctrl.vvp
 
@@ -28,6 +28,9 @@ typical: build gds
 
 corners: build gds
 	$(PYTHON) sweeps/corners.py
+
+logic:
+	$(PYTHON) benches/logic.py
 
 test:
 	$(PYTHON) -m pytest -q tests
