@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: build gds png typical corners check test signoff pending clean
+.PHONY: build gds png typical corners sweeps check test signoff pending clean
 
 build: build/cal_ctrl.vvp
 
@@ -28,6 +28,13 @@ typical: build gds
 
 corners: build gds
 	$(PYTHON) sweeps/corners.py
+
+# a missed row must not stop the record, so the sims may fail and sweeps.py judges what they left
+sweeps: build gds
+	rm -rf build/sweeps build/sweeps-channel
+	-$(SIGNOFF) sim signoff/mairo.toml model --corner tt,ss,ff -j 3 --out build/sweeps
+	-$(SIGNOFF) sim signoff/mairo.toml channel --corner tt --out build/sweeps-channel
+	$(PYTHON) sweeps/sweeps.py build/sweeps --values build/sweeps-channel/spec/values.csv
 
 test:
 	$(PYTHON) -m pytest -q tests

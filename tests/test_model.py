@@ -1,0 +1,390 @@
+import json
+
+import numpy as np
+import pytest
+
+from mairo.model import (Hd3Fit, Model, ModelError, channel_gain, channel_hd3, channel_noise, dynamic_range_db,
+                         fit_hd3, fit_input_amplifier, fit_lowpass, fit_noise, hd3, input_amplifier,
+                         input_amplifier_noise, lowpass, read_parameters, write_parameters)
+from mairo.noise import integrate
+from mairo.spectrum import RecordError, harmonics
+
+BUTTERWORTH = 1 / np.sqrt(2)
+BAND = np.linspace(300, 7500, 721)
+WIDE = np.geomspace(10, 1e6, 161)
+
+
+def parameters(**changes):
+    frequency = np.linspace(300, 7500, 145)
+    form = {
+        "corner": "tt",
+        "lna": {"gain": 20.0, "unity_hz": 30e3, "highpass_hz": 0.5, "white": 25e-9, "corner_hz": 200.0,
+                "noise_gain": 1.2,
+                "hd3": {"coefficient": 5e-3, "slope": 2.01, "fitted": [0.08, 0.12], "at_floor": False}},
+        "filter": {"gain": 2.0, "cutoff_hz": 7.6e3, "q": BUTTERWORTH,
+                   "hd3": {"coefficient": 1.25e-3, "slope": 1.98, "fitted": [0.08, 0.12], "at_floor": False}},
+        "noise": {"frequency": frequency.tolist(),
+                  "filter_output": (100e-9 * np.abs(lowpass(frequency, 2.0, 7.6e3, BUTTERWORTH))).tolist()},
+        "floor": 1e-7,
+        "full_scale_vpp": 0.12,
+    }
+    form.update(changes)
+    return form
+
+
+# noise referred through both transfers
+
+def test_filter_noise_is_referred_through_its_own_gain():
+    h_filter = lowpass(BAND, 2.0, 7.5e3, BUTTERWORTH)
+    h_lna = input_amplifier(BAND, 20.0, 1e15, 0.0)
+    density = channel_noise(BAND, input_amplifier_noise(BAND, 0.0, 200.0, 1.2), 400e-9 * np.abs(h_filter),
+                            h_lna, h_filter)
+    assert integrate(BAND, density, 300, 7500) == pytest.approx(1.697e-6, rel=1e-3)
+
+
+def test_filter_noise_over_a_finite_loop_gain():
+    h_filter = lowpass(BAND, 2.0, 7.5e3, BUTTERWORTH)
+    h_lna = input_amplifier(BAND, 20.0, 30e3, 0.5)
+    density = channel_noise(BAND, np.zeros_like(BAND), 400e-9 * np.abs(h_filter), h_lna, h_filter)
+    # 1/|T/(1+T)|² = 1 + (f/30 kHz)², integrated in closed form
+    expected = 400e-9 / 20 * np.sqrt(7200 + (7500 ** 3 - 300 ** 3) / (3 * 30e3 ** 2))
+    assert integrate(BAND, density, 300, 7500) == pytest.approx(expected, rel=1e-3)
+
+
+def test_noise_adds_in_power():
+    ones = np.ones_like(BAND)
+    density = channel_noise(BAND, 3e-9 * ones, 80e-9 * ones, 10 * ones, -2 * ones)
+    assert density == pytest.approx(5e-9 * ones, rel=1e-12)
+
+
+def test_input_amplifier_noise_corner():
+    assert input_amplifier_noise([200.0, 1e9], 25e-9, 200.0, 1.2) == pytest.approx([30e-9 * np.sqrt(2), 30e-9])
+
+
+def test_dynamic_range():
+    assert dynamic_range_db(14.1e-6) == pytest.approx(60.0)
+    assert dynamic_range_db(4e-6, 14.1e-3) == pytest.approx(70.94, abs=0.01)
+    with pytest.raises(ModelError):
+        dynamic_range_db(0.0)
+
+
+# transfers and their fits
+
+def test_butterworth_is_3_db_down_at_its_cutoff():
+    assert abs(lowpass(7.5e3, 2.0, 7.5e3, BUTTERWORTH)) == pytest.approx(2 / np.sqrt(2), rel=1e-12)
+    assert abs(lowpass(75e3, 2.0, 7.5e3, BUTTERWORTH)) == pytest.approx(2e-2, rel=1e-3)
+    assert lowpass(1.0, -2.0, 7.5e3, BUTTERWORTH).real == pytest.approx(-2.0)
+
+
+def test_input_amplifier_transfer():
+    assert abs(input_amplifier(1e3, 20.0, 30e3, 0.5)) == pytest.approx(20 * 30 / np.sqrt(30 ** 2 + 1), rel=1e-6)
+    assert abs(input_amplifier(0.5, 20.0, 30e3, 0.5)) == pytest.approx(20 / np.sqrt(2), rel=1e-4)
+    # inverting: 180 degrees, less the loop pole's lag, plus the high-pass lead
+    expected = 180 - np.degrees(np.arctan(1e3 / 30e3)) + np.degrees(np.arctan(0.5 / 1e3))
+    assert np.angle(input_amplifier(1e3, -20.0, 30e3, 0.5), deg=True) == pytest.approx(expected, abs=1e-6)
+
+
+@pytest.mark.parametrize("gain, cutoff, q", [(2.0, 7.6e3, BUTTERWORTH), (-2.0, 6.8e3, 0.65), (1.9, 8.1e3, 0.8)])
+def test_lowpass_fit_returns_its_parameters(gain, cutoff, q):
+    fitted = fit_lowpass(WIDE, lowpass(WIDE, gain, cutoff, q))
+    assert fitted["gain"] == pytest.approx(gain, rel=1e-3)
+    assert fitted["cutoff_hz"] == pytest.approx(cutoff, rel=1e-3)
+    assert fitted["q"] == pytest.approx(q, rel=1e-3)
+
+
+@pytest.mark.parametrize("gain, unity, highpass", [(20.0, 30e3, 0.5), (-19.6, 25e3, 8.0), (20.0, 40e3, 0.01)])
+def test_input_amplifier_fit_returns_its_parameters(gain, unity, highpass):
+    fitted = fit_input_amplifier(WIDE, input_amplifier(WIDE, gain, unity, highpass))
+    assert fitted["gain"] == pytest.approx(gain, rel=1e-3)
+    assert fitted["unity_hz"] == pytest.approx(unity, rel=1e-3)
+    assert fitted["highpass_hz"] == pytest.approx(highpass, rel=1e-3)
+
+
+def test_a_second_pole_inside_the_band_fails_the_fit():
+    h = input_amplifier(WIDE, 20.0, 30e3, 0.5) / (1 + 1j * WIDE / 10e3)
+    with pytest.raises(ModelError, match="dB off"):
+        fit_input_amplifier(WIDE, h)
+
+
+@pytest.mark.parametrize("where", [0, -1])
+def test_a_bad_point_at_either_end_of_the_check_fails(where):
+    inside = np.nonzero((WIDE >= 100) & (WIDE <= 20e3))[0]
+    h = lowpass(WIDE, 2.0, 7.6e3, BUTTERWORTH)
+    h[inside[where]] *= 1.05
+    with pytest.raises(ModelError, match="dB off"):
+        fit_lowpass(WIDE, h)
+    h = input_amplifier(WIDE, 20.0, 30e3, 0.5)
+    h[inside[where]] *= 1.05
+    with pytest.raises(ModelError, match="dB off"):
+        fit_input_amplifier(WIDE, h)
+
+
+def test_noise_fit_returns_white_and_corner():
+    frequency = np.linspace(300, 7500, 721)
+    fitted = fit_noise(frequency, input_amplifier_noise(frequency, 25e-9, 200.0, 1.2), 1.2)
+    assert fitted["white"] == pytest.approx(25e-9, rel=1e-6)
+    assert fitted["corner_hz"] == pytest.approx(200.0, rel=1e-6)
+
+
+def test_noise_fit_keeps_to_its_band():
+    frequency = np.geomspace(10, 1e5, 401)
+    density = input_amplifier_noise(frequency, 25e-9, 200.0, 1.2) * np.where(frequency < 250, 3.0, 1.0)
+    assert fit_noise(frequency, density, 1.2)["white"] == pytest.approx(25e-9, rel=1e-6)
+
+
+def test_noise_of_the_wrong_shape_fails_the_fit():
+    frequency = np.linspace(300, 7500, 721)
+    density = 30e-9 * np.where(frequency < 2000, 1.0, 0.5)
+    with pytest.raises(ModelError, match="dB off"):
+        fit_noise(frequency, density, 1.2)
+
+
+# distortion
+
+def cubic_hd3(a1, a3, vpp):
+    time = np.linspace(0, 4e-3, 16001)
+    x = vpp / 2 * np.sin(2 * np.pi * 1e3 * time)
+    amplitudes = harmonics(time, a1 * x + a3 * x ** 3, 1e3, periods=4)
+    return amplitudes[2] / amplitudes[0]
+
+
+def test_cubic_gives_a3_x_squared_over_4_a1():
+    a1, a3 = 20.0, -0.8
+    peak = 0.02
+    assert cubic_hd3(a1, a3, 2 * peak) == pytest.approx(abs(a3) * peak ** 2 / (4 * a1), rel=1e-3)
+    assert hd3(2 * peak, abs(a3) / (16 * a1)) == pytest.approx(abs(a3) * peak ** 2 / (4 * a1))
+
+
+def test_hd3_fit_returns_the_coefficient_of_a_cubic():
+    a1, a3 = 20.0, -0.8
+    amplitudes = np.array([0.01, 0.04, 0.12])
+    ratios = [cubic_hd3(a1, a3, vpp) for vpp in amplitudes]
+    fitted = fit_hd3(amplitudes, ratios, 1e-9)
+    assert fitted.coefficient == pytest.approx(abs(a3) / (16 * a1), rel=1e-3)
+    assert fitted.slope == pytest.approx(2.0, abs=0.01)
+    assert fitted.fitted == pytest.approx(amplitudes)
+    assert not fitted.at_floor and fitted.status == "fitted"
+
+
+def test_compression_matches_the_cubic():
+    a1, a3, vpp = 20.0, -0.8, 0.12
+    time = np.linspace(0, 4e-3, 16001)
+    x = vpp / 2 * np.sin(2 * np.pi * 1e3 * time)
+    fundamental = harmonics(time, a1 * x + a3 * x ** 3, 1e3, periods=4)[0]
+    flat = lambda frequency: np.ones_like(np.asarray(frequency, dtype=float)) * a1
+    gain = channel_gain(vpp, 1e3, abs(a3) / (16 * a1), 1e-30, flat, lambda frequency: 1.0)
+    assert gain == pytest.approx(fundamental / (vpp / 2), rel=1e-6)
+    assert gain < a1
+
+
+def test_a_slope_of_3_fails():
+    amplitudes = np.array([0.02, 0.05, 0.12])
+    with pytest.raises(ModelError, match="dB a decade"):
+        fit_hd3(amplitudes, 1e-3 * amplitudes ** 3, 1e-9)
+
+
+def test_a_slope_just_inside_the_tolerance_passes():
+    amplitudes = np.array([0.02, 0.05, 0.12])
+    assert fit_hd3(amplitudes, 1e-3 * amplitudes ** 2.14, 1e-9).slope == pytest.approx(2.14)
+    with pytest.raises(ModelError):
+        fit_hd3(amplitudes, 1e-3 * amplitudes ** 1.84, 1e-9)
+
+
+def test_points_near_the_floor_are_left_out():
+    floor = 1e-7
+    amplitudes = np.array([0.01, 0.04, 0.08, 0.12])
+    # the 10 mVpp point sits at the floor and would pull the slope to 1.5
+    ratios = np.array([2e-7, 0.0064 * 0.04 ** 2, 0.0064 * 0.08 ** 2, 0.0064 * 0.12 ** 2])
+    fitted = fit_hd3(amplitudes, ratios, floor)
+    assert fitted.fitted == [0.04, 0.08, 0.12]
+    assert fitted.coefficient == pytest.approx(0.0064, rel=1e-9)
+    assert fitted.slope == pytest.approx(2.0, abs=1e-9)
+
+
+def test_one_point_above_the_floor_gives_its_coefficient():
+    fitted = fit_hd3([0.04, 0.01, 0.12], [1e-7, 1e-7, 5e-5], 1e-7)
+    assert fitted.coefficient == pytest.approx(5e-5 / 0.12 ** 2)
+    assert fitted.slope is None and fitted.fitted == [0.12] and fitted.status == "one point"
+
+
+@pytest.mark.parametrize("amplitudes", [[0.01, 0.04, 0.12], [0.12, 0.04, 0.01]])
+def test_at_floor_gives_the_bound_at_the_largest_amplitude(amplitudes):
+    fitted = fit_hd3(amplitudes, [3e-7, 5e-7, 2e-7], 1e-7)
+    ratio_at_largest = 2e-7 if amplitudes[0] == 0.01 else 3e-7
+    assert fitted.at_floor and fitted.slope is None and fitted.fitted == []
+    assert fitted.coefficient == pytest.approx(ratio_at_largest / 0.12 ** 2)
+
+
+@pytest.mark.parametrize("amplitudes, ratios, floor", [
+    ([0.01, 0.04], [1e-5, 1e-4], 1e-7),
+    ([0.01, 0.04, np.nan], [1e-5, 1e-4, 1e-3], 1e-7),
+    ([0.01, 0.04, 0.12], [1e-5, 1e-4], 1e-7),
+    ([0.01, 0.04, 0.04], [1e-5, 1e-4, 1e-4], 1e-7),
+    ([0.01, 0.04, 0.12], [1e-5, -1e-4, 1e-3], 1e-7),
+    ([0.01, 0.04, 0.12], [1e-5, 1e-4, 1e-3], 0.0),
+    ([0.01, 0.04, 0.12], ["x", 1e-4, 1e-3], 1e-7),
+])
+def test_garbled_distortion_fails(amplitudes, ratios, floor):
+    with pytest.raises(ModelError):
+        fit_hd3(amplitudes, ratios, floor)
+
+
+def test_input_amplifier_distortion_falls_with_frequency():
+    h_lna = lambda frequency: input_amplifier(frequency, 20.0, 1e12, 0.0)
+    flat = lambda frequency: lowpass(frequency, 2.0, 1e12, BUTTERWORTH)
+    assert channel_hd3(0.04, 1e3, 6.25e-3, 0.0, h_lna, flat) == pytest.approx(1e-5)
+    assert channel_hd3(0.04, 2e3, 6.25e-3, 0.0, h_lna, flat) == pytest.approx(0.5e-5)
+    assert channel_hd3(0.04, 2e3, 0.0, 6.25e-3, h_lna, flat) == pytest.approx(1e-5)
+
+
+def test_distortion_follows_the_swing_at_the_high_pass_corner():
+    h_lna = lambda frequency: input_amplifier(frequency, 20.0, 1e12, 100.0)
+    flat = lambda frequency: lowpass(frequency, 2.0, 1e12, BUTTERWORTH)
+    swing = 0.5 * (1 + 0.1 ** 2)
+    assert channel_hd3(0.04, 100.0, 0.0, 6.25e-3, h_lna, flat) == pytest.approx(1e-5 * swing)
+    assert channel_hd3(0.04, 100.0, 6.25e-3, 0.0, h_lna, flat) == pytest.approx(1e-5 * 10 * swing)
+
+
+def test_filter_attenuates_the_input_amplifiers_third_harmonic():
+    h_lna = lambda frequency: input_amplifier(frequency, 20.0, 1e12, 0.0)
+    h_filter = lambda frequency: lowpass(frequency, 2.0, 7.5e3, BUTTERWORTH)
+    passed = abs(lowpass(7.5e3, 1, 7.5e3, BUTTERWORTH)) / abs(lowpass(2.5e3, 1, 7.5e3, BUTTERWORTH))
+    assert channel_hd3(0.04, 2.5e3, 6.25e-3, 0.0, h_lna, h_filter) == pytest.approx(1e-5 / 2.5 * passed)
+
+
+# the model of one corner
+
+def test_model_figures():
+    model = Model(parameters())
+    h_1k = abs(input_amplifier(1e3, 20.0, 30e3, 0.5) * lowpass(1e3, 2.0, 7.6e3, BUTTERWORTH))
+    assert model.gain_db() == pytest.approx(20 * np.log10(h_1k))
+    assert model.gain_db() == pytest.approx(32.0, abs=0.05)
+    cutoff = model.cutoff_khz()
+    assert abs(model.transfer(cutoff * 1e3)) == pytest.approx(h_1k / np.sqrt(2), rel=1e-9)
+    assert 7.0 < cutoff < 7.6
+    assert model.thd_db(0.04) == pytest.approx(-100, abs=0.2)
+    assert model.thd_db(0.08) == pytest.approx(model.thd_db(0.04) + 20 * np.log10(4), abs=1e-9)
+    assert model.gain_db(0.12) < model.gain_db(0.04) < model.gain_db()
+    assert not model.at_floor()
+
+
+def test_model_noise_and_dynamic_range():
+    model = Model(parameters())
+    frequency = np.array(parameters()["noise"]["frequency"])
+    lna = 30e-9 * np.sqrt(1 + 200 / frequency)
+    referred = 100e-9 / np.abs(input_amplifier(frequency, 20.0, 30e3, 0.5))
+    expected = integrate(frequency, np.sqrt(lna ** 2 + referred ** 2), 300, 7500)
+    assert model.noise_vrms() == pytest.approx(expected, rel=1e-12)
+    assert 2.5e-6 < model.noise_vrms() < 3.5e-6
+    assert model.dr_db() == pytest.approx(20 * np.log10(14.1e-3 / expected))
+
+
+def test_parameters_round_trip(tmp_path):
+    path = tmp_path / "model.json"
+    form = parameters()
+    form["lna"]["hd3"] = Hd3Fit(5e-3, None, [], True)
+    write_parameters(path, form)
+    read = read_parameters(path)
+    assert read["lna"]["hd3"] == {"coefficient": 5e-3, "slope": None, "fitted": [], "at_floor": True}
+    assert read["filter"]["q"] == pytest.approx(BUTTERWORTH)
+    assert Model.read(path).at_floor()
+
+
+def garble(form, path, value):
+    *keys, last = path
+    table = form
+    for key in keys:
+        table = table[key]
+    if value is KeyError:
+        del table[last]
+    else:
+        table[last] = value
+    return form
+
+
+@pytest.mark.parametrize("path, value", [
+    (("corner",), KeyError),
+    (("lna", "unity_hz"), KeyError),
+    (("lna", "gain"), "20"),
+    (("lna", "gain"), True),
+    (("lna", "gain"), 0.0),
+    (("lna", "unity_hz"), -30e3),
+    (("filter", "q"), float("nan")),
+    (("filter", "hd3"), KeyError),
+    (("filter", "hd3", "coefficient"), None),
+    (("filter", "hd3", "at_floor"), "no"),
+    (("noise", "filter_output"), [1e-7, float("nan")] * 72 + [1e-7]),
+    (("noise", "filter_output"), [1e-7] * 144),
+    (("noise", "frequency"), list(np.linspace(7500, 300, 145))),
+    (("noise", "frequency"), [300.0] * 145),
+    (("floor",), KeyError),
+    (("full_scale_vpp",), 0),
+])
+def test_garbled_parameters_fail(tmp_path, path, value):
+    form = garble(parameters(), path, value)
+    with pytest.raises(ModelError):
+        Model(form)
+    file = tmp_path / "model.json"
+    file.write_text(json.dumps(form))
+    with pytest.raises(ModelError):
+        read_parameters(file)
+
+
+@pytest.mark.parametrize("text", ["", "{", '{"corner": "tt"}', "[1, 2]", "null"])
+def test_garbled_files_fail(tmp_path, text):
+    file = tmp_path / "model.json"
+    file.write_text(text)
+    with pytest.raises(ModelError):
+        read_parameters(file)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(ModelError):
+        read_parameters(tmp_path / "absent.json")
+
+
+def test_noise_grid_short_of_the_band_fails():
+    form = parameters()
+    form["noise"] = {"frequency": [1000.0, 2000.0, 7500.0], "filter_output": [1e-7, 1e-7, 1e-7]}
+    with pytest.raises(ModelError):
+        Model(form).noise_vrms()
+
+
+# garbled block data
+
+@pytest.mark.parametrize("fit", [fit_input_amplifier, fit_lowpass])
+@pytest.mark.parametrize("frequency, h", [
+    ([], []),
+    (WIDE, np.full(WIDE.size, np.nan + 0j)),
+    (WIDE, np.ones(WIDE.size - 1, dtype=complex)),
+    (WIDE[::-1], lowpass(WIDE, 2.0, 7.6e3, BUTTERWORTH)),
+    (np.where(WIDE == WIDE[50], WIDE[49], WIDE), lowpass(WIDE, 2.0, 7.6e3, BUTTERWORTH)),
+    (WIDE[WIDE > 1e3], lowpass(WIDE[WIDE > 1e3], 2.0, 7.6e3, BUTTERWORTH)),
+    (WIDE, np.zeros(WIDE.size, dtype=complex)),
+    (np.stack([WIDE, WIDE]), np.stack([WIDE, WIDE])),
+])
+def test_garbled_transfers_fail(fit, frequency, h):
+    with pytest.raises(ModelError):
+        fit(frequency, h)
+
+
+def test_filter_data_that_never_roll_off_fail():
+    with pytest.raises(ModelError, match="never fall"):
+        fit_lowpass(WIDE, np.full(WIDE.size, 2.0 + 0j))
+
+
+@pytest.mark.parametrize("frequency, density", [
+    ([], []),
+    (BAND, np.full(BAND.size, np.nan)),
+    (BAND, np.ones(BAND.size - 1)),
+    (BAND[::-1], np.ones(BAND.size)),
+    (BAND[BAND > 1e3], np.ones(np.count_nonzero(BAND > 1e3))),
+    (BAND, np.zeros(BAND.size)),
+])
+def test_garbled_noise_fails(frequency, density):
+    with pytest.raises(ModelError):
+        fit_noise(frequency, density, 1.2)
+
+
+def test_model_error_is_a_record_error():
+    assert issubclass(ModelError, RecordError)
