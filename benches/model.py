@@ -20,6 +20,7 @@ from mairo.spectrum import harmonics  # noqa: E402
 
 CALIBRATION_STOP = 490e-6
 AMPLITUDES = [0.025, 0.05, 0.1]
+DESIGN_GAIN = 20
 TONE_HZ = 1e3
 TONE_PERIODS = 2
 JOBS = int(os.environ.get("MODEL_JOBS", "3"))
@@ -57,15 +58,15 @@ def channel_blocks(env, folder, code, rest):
                 **code_bits(env, code))
     log = run(folder, "blocks", deck)
     check_operating_point(log, rest)
-    frequency, (channel_wide, lna_wide) = complex_columns(table(folder / "wide.txt", 1), 2)
-    grid, (channel_band, lna_band, inputs, summing) = complex_columns(table(folder / "band.txt", 1), 4)
+    frequency, (channel_wide, lna_wide, inputs, summing) = complex_columns(table(folder / "wide.txt", 1), 4)
+    grid, (channel_band, lna_band) = complex_columns(table(folder / "band.txt", 1), 2)
     channel_noise = table(folder / "noise.txt", 1)
     lna_noise = table(folder / "lna_noise.txt", 1)
     for noise in (channel_noise, lna_noise):
         if not np.allclose(noise[:, 0], grid, rtol=1e-9):
             raise BenchError("the .ac and .noise grids differ")
-    return {"frequency": frequency, "channel": channel_wide, "lna": lna_wide, "grid": grid,
-            "channel_band": channel_band, "lna_band": lna_band, "inputs": inputs, "summing": summing,
+    return {"frequency": frequency, "channel": channel_wide, "lna": lna_wide, "inputs": inputs, "summing": summing,
+            "grid": grid, "channel_band": channel_band, "lna_band": lna_band,
             "channel_noise": channel_noise[:, 1], "lna_noise": lna_noise[:, 1]}
 
 
@@ -82,39 +83,88 @@ def filter_block(env, folder, code):
     return {"frequency": frequency, "filter": transfer, "grid": noise[:, 0], "filter_noise": noise[:, 1]}
 
 
-def tone(env, folder, block, amplitude, code, gain):
-    """One distortion transient: HD3 of the block and of the linear stand-in in the same run."""
+def tone(env, folder, block, amplitude, code):
+    """One distortion transient at an input amplitude (Vpp at the electrode): the block's fundamental
+    and third harmonic, and the linear stand-in's HD3 from the same run."""
     run_folder = folder / f"{block}_{amplitude * 1e3:g}mvpp"
     run_folder.mkdir(exist_ok=True)
     blocks = ["lna.spice"] if block == "lna" else ["filter.spice"]
-    peak = amplitude / 4 if block == "lna" else amplitude * gain / 4
+    peak = amplitude / 4 if block == "lna" else amplitude * DESIGN_GAIN / 4
     deck = fill(f"model/{block}_tone.sp", includes=includes(env, run_folder, blocks=blocks, channel=False),
                 vdd=env["vdd"], vcm=float(env["vdd"]) / 2, peak_v=peak, **gate_levels(env, code))
     run(run_folder, "tone", deck)
     data = table(run_folder / "tone.txt", 2)
     block_harmonics = harmonics(data[:, 0], data[:, 1], TONE_HZ, TONE_PERIODS, count=3)
     stand_harmonics = harmonics(data[:, 2], data[:, 3], TONE_HZ, TONE_PERIODS, count=3)
-    return block_harmonics[2] / block_harmonics[0], stand_harmonics[2] / stand_harmonics[0], block_harmonics[0]
+    return block_harmonics[0], block_harmonics[2] / block_harmonics[0], stand_harmonics[2] / stand_harmonics[0]
+
+
+def distortion(tones, block, reference):
+    """HD3 fit of one block, amplitudes referred to the electrode through the input amplifier's gain
+    where the block is the filter."""
+    amplitudes, ratios, floors = [], [], []
+    for amplitude in AMPLITUDES:
+        fundamental, ratio, floor = tones[block, amplitude]
+        amplitudes.append(amplitude if block == "lna" else amplitude * DESIGN_GAIN / reference)
+        ratios.append(ratio)
+        floors.append(floor)
+        print(f"{block}_hd3_{amplitude * 1e3:g}mvpp_db = {20 * np.log10(ratio):.2f}")
+        print(f"{block}_floor_{amplitude * 1e3:g}mvpp_db = {20 * np.log10(floor):.2f}")
+    return model.fit_hd3(amplitudes, ratios, max(floors)), max(floors)
 
 
 def main():
     env = environment()
     folder = Path(env["dir"])
     code, rest = calibrate(env, folder)
-    print(f"code = {code}")
     with ThreadPoolExecutor(JOBS) as pool:
         channel_job = pool.submit(channel_blocks, env, folder, code, rest)
         filter_job = pool.submit(filter_block, env, folder, code)
-        tone_jobs = {(block, amplitude): pool.submit(tone, env, folder, block, amplitude, code, 20.0)
+        tone_jobs = {(block, amplitude): pool.submit(tone, env, folder, block, amplitude, code)
                      for block in ("lna", "filter") for amplitude in AMPLITUDES}
         channel = channel_job.result()
         alone = filter_job.result()
         tones = {key: job.result() for key, job in tone_jobs.items()}
-    for (block, amplitude), (hd3, floor, fundamental) in tones.items():
-        print(f"{block}_{amplitude * 1e3:g}mvpp hd3_db = {20 * np.log10(hd3):.1f} floor_db = {20 * np.log10(floor):.1f} "
-              f"out = {fundamental:.4f}")
-    total = input_referred(channel["grid"], channel["channel_noise"], np.abs(channel["channel_band"]), 300, 7500)
-    print(f"channel_noise_uvrms = {total * 1e6:.4f}")
+
+    lna = model.fit_input_amplifier(channel["frequency"], channel["lna"], channel["inputs"], channel["summing"])
+    density = channel["lna_noise"] / np.abs(channel["lna_band"])
+    lna.update(model.fit_noise(channel["grid"], density, lna["noise_gain"]))
+    stage = model.fit_lowpass(alone["frequency"], alone["filter"])
+    if not np.allclose(alone["grid"], channel["grid"], rtol=1e-9):
+        raise BenchError("the filter's .noise grid is not the channel's")
+
+    reference = abs(model.input_amplifier(TONE_HZ, lna["gain"], lna["loop_dc"], lna["loop_pole_hz"], lna["highpass_hz"]))
+    lna["hd3"], lna_floor = distortion(tones, "lna", reference)
+    stage["hd3"], filter_floor = distortion(tones, "filter", reference)
+    parameters = {"corner": env["corner"], "lna": lna, "filter": stage,
+                  "noise": {"frequency": channel["grid"], "filter_output": alone["filter_noise"]},
+                  "floor": max(lna_floor, filter_floor), "full_scale_vpp": AMPLITUDES[-1]}
+    model.write_parameters(folder / "model.json", parameters)
+    fitted = model.Model(parameters)
+
+    transistors = input_referred(channel["grid"], channel["channel_noise"], np.abs(channel["channel_band"]), 300, 7500)
+    noise = fitted.noise_vrms()
+    print(f"code = {code}")
+    print(f"lna_gain = {lna['gain']:.4f}")
+    print(f"lna_loop_dc = {lna['loop_dc']:.2f}")
+    print(f"lna_loop_pole_khz = {lna['loop_pole_hz'] / 1e3:.3f}")
+    print(f"lna_highpass_hz = {lna['highpass_hz']:.4f}")
+    print(f"lna_noise_gain = {lna['noise_gain']:.4f}")
+    print(f"lna_white_nv = {lna['white'] * 1e9:.3f}")
+    print(f"lna_corner_hz = {lna['corner_hz']:.1f}")
+    print(f"filter_gain = {stage['gain']:.4f}")
+    print(f"filter_cutoff_khz = {stage['cutoff_hz'] / 1e3:.4f}")
+    print(f"filter_q = {stage['q']:.4f}")
+    print(f"lna_hd3_slope = {lna['hd3'].slope if lna['hd3'].slope is not None else float('nan'):.3f}")
+    print(f"filter_hd3_slope = {stage['hd3'].slope if stage['hd3'].slope is not None else float('nan'):.3f}")
+    print(f"floor_db = {20 * np.log10(parameters['floor']):.1f}")
+    print(f"thd_40_db = {fitted.thd_db(0.04):.2f}")
+    print(f"channel_noise_uvrms = {transistors * 1e6:.4f}")
+    print(f"noise_uvrms = {noise * 1e6:.4f}")
+    print(f"noise_error_db = {abs(20 * np.log10(noise / transistors)):.3f}")
+    print(f"gain_db = {fitted.gain_db():.4f}")
+    print(f"cutoff_khz = {fitted.cutoff_khz():.4f}")
+    print(f"dr_db = {fitted.dr_db():.2f}")
 
 
 if __name__ == "__main__":

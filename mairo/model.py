@@ -31,10 +31,15 @@ def _s(frequency):
 
 # transfers
 
-def input_amplifier(frequency, gain, unity_hz, highpass_hz):
-    """(Cin/Cf)·T/(1+T)·s/(s+ωhp) with the loop gain T = ωT/s."""
+def loop_gain(frequency, dc, pole_hz):
+    """T = T0/(1 + s/ωp): the OTA into its resistive load, through the feedback factor."""
+    return dc / (1 + _s(frequency) / (2 * np.pi * pole_hz))
+
+
+def input_amplifier(frequency, gain, loop_dc, loop_pole_hz, highpass_hz):
+    """(Cin/Cf)·T/(1+T)·s/(s+ωhp)."""
     s = _s(frequency)
-    loop = 2 * np.pi * unity_hz / s
+    loop = loop_gain(frequency, loop_dc, loop_pole_hz)
     return gain * loop / (1 + loop) * s / (s + 2 * np.pi * highpass_hz)
 
 
@@ -159,40 +164,64 @@ def _worst_db(model, data):
 
 # fits
 
-def fit_input_amplifier(frequency, h, fit_high_hz=100e3, check=(100.0, 20e3)):
-    """Gain, unity_hz and highpass_hz from complex .ac data of the loaded input amplifier.
+def fit_input_amplifier(frequency, h, inputs, summing, charge_band=(100.0, 30e3), check=(100.0, 20e3),
+                        highpass_below_hz=10.0):
+    """Gain, loop gain, loop pole, high-pass corner and noise gain of the input amplifier from complex
+    .ac data for a unit source: its differential output h, input nodes and summing nodes.
 
-    1/H = (1/A)·(1 + s/ωT)·(1 + ωhp/s) = c0 + c1/s + c2·s with real c0, c1, c2, solved by linear
-    least squares on the points up to fit_high_hz, each weighted by |H| so the error is relative.
-    Raises ModelError when the fitted magnitude is more than 0.2 dB off anywhere in the check band.
+    The current into the summing nodes, Cin·(v_in - v_sum) = (Cf + G/s)·(v_sum - v_out) + Cp·v_sum
+    with G the pseudo-resistors' conductance, is linear in Cf/Cin, Cp/Cin and G/Cin, which least
+    squares over charge_band gives. The OTA's gain is -v_out/v_sum, so T = β·a with
+    β = Cf/(Cin + Cf + Cp), and 1/T = (1 + s/ωp)/T0 is linear in s. The high-pass corner comes
+    from the ratio of that transfer to the data below highpass_below_hz. Raises ModelError when
+    the fitted magnitude is more than 0.2 dB off anywhere in the check band.
     """
     frequency = _grid(frequency, "input amplifier frequency", 8)
     h = _column(h, "input amplifier transfer", frequency.size, complex)
+    inputs = _column(inputs, "input amplifier inputs", frequency.size, complex)
+    summing = _column(summing, "input amplifier summing nodes", frequency.size, complex)
+    _spans(frequency, *charge_band, "the input amplifier's data")
     _spans(frequency, *check, "the input amplifier's data")
-    if np.any(h == 0):
-        raise ModelError("the input amplifier's transfer is zero at a point")
+    if np.any(h == 0) or np.any(summing == 0):
+        raise ModelError("the input amplifier's output or summing nodes are zero at a point")
 
-    used = frequency <= fit_high_hz * (1 + 1e-9)
+    # capacitor ratios from the charge, with the pseudo-resistor's conductance across Cf
+    used = (frequency >= charge_band[0] * (1 - 1e-9)) & (frequency <= charge_band[1] * (1 + 1e-9))
+    across = summing[used] - h[used]
+    basis = np.stack([across, summing[used], across / _s(frequency[used])], axis=1)
+    target = inputs[used] - summing[used]
+    (feedback, parasitic, _), *_ = np.linalg.lstsq(np.concatenate([basis.real, basis.imag]),
+                                                   np.concatenate([target.real, target.imag]), rcond=None)
+    if not (feedback > 0 and parasitic >= 0):
+        raise ModelError(f"the summing nodes give Cf/Cin {feedback:.4g} and Cp/Cin {parasitic:.4g}")
+    noise_gain = 1 + feedback + parasitic
+
+    # loop gain, one pole
     s = _s(frequency[used])
-    basis = h[used, None] * np.stack([np.ones_like(s), 1 / s, s], axis=1)
-    rows = np.concatenate([basis.real, basis.imag])
-    target = np.concatenate([np.ones(s.size), np.zeros(s.size)])
-    (c0, c1, c2), *_ = np.linalg.lstsq(rows, target, rcond=None)
+    inverse = 1 / (-(feedback / noise_gain) * h[used] / summing[used])
+    dc = 1 / np.mean(inverse.real)
+    pole_hz = 1 / (dc * np.sum(inverse.imag * s.imag) / np.sum(s.imag ** 2)) / (2 * np.pi)
+    if not (dc > 0 and pole_hz > 0):
+        raise ModelError(f"the loop gain fits {dc:.4g} with a pole at {pole_hz:.4g} Hz")
 
-    # c0 = a + c1·c2/a with a = 1/A, solved for the root of the sign of c0 and the larger size
-    discriminant = c0 ** 2 - 4 * c1 * c2
-    if c0 == 0 or discriminant < 0:
-        raise ModelError("the input amplifier's data fit no gain with a high-pass and one loop pole")
-    a = (c0 + math.copysign(math.sqrt(discriminant), c0)) / 2
-    gain, unity_hz, highpass_hz = 1 / a, a / c2 / (2 * np.pi), c1 / a / (2 * np.pi)
-    if not (unity_hz > 0 and highpass_hz >= 0):
-        raise ModelError(f"the input amplifier fit gives unity {unity_hz:.4g} Hz and high-pass {highpass_hz:.4g} Hz")
+    # sign of the gain from the data, then the high-pass corner
+    gain = -1 / feedback if np.real(h[used][0]) < 0 else 1 / feedback
+    low = frequency < highpass_below_hz
+    if np.count_nonzero(low) < 3:
+        raise ModelError(f"fewer than 3 points below {highpass_below_hz:g} Hz for the high-pass corner")
+    ratio = input_amplifier(frequency[low], gain, dc, pole_hz, 0.0) / h[low] - 1
+    inverse_s = 1 / _s(frequency[low])
+    highpass_hz = float(np.real(np.sum(np.conj(inverse_s) * ratio)) / np.sum(np.abs(inverse_s) ** 2) / (2 * np.pi))
+    if highpass_hz < 0:
+        raise ModelError(f"the input amplifier's high-pass corner fits {highpass_hz:.4g} Hz")
 
+    fitted = {"gain": float(gain), "loop_dc": float(dc), "loop_pole_hz": float(pole_hz),
+              "highpass_hz": highpass_hz, "noise_gain": float(noise_gain)}
     inside = (frequency >= check[0] * (1 - 1e-9)) & (frequency <= check[1] * (1 + 1e-9))
-    worst = _worst_db(input_amplifier(frequency[inside], gain, unity_hz, highpass_hz), h[inside])
+    worst = _worst_db(input_amplifier(frequency[inside], gain, dc, pole_hz, highpass_hz), h[inside])
     if worst > FIT_LIMIT_DB:
         raise ModelError(f"the input amplifier fit is {worst:.3f} dB off its data, more than {FIT_LIMIT_DB} dB")
-    return {"gain": float(gain), "unity_hz": float(unity_hz), "highpass_hz": float(highpass_hz)}
+    return fitted
 
 
 def fit_lowpass(frequency, h, low_hz=100.0, span=3.0, iterations=8):
@@ -332,7 +361,7 @@ def fit_hd3(amplitudes, ratios, floor):
 # stored form
 
 BLOCK_KEYS = {
-    "lna": ("gain", "unity_hz", "highpass_hz", "white", "corner_hz", "noise_gain"),
+    "lna": ("gain", "loop_dc", "loop_pole_hz", "highpass_hz", "white", "corner_hz", "noise_gain"),
     "filter": ("gain", "cutoff_hz", "q"),
 }
 
@@ -378,7 +407,8 @@ def checked_parameters(parameters):
     lna, stage = form["lna"], form["filter"]
     if lna["gain"] == 0 or stage["gain"] == 0:
         raise ModelError("a block's gain is zero")
-    for name, value in (("lna.unity_hz", lna["unity_hz"]), ("lna.noise_gain", lna["noise_gain"]),
+    for name, value in (("lna.loop_dc", lna["loop_dc"]), ("lna.loop_pole_hz", lna["loop_pole_hz"]),
+                        ("lna.noise_gain", lna["noise_gain"]),
                         ("filter.cutoff_hz", stage["cutoff_hz"]), ("filter.q", stage["q"])):
         _number(value, name, positive=True)
     for name in ("highpass_hz", "white", "corner_hz"):
@@ -420,8 +450,8 @@ class Model:
         self.parameters = checked_parameters(parameters)
         self.corner = self.parameters["corner"]
         lna, stage = self.parameters["lna"], self.parameters["filter"]
-        self.h_lna = partial(input_amplifier, gain=lna["gain"], unity_hz=lna["unity_hz"],
-                             highpass_hz=lna["highpass_hz"])
+        self.h_lna = partial(input_amplifier, gain=lna["gain"], loop_dc=lna["loop_dc"],
+                             loop_pole_hz=lna["loop_pole_hz"], highpass_hz=lna["highpass_hz"])
         self.h_filter = partial(lowpass, gain=stage["gain"], cutoff_hz=stage["cutoff_hz"], q=stage["q"])
         self.floor = self.parameters["floor"]
         self.full_scale_vpp = self.parameters["full_scale_vpp"]

@@ -12,13 +12,14 @@ from mairo.spectrum import RecordError, harmonics
 BUTTERWORTH = 1 / np.sqrt(2)
 BAND = np.linspace(300, 7500, 721)
 WIDE = np.geomspace(10, 1e6, 161)
+AMPLIFIER = np.geomspace(1e-3, 1e6, 361)
 
 
 def parameters(**changes):
     frequency = np.linspace(300, 7500, 145)
     form = {
         "corner": "tt",
-        "lna": {"gain": 20.0, "unity_hz": 30e3, "highpass_hz": 0.5, "white": 25e-9, "corner_hz": 200.0,
+        "lna": {"gain": 20.0, "loop_dc": 1000.0, "loop_pole_hz": 30.0, "highpass_hz": 0.5, "white": 25e-9, "corner_hz": 200.0,
                 "noise_gain": 1.2,
                 "hd3": {"coefficient": 5e-3, "slope": 2.01, "fitted": [0.08, 0.12], "at_floor": False}},
         "filter": {"gain": 2.0, "cutoff_hz": 7.6e3, "q": BUTTERWORTH,
@@ -36,7 +37,7 @@ def parameters(**changes):
 
 def test_filter_noise_is_referred_through_its_own_gain():
     h_filter = lowpass(BAND, 2.0, 7.5e3, BUTTERWORTH)
-    h_lna = input_amplifier(BAND, 20.0, 1e15, 0.0)
+    h_lna = input_amplifier(BAND, 20.0, 1e15, 1e9, 0.0)
     density = channel_noise(BAND, input_amplifier_noise(BAND, 0.0, 200.0, 1.2), 400e-9 * np.abs(h_filter),
                             h_lna, h_filter)
     assert integrate(BAND, density, 300, 7500) == pytest.approx(1.697e-6, rel=1e-3)
@@ -44,10 +45,11 @@ def test_filter_noise_is_referred_through_its_own_gain():
 
 def test_filter_noise_over_a_finite_loop_gain():
     h_filter = lowpass(BAND, 2.0, 7.5e3, BUTTERWORTH)
-    h_lna = input_amplifier(BAND, 20.0, 30e3, 0.5)
+    h_lna = input_amplifier(BAND, 20.0, 30.0, 30e3, 0.5)
     density = channel_noise(BAND, np.zeros_like(BAND), 400e-9 * np.abs(h_filter), h_lna, h_filter)
-    # 1/|T/(1+T)|² = 1 + (f/30 kHz)², integrated in closed form
-    expected = 400e-9 / 20 * np.sqrt(7200 + (7500 ** 3 - 300 ** 3) / (3 * 30e3 ** 2))
+    # 1/|T/(1+T)|² = (1 + 1/T0)² + (f/(T0·fp))², and the high-pass adds (0.5 Hz/f)², integrated in closed form
+    expected = 400e-9 / 20 * np.sqrt((1 + 1 / 30) ** 2 * 7200 + (7500 ** 3 - 300 ** 3) / (3 * (30 * 30e3) ** 2)
+                                     + 0.25 * (1 / 300 - 1 / 7500) * (1 + 1 / 30) ** 2)
     assert integrate(BAND, density, 300, 7500) == pytest.approx(expected, rel=1e-3)
 
 
@@ -77,11 +79,14 @@ def test_butterworth_is_3_db_down_at_its_cutoff():
 
 
 def test_input_amplifier_transfer():
-    assert abs(input_amplifier(1e3, 20.0, 30e3, 0.5)) == pytest.approx(20 * 30 / np.sqrt(30 ** 2 + 1), rel=1e-6)
-    assert abs(input_amplifier(0.5, 20.0, 30e3, 0.5)) == pytest.approx(20 / np.sqrt(2), rel=1e-4)
-    # inverting: 180 degrees, less the loop pole's lag, plus the high-pass lead
-    expected = 180 - np.degrees(np.arctan(1e3 / 30e3)) + np.degrees(np.arctan(0.5 / 1e3))
-    assert np.angle(input_amplifier(1e3, -20.0, 30e3, 0.5), deg=True) == pytest.approx(expected, abs=1e-6)
+    loop = 30 / (1 + 1j * 1e3 / 30e3)
+    closed = loop / (1 + loop)
+    assert abs(input_amplifier(1e3, 20.0, 30.0, 30e3, 0.5)) == pytest.approx(
+        20 * abs(closed) * 1e3 / np.hypot(1e3, 0.5), rel=1e-9)
+    assert abs(input_amplifier(0.5, 20.0, 1e6, 1e9, 0.5)) == pytest.approx(20 / np.sqrt(2), rel=1e-4)
+    # inverting: 180 degrees, less the closed loop's lag, plus the high-pass lead
+    expected = 180 + np.degrees(np.angle(closed)) + np.degrees(np.arctan(0.5 / 1e3))
+    assert np.angle(input_amplifier(1e3, -20.0, 30.0, 30e3, 0.5), deg=True) == pytest.approx(expected, abs=1e-6)
 
 
 @pytest.mark.parametrize("gain, cutoff, q", [(2.0, 7.6e3, BUTTERWORTH), (-2.0, 6.8e3, 0.65), (1.9, 8.1e3, 0.8)])
@@ -92,18 +97,44 @@ def test_lowpass_fit_returns_its_parameters(gain, cutoff, q):
     assert fitted["q"] == pytest.approx(q, rel=1e-3)
 
 
-@pytest.mark.parametrize("gain, unity, highpass", [(20.0, 30e3, 0.5), (-19.6, 25e3, 8.0), (20.0, 40e3, 0.01)])
-def test_input_amplifier_fit_returns_its_parameters(gain, unity, highpass):
-    fitted = fit_input_amplifier(WIDE, input_amplifier(WIDE, gain, unity, highpass))
-    assert fitted["gain"] == pytest.approx(gain, rel=1e-3)
-    assert fitted["unity_hz"] == pytest.approx(unity, rel=1e-3)
-    assert fitted["highpass_hz"] == pytest.approx(highpass, rel=1e-3)
+def amplifier_nodes(frequency, feedback, parasitic, dc, pole_hz, highpass_hz):
+    """Output, inputs and summing nodes of a capacitive amplifier for a unit input, from its node
+    equation with a pseudo-resistor of conductance Cf·ωhp across Cf (Cin = 1)."""
+    s = 2j * np.pi * frequency
+    beta = feedback / (1 + feedback + parasitic)
+    gain = dc / (1 + s / (2 * np.pi * pole_hz)) / beta
+    across = feedback * (1 + 2 * np.pi * highpass_hz / s)
+    summing = 1 / (1 + parasitic + across * (1 + gain))
+    return -gain * summing, np.ones_like(s), summing
+
+
+@pytest.mark.parametrize("feedback, parasitic, dc, pole, highpass", [
+    (0.05, 0.2, 30.0, 30e3, 0.5), (0.05, 0.0, 25.0, 60e3, 0.01), (1 / 18, 0.3, 45.0, 20e3, 2.0)])
+def test_input_amplifier_fit_returns_its_parameters(feedback, parasitic, dc, pole, highpass):
+    fitted = fit_input_amplifier(AMPLIFIER, *amplifier_nodes(AMPLIFIER, feedback, parasitic, dc, pole, highpass))
+    assert fitted["gain"] == pytest.approx(-1 / feedback, rel=1e-3)
+    assert fitted["noise_gain"] == pytest.approx(1 + feedback + parasitic, rel=1e-3)
+    assert fitted["loop_dc"] == pytest.approx(dc, rel=1e-3)
+    assert fitted["loop_pole_hz"] == pytest.approx(pole, rel=1e-3)
+    # the corner seen at the output is that of Cf and the pseudo-resistor times T0/(1 + T0)
+    assert fitted["highpass_hz"] == pytest.approx(highpass * dc / (1 + dc), rel=5e-3)
+
+
+def test_input_amplifier_fit_keeps_the_sign():
+    output, inputs, summing = amplifier_nodes(AMPLIFIER, 0.05, 0.2, 30.0, 30e3, 0.5)
+    assert fit_input_amplifier(AMPLIFIER, -output, -inputs, -summing)["gain"] == pytest.approx(20.0, rel=1e-3)
+
+
+def test_two_cin_units_left_out_lower_the_gain():
+    full = fit_input_amplifier(AMPLIFIER, *amplifier_nodes(AMPLIFIER, 1 / 20, 0.2, 30.0, 30e3, 0.5))
+    short = fit_input_amplifier(AMPLIFIER, *amplifier_nodes(AMPLIFIER, 1 / 18, 0.2 * 20 / 18, 30.0, 30e3, 0.5))
+    assert 20 * np.log10(abs(short["gain"] / full["gain"])) == pytest.approx(20 * np.log10(18 / 20), abs=1e-6)
 
 
 def test_a_second_pole_inside_the_band_fails_the_fit():
-    h = input_amplifier(WIDE, 20.0, 30e3, 0.5) / (1 + 1j * WIDE / 10e3)
-    with pytest.raises(ModelError, match="dB off"):
-        fit_input_amplifier(WIDE, h)
+    output, inputs, summing = amplifier_nodes(AMPLIFIER, 0.05, 0.2, 30.0, 30e3, 0.5)
+    with pytest.raises(ModelError):
+        fit_input_amplifier(AMPLIFIER, output / (1 + 1j * AMPLIFIER / 10e3), inputs, summing)
 
 
 @pytest.mark.parametrize("where", [0, -1])
@@ -113,10 +144,11 @@ def test_a_bad_point_at_either_end_of_the_check_fails(where):
     h[inside[where]] *= 1.05
     with pytest.raises(ModelError, match="dB off"):
         fit_lowpass(WIDE, h)
-    h = input_amplifier(WIDE, 20.0, 30e3, 0.5)
-    h[inside[where]] *= 1.05
+    output, inputs, summing = amplifier_nodes(AMPLIFIER, 0.05, 0.2, 30.0, 30e3, 0.5)
+    inside = np.nonzero((AMPLIFIER >= 100) & (AMPLIFIER <= 20e3))[0]
+    output[inside[where]] *= 1.05
     with pytest.raises(ModelError, match="dB off"):
-        fit_input_amplifier(WIDE, h)
+        fit_input_amplifier(AMPLIFIER, output, inputs, summing)
 
 
 def test_noise_fit_returns_white_and_corner():
@@ -230,7 +262,7 @@ def test_garbled_distortion_fails(amplitudes, ratios, floor):
 
 
 def test_input_amplifier_distortion_falls_with_frequency():
-    h_lna = lambda frequency: input_amplifier(frequency, 20.0, 1e12, 0.0)
+    h_lna = lambda frequency: input_amplifier(frequency, 20.0, 1e12, 1e9, 0.0)
     flat = lambda frequency: lowpass(frequency, 2.0, 1e12, BUTTERWORTH)
     assert channel_hd3(0.04, 1e3, 6.25e-3, 0.0, h_lna, flat) == pytest.approx(1e-5)
     assert channel_hd3(0.04, 2e3, 6.25e-3, 0.0, h_lna, flat) == pytest.approx(0.5e-5)
@@ -238,7 +270,7 @@ def test_input_amplifier_distortion_falls_with_frequency():
 
 
 def test_distortion_follows_the_swing_at_the_high_pass_corner():
-    h_lna = lambda frequency: input_amplifier(frequency, 20.0, 1e12, 100.0)
+    h_lna = lambda frequency: input_amplifier(frequency, 20.0, 1e12, 1e9, 100.0)
     flat = lambda frequency: lowpass(frequency, 2.0, 1e12, BUTTERWORTH)
     swing = 0.5 * (1 + 0.1 ** 2)
     assert channel_hd3(0.04, 100.0, 0.0, 6.25e-3, h_lna, flat) == pytest.approx(1e-5 * swing)
@@ -246,7 +278,7 @@ def test_distortion_follows_the_swing_at_the_high_pass_corner():
 
 
 def test_filter_attenuates_the_input_amplifiers_third_harmonic():
-    h_lna = lambda frequency: input_amplifier(frequency, 20.0, 1e12, 0.0)
+    h_lna = lambda frequency: input_amplifier(frequency, 20.0, 1e12, 1e9, 0.0)
     h_filter = lambda frequency: lowpass(frequency, 2.0, 7.5e3, BUTTERWORTH)
     passed = abs(lowpass(7.5e3, 1, 7.5e3, BUTTERWORTH)) / abs(lowpass(2.5e3, 1, 7.5e3, BUTTERWORTH))
     assert channel_hd3(0.04, 2.5e3, 6.25e-3, 0.0, h_lna, h_filter) == pytest.approx(1e-5 / 2.5 * passed)
@@ -256,7 +288,7 @@ def test_filter_attenuates_the_input_amplifiers_third_harmonic():
 
 def test_model_figures():
     model = Model(parameters())
-    h_1k = abs(input_amplifier(1e3, 20.0, 30e3, 0.5) * lowpass(1e3, 2.0, 7.6e3, BUTTERWORTH))
+    h_1k = abs(input_amplifier(1e3, 20.0, 1000.0, 30.0, 0.5) * lowpass(1e3, 2.0, 7.6e3, BUTTERWORTH))
     assert model.gain_db() == pytest.approx(20 * np.log10(h_1k))
     assert model.gain_db() == pytest.approx(32.0, abs=0.05)
     cutoff = model.cutoff_khz()
@@ -272,7 +304,7 @@ def test_model_noise_and_dynamic_range():
     model = Model(parameters())
     frequency = np.array(parameters()["noise"]["frequency"])
     lna = 30e-9 * np.sqrt(1 + 200 / frequency)
-    referred = 100e-9 / np.abs(input_amplifier(frequency, 20.0, 30e3, 0.5))
+    referred = 100e-9 / np.abs(input_amplifier(frequency, 20.0, 1000.0, 30.0, 0.5))
     expected = integrate(frequency, np.sqrt(lna ** 2 + referred ** 2), 300, 7500)
     assert model.noise_vrms() == pytest.approx(expected, rel=1e-12)
     assert 2.5e-6 < model.noise_vrms() < 3.5e-6
@@ -304,11 +336,11 @@ def garble(form, path, value):
 
 @pytest.mark.parametrize("path, value", [
     (("corner",), KeyError),
-    (("lna", "unity_hz"), KeyError),
+    (("lna", "loop_dc"), KeyError),
     (("lna", "gain"), "20"),
     (("lna", "gain"), True),
     (("lna", "gain"), 0.0),
-    (("lna", "unity_hz"), -30e3),
+    (("lna", "loop_pole_hz"), -30e3),
     (("filter", "q"), float("nan")),
     (("filter", "hd3"), KeyError),
     (("filter", "hd3", "coefficient"), None),
@@ -352,7 +384,11 @@ def test_noise_grid_short_of_the_band_fails():
 
 # garbled block data
 
-@pytest.mark.parametrize("fit", [fit_input_amplifier, fit_lowpass])
+def fit_amplifier_output(frequency, h):
+    return fit_input_amplifier(frequency, h, np.ones(np.shape(h), dtype=complex), np.asarray(h) / 1e3)
+
+
+@pytest.mark.parametrize("fit", [fit_amplifier_output, fit_lowpass])
 @pytest.mark.parametrize("frequency, h", [
     ([], []),
     (WIDE, np.full(WIDE.size, np.nan + 0j)),

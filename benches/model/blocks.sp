@@ -27,9 +27,9 @@ setplot noise3
 wrdata lna_noise.txt onoise_spectrum
 
 * transfers from the electrode, and the summing nodes for the noise gain
-ac dec 40 10 1meg
-wrdata wide.txt v(outp)-v(outn) v(xdut.lna_outp)-v(xdut.lna_outn)
+ac dec 40 1m 1meg
+wrdata wide.txt v(outp)-v(outn) v(xdut.lna_outp)-v(xdut.lna_outn) v(inp)-v(inn) v(xdut.xlna.sumn)-v(xdut.xlna.sump)
 ac lin 721 300 7500
-wrdata band.txt v(outp)-v(outn) v(xdut.lna_outp)-v(xdut.lna_outn) v(inp)-v(inn) v(xdut.xlna.sumn)-v(xdut.xlna.sump)
+wrdata band.txt v(outp)-v(outn) v(xdut.lna_outp)-v(xdut.lna_outn)
 .endc
 .end

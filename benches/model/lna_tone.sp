@@ -52,7 +52,7 @@ cstand stand 0 10p
 
 .control
 save v(outp) v(outn) v(stand)
-tran 0.25u 2.25m 0 0.25u uic
+tran 0.25u 2.5m 0 0.25u uic
 wrdata tone.txt v(outp)-v(outn) v(stand)
 .endc
 .end
