@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: build gds png typical corners model sweeps logic datasheet check test signoff pending clean
+.PHONY: build gds png typical corners model sweeps logic record datasheet check test signoff pending clean
 
 build: build/cal_ctrl.vvp
 
@@ -29,6 +29,9 @@ typical: build gds
 corners: build gds
 	$(PYTHON) sweeps/corners.py
 
+model: build gds
+	$(SIGNOFF) sim signoff/mairo.toml model --corner tt
+
 logic:
 	$(PYTHON) benches/logic.py
 
@@ -38,6 +41,18 @@ sweeps: build gds
 	-$(SIGNOFF) sim signoff/mairo.toml model --corner tt,ss,ff -j 3 --out build/sweeps
 	-$(SIGNOFF) sim signoff/mairo.toml channel --corner tt --out build/sweeps-channel
 	$(PYTHON) sweeps/sweeps.py build/sweeps --values build/sweeps-channel/spec/values.csv
+
+# the values of the last signoff run, kept for the datasheet
+record:
+	mkdir -p doc/records
+	for name in $(basename $(notdir $(RUNS))); do \
+	  test -f build/signoff/$$name/spec/values.csv || { echo "no signoff run of $$name: run make signoff first"; exit 1; }; \
+	  { echo "# signoff run signoff/$$name.toml at commit $$(git rev-parse --short HEAD), copied by make record"; \
+	    cat build/signoff/$$name/spec/values.csv; } > doc/records/$${name}_values.csv; \
+	done
+
+datasheet: gds
+	$(PYTHON) doc/datasheet.py
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -18,8 +18,16 @@ from mairo.decks import (BenchError, bench_main, check_operating_point, code_bit
 from mairo.noise import input_referred  # noqa: E402
 from mairo.spectrum import harmonics  # noqa: E402
 
-CALIBRATION_STOP = 490e-6
-AMPLITUDES = [0.025, 0.05, 0.1]
+TONE_START = 500e-6
+
+# Each block is fitted on a half-octave ladder where its third harmonic follows the cube. At ff
+# and 70 C the pseudo-resistors' third harmonic grows more slowly than the cube above about
+# 20 mVpp (31 dB a decade from 20 to 40 mVpp), and below about 20 mVpp the filter's lies within
+# a few dB of its own floor near -150 dB, which the linear stand-in does not show. The other
+# amplitudes up to full scale are simulated and printed beside the cubic's extrapolation.
+AMPLITUDES = {"lna": [0.01, 0.014, 0.02], "filter": [0.02, 0.028, 0.04]}
+CHECKS = {"lna": [0.04, 0.1], "filter": [0.01, 0.1]}
+FULL_SCALE = 0.1
 DESIGN_GAIN = 20
 TONE_HZ = 1e3
 TONE_PERIODS = 2
@@ -41,13 +49,16 @@ def gate_levels(env, code):
 
 
 def calibrate(env, folder):
-    """The channel's own calibration up to a quiet moment after done: the code and the node sets."""
+    """The channel bench's own calibration transient, stopped before its tone starts: the code, the
+    node sets 5 us before the tone, and the outputs' mean over the last 20 us. The state is then the
+    one from which the channel bench's small-signal deck starts."""
     vddd = float(env["vddd"])
-    deck = fill("model/calibrate.sp", includes=includes(env, folder), root=ROOT, vdd=env["vdd"], vddd=vddd,
-                stop=CALIBRATION_STOP, half=vddd / 2, window=CALIBRATION_STOP - 20e-6)
+    deck = fill("channel/tone.sp", includes=includes(env, folder), root=ROOT, vdd=env["vdd"], vddd=vddd,
+                start=TONE_START, stop=TONE_START - 4e-6, half=vddd / 2, window=TONE_START - 24e-6,
+                state_at=TONE_START - 5e-6)
     log = run(folder, "calibrate", deck)
-    if measured(log, "tdone") > CALIBRATION_STOP - 20e-6:
-        raise BenchError("done rose too late for the short calibration")
+    if measured(log, "tdone") > TONE_START - 24e-6:
+        raise BenchError("done rose too late for the calibration")
     node_sets(folder)
     return found_code(log, vddd), (measured(log, "rest_dm"), measured(log, "rest_cm"))
 
@@ -103,7 +114,7 @@ def distortion(tones, block, reference):
     """HD3 fit of one block, amplitudes referred to the electrode through the input amplifier's gain
     where the block is the filter."""
     amplitudes, ratios, floors = [], [], []
-    for amplitude in AMPLITUDES:
+    for amplitude in AMPLITUDES[block]:
         fundamental, ratio, floor = tones[block, amplitude]
         amplitudes.append(amplitude if block == "lna" else amplitude * DESIGN_GAIN / reference)
         ratios.append(ratio)
@@ -121,7 +132,7 @@ def main():
         channel_job = pool.submit(channel_blocks, env, folder, code, rest)
         filter_job = pool.submit(filter_block, env, folder, code)
         tone_jobs = {(block, amplitude): pool.submit(tone, env, folder, block, amplitude, code)
-                     for block in ("lna", "filter") for amplitude in AMPLITUDES}
+                     for block in ("lna", "filter") for amplitude in AMPLITUDES[block] + CHECKS[block]}
         channel = channel_job.result()
         alone = filter_job.result()
         tones = {key: job.result() for key, job in tone_jobs.items()}
@@ -138,9 +149,15 @@ def main():
     stage["hd3"], filter_floor = distortion(tones, "filter", reference)
     parameters = {"corner": env["corner"], "lna": lna, "filter": stage,
                   "noise": {"frequency": channel["grid"], "filter_output": alone["filter_noise"]},
-                  "floor": max(lna_floor, filter_floor), "full_scale_vpp": AMPLITUDES[-1]}
+                  "floor": max(lna_floor, filter_floor), "full_scale_vpp": FULL_SCALE}
     model.write_parameters(folder / "model.json", parameters)
     fitted = model.Model(parameters)
+    for block, table in (("lna", lna), ("filter", stage)):
+        for amplitude in CHECKS[block]:
+            referred = amplitude if block == "lna" else amplitude * DESIGN_GAIN / reference
+            print(f"{block}_hd3_{amplitude * 1e3:g}mvpp_db = {20 * np.log10(tones[block, amplitude][1]):.2f}")
+            print(f"{block}_cubic_{amplitude * 1e3:g}mvpp_db = "
+                  f"{20 * np.log10(model.hd3(referred, table['hd3'].coefficient)):.2f}")
 
     transistors = input_referred(channel["grid"], channel["channel_noise"], np.abs(channel["channel_band"]), 300, 7500)
     noise = fitted.noise_vrms()

@@ -4,8 +4,7 @@ Design review
 The plan was reviewed before design work by reading and hand calculation (items 1 to 8), the plan for
 corners, layout, model, controller and faults again after the first cut (items 9 to 13), and the first
 cut was then run outside CI at other clocks, references, supply orders, crossings and mismatch samples
-(items 14 to 22). Each fault is kept below with the test or run that covers it. Rows whose covering
-part is not built yet name that part, and the part stands in ``signoff/pending``.
+(items 14 to 22). Each fault is kept below with the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -32,16 +31,19 @@ part is not built yet name that part, and the part stands in ``signoff/pending``
      - A half-LSB rhigh segment in series with the reference on chip, sensed above it, so the search
        rounds. It tracks the sheet like the LSB.
      - Bench ``trim`` without mismatch prints ``rounding_lsb``, the distance between the code found and the
-       nearest code (row ``trim_rounding`` at every corner). The controller's own bench with a ladder model
-       at fractional positions comes with that bench.
+       nearest code (row ``trim_rounding`` at every corner). The controller's self-checking testbench
+       (bench ``logic``, row ``logic``) drives a ladder model at positions 21.4 and 21.6, at both ends of
+       the code and at eight more positions, and expects the nearest code at each.
    * - 3
      - The model divided the filter's output noise by the input amplifier's gain only, so the filter's own
        gain of 2 stayed in and the model read 1.3 to 2.1 dB high.
      - Breaks model_noise
      - Each block's noise is referred point by point through the transfers ahead of it, on the channel's
        .noise grid.
-     - The model and its known-answer test (noiseless input amplifier, flat 400 nV/rtHz at the filter
-       input, 1.70 uVrms). Not built yet; listed in ``signoff/pending``.
+     - ``mairo/model.py`` refers the filter block's output noise through both fitted transfers, and its
+       known-answer test (noiseless input amplifier, flat 400 nV/rtHz at the filter input) gives
+       1.697 uVrms. Bench ``model`` at every corner compares the model's integrated noise with the
+       whole channel's .noise in the same run (row ``model_noise``).
    * - 4
      - R3 reaches the output with a gain of 1 + R2/R1 that rises with frequency, so the filter's share of
        the noise was under-budgeted, up to 4.2 uVrms at the input with a large R3.
@@ -62,8 +64,10 @@ part is not built yet name that part, and the part stands in ``signoff/pending``
      - A DC sweep cannot give the model its cubic term, because Cin is open at DC and the pseudo-resistors
        depend on frequency.
      - Wrong linearity records
-     - Third-order terms from short 1 kHz transients of the loaded blocks at 10, 40 and 80 mVpp.
-     - ``make sweeps`` against the channel's THD at tt. Not built yet; listed with the model.
+     - Third-order terms from short 1 kHz transients of the loaded input amplifier and of the filter,
+       each on a ladder of three amplitudes where its third harmonic follows the cube.
+     - Bench ``model`` at every corner. ``make sweeps`` compares the model's THD at 40 mVpp and tt with
+       the channel bench's (sweeps/linearity.md).
    * - 7
      - The op-amp was budgeted into 2 pF, while its real load is about 3 pF a side at a feedback factor
        of 0.92, so 60 degrees drop to 45 to 48.
@@ -91,9 +95,10 @@ part is not built yet name that part, and the part stands in ``signoff/pending``
      - Breaks the fault checks
      - Circuit faults go in schematic blocks, and a project row will hold the model's gain to 31 to
        33 dB.
-     - The circuit fault of ``signoff/mairo.toml`` swaps the gates of the comparator's preamplifier
-       pair and fails ``trim_rounding``. The model, its gain row and the fault that must move it are not
-       built yet and stand in ``signoff/pending``.
+     - The circuit faults of ``signoff/mairo.toml`` are planted in schematic blocks. One swaps the gates
+       of the comparator's preamplifier pair and fails ``trim_rounding``. The other leaves two of the
+       twenty Cin units out of each half of the input amplifier, and fails row ``model_gain``, which
+       holds the model's gain (bench ``model``) to 31 to 33 dB.
    * - 10
      - The filter op-amp has a second operating point with its outputs near a rail when its input common
        mode follows its output common mode, and the only start-up bench brought vddd up first.
@@ -109,7 +114,9 @@ part is not built yet name that part, and the part stands in ``signoff/pending``
      - Wrong linearity records
      - Distortion transients at a tight reltol and fixed step, a linear stand-in for the floor, and
        only points 20 dB above it fitted.
-     - Not built yet; listed with the model in ``signoff/pending``.
+     - Bench ``model`` runs its tones at reltol 1e-6 with a fixed step of 4000 points a period, prints the
+       linear stand-in's floor beside each harmonic, fits only points 20 dB above it, and fails when the
+       fitted slope is more than 3 dB a decade off 40 dB a decade.
    * - 12
      - Metal1 to Metal3 cannot reach a cap_cmim, whose plates are on Metal5 and TopMetal1, and the
        Miller capacitors' plates carry the outputs over whatever runs beneath.

@@ -4,6 +4,7 @@ that the model bench fitted, and the model's THD at 40 mVpp and 1 kHz against th
 
 import argparse
 import csv
+import json
 import sys
 from pathlib import Path
 
@@ -17,6 +18,7 @@ from mairo.model import Model, ModelError  # noqa: E402
 CORNERS = ("tt", "ss", "ff")
 RUN = ROOT / "build" / "sweeps"
 TABLE = ROOT / "sweeps" / "linearity.md"
+RECORDS = ROOT / "sweeps" / "model"
 PLOTS = ROOT / "doc" / "plots"
 
 TEST_VPP = 0.04
@@ -203,6 +205,32 @@ def plot(models, folder):
     written.append(folder / "frequency.png")
     figure.savefig(written[-1])
     plt.close(figure)
+
+    figure, axes = plt.subplots(figsize=(8, 5), dpi=100)
+    for corner, model in models.items():
+        frequency, density = model.noise_density()
+        axes.semilogx(frequency, density * 1e9, styles.get(corner, "-"), label=corner)
+    axes.set(xlabel="frequency (Hz)", ylabel="input-referred noise (nV/rtHz)",
+             title="model, input-referred noise density, 300 Hz to 7.5 kHz")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend()
+    figure.tight_layout()
+    written.append(folder / "noise.png")
+    figure.savefig(written[-1])
+    plt.close(figure)
+    return written
+
+
+def keep(models, folder, source):
+    """Each corner's fitted parameters, as the model bench wrote them, for the datasheet."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    written = []
+    for corner, model in models.items():
+        record = {"generated": f"copied by sweeps/sweeps.py (make sweeps) from the model bench's run in {source}"}
+        record.update(model.parameters)
+        written.append(folder / f"{corner}.json")
+        written[-1].write_text(json.dumps(record, indent=1) + "\n")
     return written
 
 
@@ -221,6 +249,7 @@ def main(arguments=None):
                         help="accuracy of the channel bench's THD (dB)")
     parser.add_argument("--table", default=str(TABLE))
     parser.add_argument("--plots", default=str(PLOTS))
+    parser.add_argument("--records", default=str(RECORDS))
     options = parser.parse_args(arguments)
 
     try:
@@ -245,7 +274,7 @@ def main(arguments=None):
         text = table(models, shown(options.run), comparison)
         Path(options.table).parent.mkdir(parents=True, exist_ok=True)
         Path(options.table).write_text(text)
-        written = plot(models, options.plots)
+        written = plot(models, options.plots) + keep(models, options.records, shown(options.run))
     except (ModelError, SweepError) as error:
         print(f"sweeps failed: {error}", file=sys.stderr)
         return 1
