@@ -11,8 +11,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from mairo.decks import (NUMBER, BenchError, bench_main, check_operating_point, code_bits, environment,  # noqa: E402
-                         fill, found_code, includes, measured, node_sets, run, table)
+from mairo.decks import (NUMBER, BenchError, bench_main, check_operating_point, check_pins,  # noqa: E402
+                         code_bits, environment, fill, found_code, includes, measured, node_sets, run, table)
 from mairo.noise import input_referred  # noqa: E402
 from mairo.spectrum import RecordError, amplitude, thd_db  # noqa: E402
 
@@ -50,6 +50,7 @@ def small_signal(env, folder, code, rest):
                 **code_bits(env, code))
     log = run(folder, "small", deck)
     errors = check_operating_point(log, rest)
+    check_pins(log)
 
     wide = table(folder / "wide.txt", 1)
     frequency, magnitude = wide[:, 0], np.hypot(wide[:, 1], wide[:, 2])

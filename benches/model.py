@@ -13,8 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from mairo import model  # noqa: E402
-from mairo.decks import (BenchError, bench_main, check_operating_point, code_bits, environment, fill,  # noqa: E402
-                         found_code, includes, measured, node_sets, run, table)
+from mairo.decks import (BenchError, bench_main, check_operating_point, check_pins, code_bits,  # noqa: E402
+                         environment, fill, found_code, includes, measured, node_sets, run, table)
 from mairo.noise import input_referred  # noqa: E402
 from mairo.spectrum import harmonics  # noqa: E402
 
@@ -69,6 +69,7 @@ def channel_blocks(env, folder, code, rest):
                 **code_bits(env, code))
     log = run(folder, "blocks", deck)
     check_operating_point(log, rest)
+    check_pins(log)
     frequency, (channel_wide, lna_wide, inputs, summing) = complex_columns(table(folder / "wide.txt", 1), 4)
     grid, (channel_band, lna_band) = complex_columns(table(folder / "band.txt", 1), 2)
     channel_noise = table(folder / "noise.txt", 1)

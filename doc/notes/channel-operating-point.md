@@ -36,3 +36,22 @@ the channel bench read 4.41 uVrms at tt and 4.28 at ss with the node sets, and 4
 with the shunt, and 4.79 at ff either way. The channel bench checks that the operating
 point's outputs lie within 20 mV differential and 50 mV common mode of their mean over the last
 two periods of the tone transient, and fails otherwise.
+
+## A second DC state at ss
+
+When the channel's decks moved from strings in the bench into plain decks, the order of their
+elements changed, and from the same state and node sets the small-signal deck at ss converged
+straight to a second solution: the input amplifier's summing nodes and outputs near 0.17 V, the
+filter's outputs at 0.64 V, and the comparator's latch node at 0 V. The bench refused it (the
+transient fallback that followed and the operating-point check both fail it). Tying the summing
+nodes to their transient values instead of to the outputs did not converge at all.
+
+The small-signal decks now also pin each output of the input amplifier at DC to its value in the
+transient's state, through a 1e24 H inductor from a source. With the pins the operating point at
+ss converges by dynamic gmin stepping to the transient's state (outputs within 0.1 mV), and each
+pin carries 2.4 pA. The benches fail when a pin carries more than 1 nA, because the pinned state
+would then not be the circuit's own solution.
+
+The second solution is a DC solution of the channel with its DC aids, in which each summing node
+is held at its output as settle holds it at power-up. The start-up benches, which ramp the supplies
+in every order at every corner, never reached it, and no bench forces it yet.
