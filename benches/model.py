@@ -20,13 +20,13 @@ from mairo.spectrum import harmonics  # noqa: E402
 
 TONE_START = 500e-6
 
-# Each block is fitted on a half-octave ladder where its third harmonic follows the cube. At ff
-# and 70 C the pseudo-resistors' third harmonic grows more slowly than the cube above about
-# 20 mVpp (31 dB a decade from 20 to 40 mVpp), and below about 20 mVpp the filter's lies within
-# a few dB of its own floor near -150 dB, which the linear stand-in does not show. The other
-# amplitudes up to full scale are simulated and printed beside the cubic's extrapolation.
-AMPLITUDES = {"lna": [0.01, 0.014, 0.02], "filter": [0.02, 0.028, 0.04]}
-CHECKS = {"lna": [0.04, 0.1], "filter": [0.01, 0.1]}
+# Each block's third harmonic is simulated on a half-octave ladder up to full scale, and its cubic
+# term is fitted on the highest three steps that stand 20 dB above the floor and rise at 40 dB a
+# decade within 3 dB. At ff and 70 C the pseudo-resistors' third harmonic grows more slowly than
+# the cube above about 15 mVpp, and at tt both blocks have a floor of their own near -150 dB,
+# below the linear stand-in's, so no one fixed set of amplitudes follows the cube at every corner.
+# The steps above the window, and full scale, are printed beside the cubic's extrapolation.
+LADDER = [0.005, 0.007, 0.01, 0.014, 0.02, 0.028, 0.04, 0.056]
 FULL_SCALE = 0.1
 DESIGN_GAIN = 20
 TONE_HZ = 1e3
@@ -112,17 +112,32 @@ def tone(env, folder, block, amplitude, code):
 
 
 def distortion(tones, block, reference):
-    """HD3 fit of one block, amplitudes referred to the electrode through the input amplifier's gain
-    where the block is the filter."""
+    """HD3 fit of one block on the highest window of three ladder steps that follows the cube, with
+    amplitudes referred to the electrode through the input amplifier's gain where the block is the
+    filter. Fails when no window does."""
     amplitudes, ratios, floors = [], [], []
-    for amplitude in AMPLITUDES[block]:
+    for amplitude in LADDER:
         fundamental, ratio, floor = tones[block, amplitude]
         amplitudes.append(amplitude if block == "lna" else amplitude * DESIGN_GAIN / reference)
         ratios.append(ratio)
         floors.append(floor)
         print(f"{block}_hd3_{amplitude * 1e3:g}mvpp_db = {20 * np.log10(ratio):.2f}")
         print(f"{block}_floor_{amplitude * 1e3:g}mvpp_db = {20 * np.log10(floor):.2f}")
-    return model.fit_hd3(amplitudes, ratios, max(floors)), max(floors)
+    floor = max(floors)
+    refused = []
+    for start in range(len(LADDER) - 3, -1, -1):
+        window = slice(start, start + 3)
+        try:
+            fit = model.fit_hd3(amplitudes[window], ratios[window], floor)
+        except model.ModelError as error:
+            refused.append(f"{LADDER[start] * 1e3:g} mVpp: {error}")
+            continue
+        if fit.slope is not None and len(fit.fitted) == 3:
+            print(f"{block}_window_mvpp = {LADDER[start] * 1e3:g}")
+            print(f"{block}_hd3_slope = {fit.slope:.3f}")
+            return fit, floor, LADDER[start + 2]
+        refused.append(f"{LADDER[start] * 1e3:g} mVpp: {fit.status}")
+    raise BenchError(f"no three steps of the {block}'s ladder follow the cube: " + "; ".join(refused))
 
 
 def main():
@@ -133,7 +148,7 @@ def main():
         channel_job = pool.submit(channel_blocks, env, folder, code, rest)
         filter_job = pool.submit(filter_block, env, folder, code)
         tone_jobs = {(block, amplitude): pool.submit(tone, env, folder, block, amplitude, code)
-                     for block in ("lna", "filter") for amplitude in AMPLITUDES[block] + CHECKS[block]}
+                     for block in ("lna", "filter") for amplitude in LADDER + [FULL_SCALE]}
         channel = channel_job.result()
         alone = filter_job.result()
         tones = {key: job.result() for key, job in tone_jobs.items()}
@@ -146,15 +161,15 @@ def main():
         raise BenchError("the filter's .noise grid is not the channel's")
 
     reference = abs(model.input_amplifier(TONE_HZ, lna["gain"], lna["loop_dc"], lna["loop_pole_hz"], lna["highpass_hz"]))
-    lna["hd3"], lna_floor = distortion(tones, "lna", reference)
-    stage["hd3"], filter_floor = distortion(tones, "filter", reference)
+    lna["hd3"], lna_floor, lna_top = distortion(tones, "lna", reference)
+    stage["hd3"], filter_floor, filter_top = distortion(tones, "filter", reference)
     parameters = {"corner": env["corner"], "lna": lna, "filter": stage,
                   "noise": {"frequency": channel["grid"], "filter_output": alone["filter_noise"]},
                   "floor": max(lna_floor, filter_floor), "full_scale_vpp": FULL_SCALE}
     model.write_parameters(folder / "model.json", parameters)
     fitted = model.Model(parameters)
-    for block, table in (("lna", lna), ("filter", stage)):
-        for amplitude in CHECKS[block]:
+    for block, table, top in (("lna", lna, lna_top), ("filter", stage, filter_top)):
+        for amplitude in [step for step in LADDER if step > top] + [FULL_SCALE]:
             referred = amplitude if block == "lna" else amplitude * DESIGN_GAIN / reference
             print(f"{block}_hd3_{amplitude * 1e3:g}mvpp_db = {20 * np.log10(tones[block, amplitude][1]):.2f}")
             print(f"{block}_cubic_{amplitude * 1e3:g}mvpp_db = "
@@ -173,8 +188,6 @@ def main():
     print(f"filter_gain = {stage['gain']:.4f}")
     print(f"filter_cutoff_khz = {stage['cutoff_hz'] / 1e3:.4f}")
     print(f"filter_q = {stage['q']:.4f}")
-    print(f"lna_hd3_slope = {lna['hd3'].slope if lna['hd3'].slope is not None else float('nan'):.3f}")
-    print(f"filter_hd3_slope = {stage['hd3'].slope if stage['hd3'].slope is not None else float('nan'):.3f}")
     print(f"floor_db = {20 * np.log10(parameters['floor']):.1f}")
     print(f"thd_40_db = {fitted.thd_db(0.04):.2f}")
     print(f"channel_noise_uvrms = {transistors * 1e6:.4f}")

@@ -130,21 +130,24 @@ def check_operating_point(log, rest):
 CORE_NODES = re.compile(r"^\.ic v\(xdut\.xcore\.(\S+)\) = (\S+)$|^\.ic v\((outp|outn|inp|inn|iref|rext)\) = (\S+)$")
 
 # Node sets alone still let the DC solution at ss fall into a second state, with the input
-# amplifier's summing nodes and outputs near 0.17 V and the filter's outputs near 0.64 V. Each
-# output of the input amplifier is therefore pinned at DC to its transient value through a 1e24 H
-# inductor, which is open at every frequency analysed. The pins must carry no more than 1 nA.
+# amplifier's summing nodes and outputs near 0.17 V, vcm near 1.2 V and the filter's outputs near
+# 0.64 V. Each output of the input amplifier and vcm are therefore pinned at DC to their transient
+# values through 1e24 H inductors, which are open at every frequency analysed. The pins must carry
+# no more than 1 nA.
 PINS = """
 lpinp xdut.lna_outp lna_restp 1e24
-vpinp lna_restp 0 {positive}
+vpinp lna_restp 0 {lna_outp}
 lpinn xdut.lna_outn lna_restn 1e24
-vpinn lna_restn 0 {negative}
+vpinn lna_restn 0 {lna_outn}
+lpinvcm xdut.vcm vcm_rest 1e24
+vpinvcm vcm_rest 0 {vcm}
 """
+PINNED = ("lna_outp", "lna_outn", "vcm")
 PIN_LIMIT = 1e-9
 
 
 def node_sets(folder, state="state.txt"):
-    """state.spice: node sets of the channel core from a transient's state, and the DC pins of the
-    input amplifier's outputs."""
+    """state.spice: node sets of the channel core from a transient's state, and the DC pins."""
     try:
         lines = (folder / state).read_text().splitlines()
     except OSError as error:
@@ -153,16 +156,17 @@ def node_sets(folder, state="state.txt"):
     if len(found) < 100:
         raise BenchError(f"{state} holds {len(found)} nodes of the channel core")
     values = {m[1]: m[2] for m in found if m[1]}
-    if "lna_outp" not in values or "lna_outn" not in values:
-        raise BenchError(f"{state} holds no input amplifier outputs")
+    missing = [name for name in PINNED if name not in values]
+    if missing:
+        raise BenchError(f"{state} holds no {', '.join(missing)}")
     sets = [f".nodeset v(xdut.{m[1]})={m[2]}" if m[1] else f".nodeset v({m[3]})={m[4]}" for m in found]
-    pins = PINS.format(positive=values["lna_outp"], negative=values["lna_outn"])
+    pins = PINS.format(**{name: values[name] for name in PINNED})
     (folder / "state.spice").write_text("\n".join(sets) + "\n" + pins)
 
 
 def check_pins(log):
     """The pins of node_sets() must carry no more than 1 nA at the operating point."""
-    for name in ("vpinp", "vpinn"):
+    for name in ("vpinp", "vpinn", "vpinvcm"):
         current = measured(log, rf"i\({name}\)")
         if abs(current) > PIN_LIMIT:
             raise BenchError(f"the DC pin {name} carries {current:.3g} A, so the pinned state is no solution")

@@ -16,7 +16,7 @@ rsn sourcen inn 10k noisy=0
 
 .control
 op
-print v(outp) v(outn) i(vpinp) i(vpinn)
+print v(outp) v(outn) i(vpinp) i(vpinn) i(vpinvcm)
 noise v(outp,outn) vsp lin 721 300 7500 1
 setplot noise1
 wrdata noise.txt onoise_spectrum

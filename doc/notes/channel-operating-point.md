@@ -49,7 +49,11 @@ nodes to their transient values instead of to the outputs did not converge at al
 The small-signal decks now also pin each output of the input amplifier at DC to its value in the
 transient's state, through a 1e24 H inductor from a source. With the pins the operating point at
 ss converges by dynamic gmin stepping to the transient's state (outputs within 0.1 mV), and each
-pin carries 2.4 pA. The benches fail when a pin carries more than 1 nA, because the pinned state
+pin carries 2.4 pA. With two Cin units left out (the planted fault), the same deck at ss still
+converged directly to a second state with vcm at 1.21 V, the input amplifier's outputs at 1.14 V
+and the filter's outputs at 0.65 V, and forcing the filter's outputs or every node of the state in
+a first operating point did not help. vcm is therefore pinned too, and the faulty circuit then
+converges to the transient's state with 3 pA in each pin. The benches fail when a pin carries more than 1 nA, because the pinned state
 would then not be the circuit's own solution.
 
 The second solution is a DC solution of the channel with its DC aids, in which each summing node

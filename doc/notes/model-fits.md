@@ -38,8 +38,12 @@ the pseudo-resistors' third harmonic grows more slowly. At tt the same amplifier
 so both blocks have a floor of their own near -150 dB, which the RC stand-in (below -200 dB) does
 not show.
 
-Each block is now fitted on a half-octave ladder where the cube holds: the input amplifier at 10,
-14 and 20 mVpp and the filter at 20, 28 and 40 mVpp. The bench also runs 40 and 100 mVpp for the
-input amplifier and 10 and 100 mVpp for the filter, and prints each beside the cubic's
-extrapolation. At ff the cubic over-states the input amplifier's third harmonic at 40 mVpp by 3 dB
-and at 100 mVpp by 12 dB, so the model's THD at large inputs is an upper bound there.
+A fixed set of 10, 14 and 20 mVpp for the input amplifier then passed at tt (slope 2.02) but left
+ff at 1.855 against the bound of 1.85, and the filter, fitted at 20, 28 and 40 mVpp, read 2.06 and
+2.11. Each block is now simulated on a half-octave ladder from 5 to 56 mVpp and at full scale
+(100 mVpp), and its cubic term is fitted on the highest three consecutive steps that stand 20 dB
+above the stand-in's floor and rise at 40 dB a decade within 3 dB. The bench prints the window
+that it chose and its slope, and fails when no window of the ladder follows the cube. The steps
+above the window and full scale are printed beside the cubic's extrapolation. Where the input
+amplifier's third harmonic grows more slowly than the cube (ff), the model's THD at large inputs
+is an upper bound.
