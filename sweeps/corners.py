@@ -89,7 +89,8 @@ def simulate(bench, corner, samples=0, jobs=1):
     netlist = re.search(r"(?m)^Not a sign-off\. (.*?);", output)
     if samples:
         figures.update(sample_statistics(folder, bench))
-    failed = done.returncode != 0 or not summary or "ngspice" in (summary.group(1) if summary else "")
+    # signoff sim also exits non-zero for rows that bind at tt alone, which the table keeps as figures
+    failed = not summary or re.search(r"exited with|ngspice", summary.group(1)) is not None
     return {"bench": bench, "corner": corner, "samples": samples, "figures": figures, "rows": rows,
             "netlist": netlist.group(1) if netlist else "netlist not stated", "failed": failed,
             "message": summary.group(1) if summary else output.strip().splitlines()[-1:] or ["no output"]}
