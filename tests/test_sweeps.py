@@ -15,7 +15,8 @@ specification.loader.exec_module(sweeps)
 
 def run(tmp_path, *extra, case=CASE):
     table = tmp_path / "linearity.md"
-    code = sweeps.main([str(case), "--table", str(table), "--plots", str(tmp_path / "plots"), "--records", str(tmp_path / "records"), *extra])
+    code = sweeps.main([str(case), "--table", str(table), "--plots", str(tmp_path / "plots"),
+                        "--records", str(tmp_path / "records"), *extra])
     return code, table
 
 

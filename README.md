@@ -63,39 +63,83 @@ at most 100). Its cell measures 154.1 by 227.8 um (35,100 um²).
 
 THD figures below about -90 dB are at the level of the transient's own accuracy (reltol of 1e-4,
 steps of at most 0.5 us), so they show only that the distortion is far below the limit. The
-small-signal runs of the channel and cmrr benches shunt every node with 1e16 ohm to reach an
-operating point, which raises the integrated noise by about 2 % at tt and ss (see
-doc/notes/channel-operating-point.md).
+small-signal runs of the channel and cmrr benches shunt every node with 1e16 ohm and pin the
+input amplifier's outputs and vcm at DC to their values in the calibration transient, so that
+Newton's iteration reaches the transient's own state. The shunt raises the integrated noise by
+about 2 % at tt and ss (see doc/notes/channel-operating-point.md).
 
-Under mismatch the trim error stays within 0.96 % over 100 fixed-seed samples at tt (sample 75,
-sweeps/mismatch.md), and within 0.90 % and 0.64 % over 30 samples at ss and ff
-(`signoff sim signoff/mairo.toml trim --corner ss,ff --samples 30`, schematic). Over 30 samples
-at tt (make corners' mismatch part, extracted op-amp) the CMRR ranged from 71.2 to 103.0 dB and
-the channel's output offset, which calibration does not trim, had a mean of 0.66 mV and a sigma
-of 3.0 mV. That cmrr run is not in sweeps/mismatch.md, whose rerun had not reached it when the
-table was committed.
+### Model
 
-`make corners` runs the channel over process, supply, temperature and passives, each block's
-shortest bench at the crossings of the ranges, and the long mismatch runs, and records every
-result in a table for each part in sweeps/. Its crossing and mismatch parts have run, and its
-channel grid has not run yet. The dynamic-range and
-model rows wait for the model, and the controller's own bench and flow are not built yet. Every
-open item, with its reason, is listed in `signoff/pending`, which `make check` prints.
+`mairo/model.py` is the error and noise model: the input amplifier as (Cin/Cf)·T/(1+T) with a
+single-pole loop gain and a high-pass corner, the filter as K·ω0²/(s² + s·ω0/Q + ω0²), the input
+amplifier's noise as a white level with a flicker corner times (Cin + Cf + Cp)/Cin, the filter
+block's output noise referred point by point through both transfers, and a cubic term for each
+block. The model bench fits it at each corner from block runs in the same job: the calibrated
+channel's .ac with the summing nodes (which give Cin/Cf, Cp/Cin and the loop gain), .noise at the
+input amplifier's outputs, the filter alone at the code found, and 1 kHz tones of the loaded input
+amplifier and of the filter at reltol 1e-6 with 4000 steps a period and a linear stand-in for the
+floor. The same bench runs the whole channel's .noise for comparison.
+
+MODEL_TABLE
+
+`make sweeps` records the model's THD and gain from 1 mVpp to full scale and from 1 Hz to 20 kHz
+at tt, ss and ff in sweeps/linearity.md and doc/plots/, and compares the model's THD at 40 mVpp
+and tt with the channel bench's. The cubic terms are fitted where each block's third harmonic
+follows the cube (doc/notes/model-fits.md). At ff the input amplifier's third harmonic grows more
+slowly than the cube above about 15 mVpp, so the model's THD at large inputs is an upper bound
+there.
+
+### Calibration controller
+
+`rtl/tb/cal_ctrl_tb.sv` drives the controller with a ladder model of the replica and comparator
+and checks the code found at 14 reference positions (21.4 and 21.6 among them, and both ends),
+every output's waveform edge by edge through the 42-cycle sequence and 18 cycles after it, and a
+reset in mid-search followed by a full search. `rtl/tb/cal_ctrl_reset_tb.sv` checks every output
+bit for X or Z after reset in four cases, with the comparator's output unknown. Bench `logic` runs
+both in Icarus. Bench `flow` runs the kit's stock OpenROAD flow (flow/run.py) on the controller for
+ihp-sg13g2 at 1 MHz with the slow and fast corners and a 5 % derate, and then times the routed
+design at each corner alone.
+
+CONTROLLER_TABLE
+
+The flow's DRC deck also reports 15 markers of its whole-die density and coverage rules (Activ,
+GatPoly, Metal1 to Metal5, TopMetal1 and 2) on the 140 um die. They are met by the chip's fill,
+not by a block of 2,750 um² of cells, so flow/run.py prints them as density_violations and
+leaves them out of violations. The kit's larger deck found no other marker on the same layout.
+
+### Planted faults
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| Comparator's preamplifier gates swapped | tests/faults/comparator_inputs_swapped.patch | row trim_rounding |
+| Two of the twenty Cin units left out of each half of the input amplifier | tests/faults/lna_two_cin_units_left_out.patch | row model_gain (the model's gain) |
+| Cross-quad row of the op-amp's input pair on the other row's drains | tests/faults/layout_pair_drain_swapped.patch | LVS of filter_opamp |
+| Controller's wait shortened from 24 to 16 cycles | tests/faults/cal_ctrl_wait_short.patch | row logic |
+
+### Corners and mismatch
+
+MISMATCH_TEXT
 
 ## Running it
 
 The project needs `signoff` (the sign-off command, at /usr/local/bin), ngspice 45 with the
 XSPICE code models and Icarus Verilog 13 for d_cosim, the IHP SG13G2 kit under `$PDK_ROOT`,
 KLayout 0.30 with the kit's PCells, Magic and Netgen (which signoff runs for LVS and
-extraction), GNU make and Python 3 with NumPy and pytest. `.ci/run` installs the Debian and Python packages
-and then calls `make check`.
+extraction), Yosys and OpenROAD with the OpenROAD flow scripts (`$FLOW_HOME`, or /opt/orfs/flow
+when it is not set), GNU make and Python 3 with NumPy, Matplotlib and pytest. `.ci/run` installs
+the Debian and Python packages and then calls `make check`.
 
 ```
 make gds         # draws the filter op-amp into build/gds/filter_opamp.gds
 make png         # its layout plot, doc/filter_opamp_layout.png
 make typical     # the channel bench at tt: calibrates, takes the 1 kHz tone, prints gain, cutoff and THD
-make corners     # corners, crossings and mismatch outside CI, recorded in sweeps/ (about an hour on 8 cores)
+make model       # the model bench at tt: block runs, fits, prints the dynamic range and the noise agreement
+make sweeps      # the model's linearity at tt, ss and ff into sweeps/linearity.md and doc/plots/
+make logic       # the controller's testbench and reset test in Icarus
+make corners     # corners, crossings and mismatch outside CI, recorded in sweeps/ (hours on 8 cores)
 make check       # measurement tests, then signoff run on every configuration, then signoff/pending
+make record      # after make check: the sign-off values into doc/records/ for the datasheet
+make datasheet   # doc/datasheet.md from doc/records/, sweeps/ and the drawn op-amp
 ```
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. While rows or parts of the
@@ -129,10 +173,11 @@ later and `done` rises, 42 cycles after reset (420 us at 100 kHz). The clock may
 |---|---|
 | spice/ | one subcircuit a block: bias, lna_ota, lna, filter_opamp, rbank, filter, comparator, level_shift, cal, cal_ctrl (d_cosim wrapper), channel |
 | layout/ | the klayout.db script that draws the filter op-amp |
-| rtl/ | the calibration controller and its one-vector wrapper for d_cosim |
-| benches/ | ngspice decks, the channel and cmrr command benches and the post script of lna_swing; filter_ac and cal_dc are block decks for design work, which no row reads |
-| mairo/ | THD and noise-integration code used by the benches |
-| tests/ | known-answer tests of that code and of the lna_swing post script, and the planted faults (tests/faults/) |
-| sweeps/ | make corners, its generated corners configuration and its recorded tables |
+| rtl/ | the calibration controller, its one-vector wrapper for d_cosim, and its testbenches (rtl/tb/) |
+| flow/ | the controller's OpenROAD flow: configuration, constraints and the script of bench flow |
+| benches/ | ngspice decks; the command benches channel, cmrr, model and logic, and the decks that they fill in (benches/channel/, benches/model/); the post script of lna_swing; filter_ac and cal_dc are block decks for design work, which no row reads |
+| mairo/ | THD and noise integration, the error and noise model, the deck runner of the command benches, and the device-area estimate |
+| tests/ | known-answer tests of that code, test inputs (tests/cases/) and the planted faults (tests/faults/) |
+| sweeps/ | make corners and make sweeps, the generated corners configuration, and their recorded tables and model parameters |
 | signoff/ | the channel's configuration, the drawn op-amp's, the locked limits and the pending list |
-| doc/ | the design-review table, notes on design failures and the layout plot |
+| doc/ | the datasheet and its generator, the sign-off records, the design-review table, notes on design failures, and plots |
