@@ -125,7 +125,12 @@ def table(models, source, comparison):
              "differential channel. The third harmonics of the input amplifier and the filter are added "
              "as if in phase, which is the worst case. Gain is the small-signal gain compressed by each "
              "block's cubic term, which is taken as compressive. A figure marked ≤ is an upper bound, "
-             "because a block's distortion did not rise 20 dB above the transient's floor.", "",
+             "because a block's distortion did not rise 20 dB above the transient's floor. Below 1 kHz "
+             "the input amplifier's whole third harmonic is scaled as the pseudo-resistors' (by 1 kHz "
+             "over the frequency), which over-states it wherever its OTA's own distortion dominates, "
+             "so the THD there is an upper bound. At ff the input amplifier's third harmonic grows "
+             "more slowly than the cube above about 15 mVpp (doc/notes/model-fits.md), so the model's "
+             "THD at large inputs is an upper bound there too.", "",
              f"## Amplitude at {TONE_HZ / 1e3:.0f} kHz", "",
              "| Input (mVpp) | " + " | ".join(f"THD {corner}, model (dB)" for corner in corners) + " | "
              + " | ".join(f"Gain {corner}, model (dB)" for corner in corners) + " |",

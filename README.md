@@ -80,7 +80,18 @@ input amplifier's outputs, the filter alone at the code found, and 1 kHz tones o
 amplifier and of the filter at reltol 1e-6 with 4000 steps a period and a linear stand-in for the
 floor. The same bench runs the whole channel's .noise for comparison.
 
-MODEL_TABLE
+| Figure (model bench) | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Dynamic range, 14.1 mVrms over the model's noise, 300 Hz to 7.5 kHz | 71.03 dB | 71.23 dB | 70.62 dB | at least 64 dB |
+| Model's noise against the channel's .noise in the same run | 0.012 dB | 0.007 dB | 0.006 dB | at most 1 dB |
+| Model's noise / channel's .noise | 3.961 / 3.967 uVrms | 3.871 / 3.874 uVrms | 4.152 / 4.155 uVrms | |
+| Model's gain at 1 kHz | 31.80 dB | 31.82 dB | 31.77 dB | 31 to 33 dB (row model_gain) |
+| Model's cutoff | 7.592 kHz | 6.901 kHz | 8.447 kHz | |
+| Model's THD at 40 mVpp, 1 kHz / channel bench's | -115.2 / -118.2 dB | -113.3 / -114.5 dB | -96.8 / -99.9 dB | |
+| Fitted Cin/Cf, loop gain at DC, noise gain | 19.98, 35.4, 1.204 | 19.98, 37.7, 1.189 | 19.98, 31.6, 1.222 | |
+
+These figures come from `make sweeps` (`signoff sim signoff/mairo.toml model --corner tt,ss,ff`,
+schematic with the extracted op-amp).
 
 `make sweeps` records the model's THD and gain from 1 mVpp to full scale and from 1 Hz to 20 kHz
 at tt, ss and ff in sweeps/linearity.md and doc/plots/, and compares the model's THD at 40 mVpp
@@ -100,7 +111,12 @@ both in Icarus. Bench `flow` runs the kit's stock OpenROAD flow (flow/run.py) on
 ihp-sg13g2 at 1 MHz with the slow and fast corners and a 5 % derate, and then times the routed
 design at each corner alone.
 
-CONTROLLER_TABLE
+| Figure | Value | Limit |
+|---|---|---|
+| Failed checks of the testbench and the reset test (bench logic, RTL) | 0 of 686 | 0 |
+| Worst setup and hold slack at the slow corner, 5 % derate (bench flow, routed) | 0.34 ns | at least 0 |
+| Worst setup and hold slack at the fast corner, 5 % derate (bench flow, routed) | 0.111 ns | at least 0 |
+| Detailed-route and DRC violations (bench flow, routed) | 0 | 0 |
 
 The flow's DRC deck also reports 15 markers of its whole-die density and coverage rules (Activ,
 GatPoly, Metal1 to Metal5, TopMetal1 and 2) on the 140 um die. They are met by the chip's fill,
@@ -118,7 +134,16 @@ leaves them out of violations. The kit's larger deck found no other marker on th
 
 ### Corners and mismatch
 
-MISMATCH_TEXT
+Under mismatch the trim error stays within 0.96 % over 100 fixed-seed samples at tt (sample 75),
+and within 0.90 % and 0.64 % over 30 samples at ss and ff. Over 30 samples at tt the CMRR ranges
+from 71.2 to 103.0 dB, and the channel's output offset, which calibration does not trim, has a
+mean of 0.66 mV and a standard deviation of 3.0 mV (sweeps/mismatch.md, make corners' mismatch
+part, schematic with the extracted op-amp for cmrr).
+
+`make corners` runs the channel over process, supply, temperature and passives, each block's
+shortest bench at the crossings of the ranges, and the long mismatch runs, and records every
+result in a table for each part in sweeps/. Its crossing and mismatch parts have run in full, and its channel grid has not finished yet (see `signoff/pending`). Every open item, with its reason, is
+listed in `signoff/pending`, which `make check` prints.
 
 ## Running it
 
