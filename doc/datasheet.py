@@ -68,11 +68,14 @@ def pick(rows, name, worst, corner=None):
 
 def source(row):
     bench = BENCH[row]
-    kind = "model fitted to" if bench == "model" else ""
+    if bench == "logic":
+        return "logic, RTL in Icarus"
+    if bench == "flow":
+        return "flow, routed layout"
     netlist = "schematic, op-amp extracted" if bench in EXTRACTED else "schematic"
-    if bench in ("logic", "flow"):
-        netlist = "RTL" if bench == "logic" else "routed layout"
-    return f"{bench}, {(kind + ' ' + netlist).strip()}"
+    if bench == "model":
+        return f"model, fitted to block runs ({netlist})"
+    return f"{bench}, {netlist}"
 
 
 def table_value(text, pattern):
@@ -200,7 +203,7 @@ def main():
          f"{lowest('pm_filter'):.0f}, {lowest('pm_filter_cm1'):.0f}, {lowest('pm_filter_cm2'):.0f} deg", "50 deg",
          source("pm_filter")),
         ("Op-amp input noise", "1 kHz, alone in a gain of -1", f"{pick(opamp, 'noise_nv', None, 'tt'):.1f} nV/rtHz",
-         f"{pick(opamp, 'noise_nv', max):.1f} nV/rtHz", "100 nV/rtHz", "opamp_noise, extracted"),
+         f"{pick(opamp, 'noise_nv', max):.1f} nV/rtHz", "100 nV/rtHz", "opamp_noise, extracted op-amp alone"),
     ]
 
     lines = [
@@ -263,7 +266,7 @@ def main():
         "it is used, and every other block from its schematic. The transistor figures come from "
         f"{mairo_origin}. The model's figures come from the fitted parameters that make sweeps recorded in "
         "sweeps/model.", "",
-        "| Parameter | Conditions | Typical | Worst | Limit | Source |",
+        "| Parameter | Conditions | Typical | Over tt, ss and ff | Limit | Source |",
         "|---|---|---|---|---|---|",
     ]
     lines += [f"| {' | '.join(row)} |" for row in characteristics]
@@ -323,7 +326,8 @@ def main():
         f"| Detailed-route and DRC violations | {pick(mairo, 'route', max):.0f} | 0 | {source('route')} |", "",
         "The controller is constrained at 1 MHz in its flow and runs at up to 150 kHz.", "",
         "## Area", "",
-        f"The drawn filter op-amp measures {width:.1f} by {height:.2f} um ({width * height:,.0f} um²), from its GDS. "
+        f"The drawn filter op-amp measures {width:.1f} by {height:.2f} um ({width * height:,.0f} um²), from its GDS, "
+        f"and passes DRC, LVS and extraction in its own sign-off ({opamp_origin}). "
         f"The rest of the channel is not drawn. Its devices alone (gate, resistor and capacitor areas with "
         f"their contacts and heads) add up to {channel_devices / 1e6:.3f} mm², estimated from the schematics by "
         f"mairo/area.py. The drawn op-amp takes {factor:.1f} times its own device footprint "
@@ -335,8 +339,6 @@ def main():
         "![Frequency response and THD against frequency](plots/frequency.png)", "",
         "![Input-referred noise density](plots/noise.png)", "",
         "![THD and gain against input amplitude](plots/amplitude.png)", "",
-        "## Op-amp sign-off", "",
-        f"The drawn op-amp's own configuration checks DRC, LVS and extraction; its record is from {opamp_origin}.", "",
     ]
     OUTPUT.write_text("\n".join(lines))
     print(f"wrote {OUTPUT.relative_to(ROOT)}")
