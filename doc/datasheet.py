@@ -29,7 +29,7 @@ BENCH = {"gain": "channel", "cutoff_typical": "channel", "thd": "channel", "nois
          "startup_analog_first": "startup", "startup_supplies_together": "startup", "cmrr": "cmrr",
          "highpass": "lna_ac", "lna_full_scale": "lna_swing", "kickback": "comparator", "logic": "logic",
          "slack_slow": "flow", "slack_fast": "flow", "route": "flow", "dynamic_range": "model",
-         "model_noise": "model", "model_gain": "model", "noise_nv": "opamp_noise"}
+         "model_noise": "model", "model_gain": "model"}
 
 
 class DatasheetError(RuntimeError):
@@ -202,8 +202,8 @@ def main():
          f"{typical('pm_filter'):.0f}, {typical('pm_filter_cm1'):.0f}, {typical('pm_filter_cm2'):.0f} deg",
          f"{lowest('pm_filter'):.0f}, {lowest('pm_filter_cm1'):.0f}, {lowest('pm_filter_cm2'):.0f} deg", "50 deg",
          source("pm_filter")),
-        ("Op-amp input noise", "1 kHz, alone in a gain of -1", f"{pick(opamp, 'noise_nv', None, 'tt'):.1f} nV/rtHz",
-         f"{pick(opamp, 'noise_nv', max):.1f} nV/rtHz", "100 nV/rtHz", "opamp_noise, extracted op-amp alone"),
+        ("Op-amp input noise", "1 kHz, alone in a gain of -1", f"{pick(opamp, 'opamp_noise', None, 'tt'):.1f} nV/rtHz",
+         f"{pick(opamp, 'opamp_noise', max):.1f} nV/rtHz", "100 nV/rtHz", "opamp_noise, extracted op-amp alone"),
     ]
 
     lines = [

@@ -26,7 +26,8 @@ is an sg13_hv transistor, rhigh or cap_cmim at 3.3 V, and the controller runs at
 The filter op-amp is drawn (layout/filter_opamp.py), and every bench that contains it simulates
 the netlist that signoff extracts from its GDS. Every other block is simulated from its
 schematic. The figures below come from one `signoff run signoff/mairo.toml` in a clean clone
-under `bash .ci/run`. The channel bench calibrates with the controller acting,
+of ea7f408 under `bash .ci/run` (SIGNOFF PASS, kept in doc/records/ and read by the datasheet,
+doc/datasheet.md). The channel bench calibrates with the controller acting,
 applies a 40 mVpp differential 1 kHz tone after done and then runs .ac and .noise with the code
 it found. Typical is tt, 3.3 V and 27 C, and the worst is taken over tt, ss (3.0 V, 0 C, wcs)
 and ff (3.6 V, 70 C, bcs).
@@ -35,7 +36,7 @@ and ff (3.6 V, 70 C, bcs).
 |---|---|---|---|---|
 | Gain at 1 kHz | channel | 31.79 dB | 31.76 dB | 31 to 33 dB |
 | Cutoff (-3 dB) | channel | 7.597 kHz | typical only | 7.125 to 7.875 kHz |
-| THD, 40 mVpp at 1 kHz | channel | -118.2 dB | -99.9 dB | -60 dB |
+| THD, 40 mVpp at 1 kHz | channel | -118.5 dB | -99.9 dB | -60 dB |
 | Input-referred noise, 300 Hz to 7.5 kHz | channel | 3.97 uVrms | 4.15 uVrms | 8 uVrms |
 | Supply current after calibration | channel | 51.9 uA | typical only | 90 uA |
 | Code found | channel | 22 | 3 at ss, 57 at ff | |
@@ -48,6 +49,12 @@ and ff (3.6 V, 70 C, bcs).
 | Phase margin, filter output CM loop (extracted) | filter_loop | 90 deg | 87 deg | 50 deg |
 | Start-up, supply at 90 % to settled, any supply order | startup | 427 us | 437 us | 1000 us |
 | CMRR at 1 kHz under mismatch, 10 samples (stretch) | cmrr | 71.2 to 103.0 dB | tt only | 70 dB |
+| Dynamic range, 14.1 mVrms over noise, 300 Hz to 7.5 kHz | model | 71.03 dB | 70.62 dB | 64 dB |
+| Model's integrated noise against the channel's .noise | model | 0.012 dB | 0.012 dB | 1 dB |
+| Model's gain at 1 kHz (project row) | model | 31.80 dB | 31.77 dB | 31 to 33 dB |
+| Controller: failed checks of testbench and reset test | logic | 0 | | 0 |
+| Controller: worst slack, slow and fast corners, 5 % derate | flow | 0.34 and 0.111 ns | | 0 ns |
+| Controller: detailed-route and DRC violations | flow | 0 | | 0 |
 
 The project's own rows hold the blocks to their design targets. Their worst figures in the same
 run are: comparator kickback 0.36 mV (at most 1 mV), preamplifier gain 14.0 (at least 10),
@@ -91,7 +98,8 @@ floor. The same bench runs the whole channel's .noise for comparison.
 | Fitted Cin/Cf, loop gain at DC, noise gain | 19.98, 35.4, 1.204 | 19.98, 37.7, 1.189 | 19.98, 31.6, 1.222 | |
 
 These figures come from `make sweeps` (`signoff sim signoff/mairo.toml model --corner tt,ss,ff`,
-schematic with the extracted op-amp).
+schematic with the extracted op-amp), and the CI run's model bench gave the same dynamic range,
+noise agreement and gain at every corner. The channel bench's THD in that sweep run was -118.5 dB.
 
 `make sweeps` records the model's THD and gain from 1 mVpp to full scale and from 1 Hz to 20 kHz
 at tt, ss and ff in sweeps/linearity.md and doc/plots/, and compares the model's THD at 40 mVpp
@@ -113,7 +121,7 @@ design at each corner alone.
 
 | Figure | Value | Limit |
 |---|---|---|
-| Failed checks of the testbench and the reset test (bench logic, RTL) | 0 of 686 | 0 |
+| Failed checks of the testbench and the reset test (bench logic, RTL) | 0 of 686 (152 and 534) | 0 |
 | Worst setup and hold slack at the slow corner, 5 % derate (bench flow, routed) | 0.34 ns | at least 0 |
 | Worst setup and hold slack at the fast corner, 5 % derate (bench flow, routed) | 0.111 ns | at least 0 |
 | Detailed-route and DRC violations (bench flow, routed) | 0 | 0 |
