@@ -150,7 +150,7 @@ part, schematic with the extracted op-amp for cmrr).
 
 `make corners` runs the channel over process, supply, temperature and passives, each block's
 shortest bench at the crossings of the ranges, and the long mismatch runs, and records every
-result in a table for each part in sweeps/. Its crossing and mismatch parts have run in full, and its channel grid has not finished yet (see `signoff/pending`). Every open item, with its reason, is
+result in a table for each part in sweeps/. All three parts have run. In the channel grid (sweeps/channel.md) 55 of 61 corners met every binding row, and at six corners at 0 C (ss/wcs 3.6 V; tt/wcs, sf/wcs, sf/bcs, fs/typ and fs/bcs at 3.0 V) the small-signal deck found no DC operating point, so their gain, cutoff and noise are not recorded; their calibration and tone ran. Every open item, with its reason, is
 listed in `signoff/pending`, which `make check` prints.
 
 ## Running it

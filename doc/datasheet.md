@@ -73,7 +73,14 @@ THD figures below about -90 dB are below the accuracy of the channel bench's tra
 
 ## Over corners
 
-The channel grid of make corners has not run, so the spread over the whole supply and temperature range is not recorded here.
+make corners ran the channel bench at 61 corners of process (tt, ss, ff, sf, fs), supply (3.0, 3.3, 3.6 V), temperature (0, 27, 70 C) and passives; 55 met every binding row (sweeps/channel.md, this part took 134 minutes, schematic with the extracted op-amp).
+
+| Figure | Least | Greatest |
+|---|---|---|
+| gain_db | 31.752 dB | 31.812 dB |
+| cutoff_khz | 6.880 kHz | 8.517 kHz |
+| thd_db | -120.060 dB | -99.370 dB |
+| noise_uvrms | 3.624 uVrms | 4.455 uVrms |
 
 | Corner | Cutoff (kHz) | Noise (uVrms) | Dynamic range (dB) |
 |---|---|---|---|

@@ -59,3 +59,13 @@ would then not be the circuit's own solution.
 The second solution is a DC solution of the channel with its DC aids, in which each summing node
 is held at its output as settle holds it at power-up. The start-up benches, which ramp the supplies
 in every order at every corner, never reached it, and no bench forces it yet.
+
+## Cold crossings of the channel grid
+
+With the pins of the input amplifier's outputs and vcm, make corners' channel grid met every
+binding row at 55 of 61 corners. At six corners at 0 C (ss, wcs, 3.6 V and, at 3.0 V, tt/wcs,
+sf/wcs, sf/bcs, fs/typ and fs/bcs) the small-signal deck's first Newton iteration ends with NaN
+at node iref, and gmin stepping, source stepping and the transient fallback all fail. The
+calibration transient and the tone ran at those corners. Pinning iref at its transient value
+(1.757 V at fs/typ, 3.0 V, 0 C) as well did not help: Newton still failed and the refused fallback
+ended with the outputs at 0.92 V. This is not repaired yet, and it stays in signoff/pending.
