@@ -18,11 +18,10 @@ xop sump sumn outp outn vcm ibias1 ibias2 cm1 cm1 cm2 cm2 vdd 0 filter_opamp
 cloadp outp 0 2p
 cloadn outn 0 2p
 
-.option sparse
+* Nodes held only by leakage sit below the sparse solver's pivot threshold, and Newton
+* failed at tt and ss, so every node gets 1e14 ohm and the threshold is lowered. KLU breaks .noise.
+.option sparse rshunt=1e14 pivtol=1e-18
 .control
-* Newton's dc operating point of the extracted cell can fail, and ngspice's transient
-* fallback then stops after 10 us, before the 8 Mohm sense loops settle. Run it for 2 ms.
-optran 1 1 1 1u 2m 0
 op
 let vocm = (v(outp) + v(outn)) / 2 - v(vcm)
 set vocm = "$&vocm"

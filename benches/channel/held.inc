@@ -32,9 +32,9 @@ cloadn outn 0 2p
 * DC aids. A 1e24 H inductor ties each summing node of the input amplifier to the output that
 * its pseudo-resistor returns to, which is where the pseudo-resistor holds it at DC, and is open
 * at every frequency analysed. The off legs of cal and the pseudo-resistor chains are held only
-* by leakage, so every node also gets 1e16 ohm to ground. That shunt pulls the pseudo-resistor
-* chains' inner nodes about 0.5 V below the output at ss and 0 C, which raised the integrated
-* input noise there from 4.28 to 4.35 uVrms (schematic).
-.option rshunt=1e16
+* by leakage, so every node also gets a shunt to ground. At 1e16 ohm those nodes sat near
+* 1e-16 S, below the sparse solver's pivot threshold, and Newton ended in NaN at cold corners.
+* The shunt's own noise and its pull on the chains are stated in the operating-point note.
+.option rshunt=1e14
 lholdp xdut.xlna.sumn xdut.lna_outp 1e24
 lholdn xdut.xlna.sump xdut.lna_outn 1e24

@@ -20,9 +20,9 @@ iref.
 The small-signal decks of the channel and cmrr benches tie each summing node to the output
 that its pseudo-resistor returns to with a 1e24 H inductor, which fixes it where the
 pseudo-resistor holds it at DC and is open at every frequency analysed, and give every node
-1e16 ohm to ground (rshunt). The operating point is then found by Newton's iteration with
-dynamic gmin stepping, and no transient fallback is accepted. A higher shunt (1e17 ohm) did
-not converge at ss. The held ramp is no longer run.
+a shunt to ground (rshunt, first 1e16 ohm and now 1e14 ohm, see the cold crossings below). The
+operating point is then found by Newton's iteration, and no transient fallback is accepted. A
+higher shunt (1e17 ohm) did not converge at ss. The held ramp is no longer run.
 
 With the aids alone the operating point still depended on small details: with the repaired
 calibration blocks it failed at ss at code 3 and converged at code 2. The calibration
@@ -64,8 +64,38 @@ in every order at every corner, never reached it, and no bench forces it yet.
 
 With the pins of the input amplifier's outputs and vcm, make corners' channel grid met every
 binding row at 55 of 61 corners. At six corners at 0 C (ss, wcs, 3.6 V and, at 3.0 V, tt/wcs,
-sf/wcs, sf/bcs, fs/typ and fs/bcs) the small-signal deck's first Newton iteration ends with NaN
-at node iref, and gmin stepping, source stepping and the transient fallback all fail. The
-calibration transient and the tone ran at those corners. Pinning iref at its transient value
-(1.757 V at fs/typ, 3.0 V, 0 C) as well did not help: Newton still failed and the refused fallback
-ended with the outputs at 0.92 V. This is not repaired yet, and it stays in signoff/pending.
+sf/wcs, sf/bcs, fs/typ and fs/bcs) the small-signal deck's first Newton iteration ended with NaN
+in every unknown, and gmin stepping, source stepping and the transient fallback all failed.
+ngspice names node iref in that message only because it is the first non-source node of the deck.
+Pinning iref at its transient value did not help, and the bias block has a single state with at
+least 0.26 V of saturation margin at 3.0 V and 0 C, so iref was never the cause.
+
+### Cause
+
+The failure is numerical. The 1e16 ohm shunt leaves the nodes that only leakage holds (the inner
+nodes of the pseudo-resistor chains and the legs of cal that calibration switches off) near
+1e-16 S at 0 C, about three decades below the pivot threshold of ngspice's sparse solver, so the
+factorisation breaks down at those corners.
+
+### Fix
+
+The shunt is 1e14 ohm. The small-signal deck then solves by plain Newton, with no gmin or source
+stepping, at the three cold corners that were run (`signoff sim sweeps/corners.toml channel
+--corner tt_wcs_3v0_0c,ss_wcs_3v6_0c,sf_bcs_3v0_0c`, op-amp extracted, other blocks schematic):
+
+| Corner | Code | Operating point from the transient, dm / cm | Largest pin current | Noise, 300 Hz to 7.5 kHz |
+|---|---|---|---|---|
+| tt, wcs, 3.0 V, 0 C | 3 | 0.001 / 0.019 mV | 3.4 pA | 3.823 uVrms |
+| ss, wcs, 3.6 V, 0 C | 3 | 0.000 / 0.007 mV | 4.3 pA | 3.867 uVrms |
+| sf, bcs, 3.0 V, 0 C | 41 | 0.001 / 0.007 mV | 16.6 pA | 3.659 uVrms |
+
+The shunt's own noise and its pull on the chains moved the integrated input noise by less than
+0.1 %: 3.9668 uVrms at tt and 3.8744 at ss with 1e16 ohm (the sign-off records of the last CI
+run), and 3.9669 and 3.8745 with 1e14 ohm (`signoff sim signoff/mairo.toml channel --corner
+tt,ss`, same netlists).
+
+The op-amp alone (bench opamp_noise) also failed Newton at tt and ss and took its state from the
+transient fallback. It now runs with the same 1e14 ohm shunt and the sparse solver's absolute pivot
+threshold lowered to 1e-18, and solves by Newton at tt, ss and ff with the same noise figures
+(89.5, 86.2 and 95.9 nV/rtHz, extracted). With the shunt alone it still failed at ss, and a 1e13 ohm
+shunt solved ss but failed tt.
