@@ -25,6 +25,7 @@ doc/filter_opamp_layout.png: layout/filter_opamp.py
 
 typical: build gds
 	$(SIGNOFF) sim signoff/mairo.toml channel --corner tt
+	$(SIGNOFF) sim signoff/mairo.toml lfp --corner tt
 
 corners: build gds
 	$(PYTHON) sweeps/corners.py

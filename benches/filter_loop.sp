@@ -1,4 +1,4 @@
-* filter_loop: phase margin of the filter amplifier loops at codes 0 and 63
+* filter_loop: phase margin of the filter amplifier loops at codes 0 and 63 in both settings
 .include ../spice/rbank.spice
 .include ../spice/filter_opamp.spice
 .include ../spice/filter.spice
@@ -12,12 +12,16 @@ ib2 ibias2 0 2u
 vcode code 0 0
 vcodeb codeb 0 {vdd}
 
+* bandwidth setting, spike first
+vlfp lfp 0 0
+vlfpb lfpb 0 {vdd}
+
 * lna output, near a folded-cascode output impedance
 rsp vcm inp 1meg
 rsn vcm inn 1meg
 
 * filter with its amplifier opened at three probes
-xnet inp inn outp outn sump sumn code code code code code code codeb codeb codeb codeb codeb codeb vdd 0 filter_network
+xnet inp inn outp outn sump sumn vcm code code code code code code codeb codeb codeb codeb codeb codeb lfp lfpb vdd 0 filter_network
 xop gatep gaten outp outn vcm ibias1 ibias2 cm1 cm1g cm2 cm2g vdd 0 filter_opamp
 
 * differential probe between the summing nodes and the input gates, p side turned round
@@ -46,10 +50,25 @@ set pm_dm_deg = 999
 set pm_cm1_deg = 999
 set pm_cm2_deg = 999
 
-foreach code 0 63
-  if $code = 63
+foreach case 1 2 3 4
+  if $case = 1
+    set setting = spike
+    set code = 0
+  end
+  if $case = 2
+    set code = 63
     alter vcode dc = $supply
     alter vcodeb dc = 0
+  end
+  if $case = 3
+    set setting = lfp
+    alter vlfp dc = $supply
+    alter vlfpb dc = 0
+  end
+  if $case = 4
+    set code = 0
+    alter vcode dc = 0
+    alter vcodeb dc = $supply
   end
 
   op
@@ -60,7 +79,7 @@ foreach code 0 63
     set opok = 1
   end
   let codelevel = v(code) - v(codeb)
-  echo "code $code: code - codeb $&codelevel V, output cm $&vocm V, dm $&vodm V"
+  echo "$setting code $code: code - codeb $&codelevel V, output cm $&vocm V, dm $&vodm V"
 
   foreach index 1 2 3
     if $index = 1
@@ -136,7 +155,7 @@ foreach code 0 63
       let pm = -999
     end
     let dc_db = db(loopmag[0])
-    echo "code $code loop $loop: dc gain $&dc_db dB, unity gain $&ugf Hz, margin $&pm deg"
+    echo "$setting code $code loop $loop: dc gain $&dc_db dB, unity gain $&ugf Hz, margin $&pm deg"
 
     if $index = 1
       if pm lt $pm_dm_deg

@@ -13,9 +13,13 @@ ib2 ibias2 0 2u
 * op-amp in the filter at code 63, fed from a 1 Mohm lna output
 vcode code 0 {vdd}
 vcodeb codeb 0 0
+
+* spike setting
+vlfp lfp 0 0
+vlfpb lfpb 0 {vdd}
 rsp vcm inp 1meg
 rsn vcm inn 1meg
-xfilter inp inn outp outn vcm code code code code code code codeb codeb codeb codeb codeb codeb ibias1 ibias2 vdd 0 filter
+xfilter inp inn outp outn vcm code code code code code code codeb codeb codeb codeb codeb codeb lfp lfpb ibias1 ibias2 vdd 0 filter
 cloadp outp 0 2p
 cloadn outn 0 2p
 

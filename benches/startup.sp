@@ -39,7 +39,10 @@ rrst reset rst_n 1k
 rsp inp 0 10k
 rsn inn 0 10k
 
-xdut inp inn outp outn iref rext clk rst_n vdd vddd 0 channel
+* spike setting
+vlfp lfp 0 0
+
+xdut inp inn outp outn iref rext clk rst_n lfp vdd vddd 0 channel
 cloadp outp 0 2p
 cloadn outn 0 2p
 

@@ -37,18 +37,20 @@ xcin20 in sum cap_cmim w=18.2u l=18.2u
 xcf out sum cap_cmim w=18.2u l=18.2u
 
 * pseudo-resistor, three back-to-back pairs
-* 0.5u/2u: the off current of a pair sets the corner (about 0.5 Hz at ff, 70 C)
-xr1a out m1 m1 m1 sg13_hv_pmos w=0.5u l=2u as=0.3p ad=0.3p ps=2.2u pd=2.2u
-xr1b r1 m1 m1 m1 sg13_hv_pmos w=0.5u l=2u as=0.3p ad=0.3p ps=2.2u pd=2.2u
-xr2a r1 m2 m2 m2 sg13_hv_pmos w=0.5u l=2u as=0.3p ad=0.3p ps=2.2u pd=2.2u
-xr2b r2 m2 m2 m2 sg13_hv_pmos w=0.5u l=2u as=0.3p ad=0.3p ps=2.2u pd=2.2u
-xr3a r2 m3 m3 m3 sg13_hv_pmos w=0.5u l=2u as=0.3p ad=0.3p ps=2.2u pd=2.2u
-xr3b sum m3 m3 m3 sg13_hv_pmos w=0.5u l=2u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+* 0.5u/3u: the off current of a pair sets the corner and its 1/f^2 noise below 100 Hz,
+* which 3u instead of 2u brings down at ff, 70 C
+xr1a out m1 m1 m1 sg13_hv_pmos w=0.5u l=3u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+xr1b r1 m1 m1 m1 sg13_hv_pmos w=0.5u l=3u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+xr2a r1 m2 m2 m2 sg13_hv_pmos w=0.5u l=3u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+xr2b r2 m2 m2 m2 sg13_hv_pmos w=0.5u l=3u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+xr3a r2 m3 m3 m3 sg13_hv_pmos w=0.5u l=3u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+xr3b sum m3 m3 m3 sg13_hv_pmos w=0.5u l=3u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 
 * settle switch
 * kept small because its junction leakage flows through the pseudo-resistor
+* An nMOS alone, because both ends sit near vcm, where it still conducts at ss. A pMOS beside
+* it put its larger junction leakage, and that leakage's shot noise, on the summing node.
 xsn out settle sum vss sg13_hv_nmos w=0.5u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
-xsp out settleb sum vdd sg13_hv_pmos w=0.5u l=0.4u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 
 * bottom plates, about 10 fF a unit
 cb_sum sum vss 210f

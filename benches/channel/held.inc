@@ -1,5 +1,6 @@
 * calibrated channel core with the controller's outputs held
-* The deck sets the parameters supply, logic_supply and bit5 to bit0 (logic level of each code bit).
+* The deck sets the parameters supply, logic_supply and bit5 to bit0 (logic level of each code bit),
+* and drives lfp.
 
 vdd vdd 0 {supply}
 vddd vddd 0 {logic_supply}
@@ -18,7 +19,7 @@ vcal cal_en 0 0
 vstrobe strobe 0 0
 vsettle settle_lv 0 0
 
-xdut inp inn outp outn iref rext cal_en strobe cmp code_lv5 code_lv4 code_lv3 code_lv2 code_lv1 code_lv0 settle_lv vdd vddd 0 channel_core
+xdut inp inn outp outn iref rext cal_en strobe cmp code_lv5 code_lv4 code_lv3 code_lv2 code_lv1 code_lv0 settle_lv lfp vdd vddd 0 channel_core
 ccmp cmp 0 20f
 
 * adc load
@@ -35,6 +36,6 @@ cloadn outn 0 2p
 * by leakage, so every node also gets 1e16 ohm to ground. That shunt pulls the pseudo-resistor
 * chains' inner nodes about 0.5 V below the output at ss and 0 C, which raised the integrated
 * input noise there from 4.28 to 4.35 uVrms (schematic).
-.option rshunt=1e16
+.option rshunt=1e14
 lholdp xdut.xlna.sumn xdut.lna_outp 1e24
 lholdn xdut.xlna.sump xdut.lna_outn 1e24

@@ -4,6 +4,9 @@
 .param bit5={bit5} bit4={bit4} bit3={bit3} bit2={bit2} bit1={bit1} bit0={bit0}
 .include {root}/benches/channel/held.inc
 
+* spike setting
+vlfp lfp 0 0
+
 * electrode through 10 kohm a side, differential or common mode
 .param common=0
 vsp sourcep 0 dc 0 ac 0.5

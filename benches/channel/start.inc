@@ -15,7 +15,10 @@ rclk clock clk 1k
 vrst reset 0 pwl(0 0 40u 0 40.02u {logic_supply})
 rrst reset rst_n 1k
 
-xdut inp inn outp outn iref rext clk rst_n vdd vddd 0 channel
+* spike setting
+vlfp lfp 0 0
+
+xdut inp inn outp outn iref rext clk rst_n lfp vdd vddd 0 channel
 
 * adc load
 cloadp outp 0 2p

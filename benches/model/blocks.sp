@@ -3,6 +3,9 @@
 .param supply={vdd} logic_supply={vddd}
 .param bit5={bit5} bit4={bit4} bit3={bit3} bit2={bit2} bit1={bit1} bit0={bit0}
 .include {root}/benches/channel/held.inc
+
+* spike setting
+vlfp lfp 0 0
 .include state.spice
 
 * electrode through 10 kohm a side, noiseless

@@ -21,13 +21,17 @@ vcb2 codeb2 0 {gateb2}
 vcb1 codeb1 0 {gateb1}
 vcb0 codeb0 0 {gateb0}
 
+* spike setting
+vlfp lfp 0 0
+vlfpb lfpb 0 {vdd}
+
 * input amplifier's output stood in by 1 kohm, tone from zero phase
 vinp sp vcm dc 0 sin(0 {peak} 1k)
 vinn sn vcm dc 0 sin(0 {-peak} 1k)
 rsp sp inp 1k
 rsn sn inn 1k
 
-xfilter inp inn outp outn vcm code5 code4 code3 code2 code1 code0 codeb5 codeb4 codeb3 codeb2 codeb1 codeb0 ibias1 ibias2 vdd 0 filter
+xfilter inp inn outp outn vcm code5 code4 code3 code2 code1 code0 codeb5 codeb4 codeb3 codeb2 codeb1 codeb0 lfp lfpb ibias1 ibias2 vdd 0 filter
 
 * adc load
 cloadp outp 0 2p
