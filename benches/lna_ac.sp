@@ -37,7 +37,8 @@ cwn outn 0 0.3p
 * Newton misses the core's operating point at ss, 0 C from its own start, and a failed
 * first try voids the run. A shunt of 1e14 ohm on every node finds it at every corner. It
 * leaves the loop above 100 Hz unchanged. It sets the high-pass corner at tt and ss (below
-* 0.01 Hz either way) and moves it at ff, 70 C from 0.49 to 0.48 Hz.
+* 0.01 Hz either way). At ff, 70 C it draws the pseudo-resistors' inner nodes off their
+* outputs and so lowers the corner, by more the weaker the pseudo-resistor.
 option rshunt=1e14
 op
 let half = vdd/2
