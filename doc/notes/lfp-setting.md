@@ -62,9 +62,10 @@ held for 1.5 ms. The filter op-amp is the extracted layout and every other cell 
 | lfp_noise_uvrms, 1 Hz to 2 kHz | 4.880 | 4.717 | 6.302 | at most 8 |
 | lfp_thd_db, 100 Hz | -113.15 | -115.15 | -85.16 | at most -60 |
 | lfp_switch_us, worse direction | 0 | 0 | 0 | at most 1000 |
+| largest common-mode departure after a change, mV | 1.27 | 3.01 | 2.99 | |
 
-A setting change at rest moves the outputs by about 1.3 mV of common mode and less than 0.01 mV
-differentially (tt), so they never leave the 20 mV differential and 50 mV common-mode band. The
+A setting change at rest moves the outputs by at most 3 mV of common mode and 0.07 mV
+differentially, so they never leave the 20 mV differential and 50 mV common-mode band. The
 charge on the switched plates is small, because every plate sits at vcm or at its own node
 before it is switched.
 
