@@ -1,5 +1,6 @@
 * calibrated channel core with the controller's outputs held
-* The deck sets the parameters supply, logic_supply and bit5 to bit0 (logic level of each code bit).
+* The deck sets the parameters supply, logic_supply and bit5 to bit0 (logic level of each code bit),
+* and drives lfp.
 
 vdd vdd 0 {supply}
 vddd vddd 0 {logic_supply}
@@ -18,7 +19,7 @@ vcal cal_en 0 0
 vstrobe strobe 0 0
 vsettle settle_lv 0 0
 
-xdut inp inn outp outn iref rext cal_en strobe cmp code_lv5 code_lv4 code_lv3 code_lv2 code_lv1 code_lv0 settle_lv vdd vddd 0 channel_core
+xdut inp inn outp outn iref rext cal_en strobe cmp code_lv5 code_lv4 code_lv3 code_lv2 code_lv1 code_lv0 settle_lv lfp vdd vddd 0 channel_core
 ccmp cmp 0 20f
 
 * adc load
