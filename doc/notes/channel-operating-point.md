@@ -99,3 +99,8 @@ transient fallback. It now runs with the same 1e14 ohm shunt and the sparse solv
 threshold lowered to 1e-18, and solves by Newton at tt, ss and ff with the same noise figures
 (89.5, 86.2 and 95.9 nV/rtHz, extracted). With the shunt alone it still failed at ss, and a 1e13 ohm
 shunt solved ss but failed tt.
+
+The 1e14 ohm shunt is not neutral everywhere. At ff and 70 C each inner node of a pseudo-resistor
+chain draws about 16 fA through it, which moves the chain off equilibrium, so the input
+amplifier's noise from 1 Hz reads a little high and its high-pass corner low (0.168 Hz with the
+shunt against 0.296 Hz with 1e16 ohm, schematic). The LFP note gives those figures.
