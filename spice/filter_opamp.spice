@@ -41,12 +41,13 @@ xnc1a dc1 dc1 vss vss sg13_hv_nmos w=3u l=8u as=1.8p ad=1.8p ps=7.2u pd=7.2u
 xnc1b cm1 cm1 vss vss sg13_hv_nmos w=3u l=8u as=1.8p ad=1.8p ps=7.2u pd=7.2u
 
 * output stage, class a
-* 20u/1u at 5 uA: gm2 near 80 uS against 3.5 pF
-xn3 outp o1p vss vss sg13_hv_nmos w=20u l=1u as=12p ad=12p ps=41.2u pd=41.2u
-xn4 outn o1n vss vss sg13_hv_nmos w=20u l=1u as=12p ad=12p ps=41.2u pd=41.2u
-* 30u/1u carries the driver's 5 uA and the bleed's 1 uA at the cmfb's balance
-xp3 outp cm2g vdd vdd sg13_hv_pmos w=30u l=1u as=18p ad=18p ps=61.2u pd=61.2u
-xp4 outn cm2g vdd vdd sg13_hv_pmos w=30u l=1u as=18p ad=18p ps=61.2u pd=61.2u
+* 56u/1u at 14 uA, because the pull-up must restore a sampling adc's
+* kick within its track before the kick's charge reaches the filter state
+xn3 outp o1p vss vss sg13_hv_nmos w=56u l=1u as=33.6p ad=33.6p ps=113.2u pd=113.2u
+xn4 outn o1n vss vss sg13_hv_nmos w=56u l=1u as=33.6p ad=33.6p ps=113.2u pd=113.2u
+* 75u/1u carries the driver's 14 uA and the bleed's 1 uA at the cmfb's balance
+xp3 outp cm2g vdd vdd sg13_hv_pmos w=75u l=1u as=45p ad=45p ps=151.2u pd=151.2u
+xp4 outn cm2g vdd vdd sg13_hv_pmos w=75u l=1u as=45p ad=45p ps=151.2u pd=151.2u
 
 * output bleed, 1 uA a side
 * With the input pair starved (input common mode near vdd) stage 1 falls to vss and the

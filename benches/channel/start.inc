@@ -17,10 +17,6 @@ rrst reset rst_n 1k
 
 xdut inp inn outp outn iref rext clk rst_n vdd vddd 0 channel
 
-* adc load
-cloadp outp 0 2p
-cloadn outn 0 2p
-
 * Gmin stepping from the default 1e-12 S never settles the summing nodes, which only the
 * pseudo-resistors hold at DC, so the operating point starts lower and takes more iterations.
 .option gmin=1e-14 itl1=1000

@@ -4,6 +4,10 @@
 .param supply={vdd} logic_supply={vddd}
 .include {root}/benches/channel/start.inc
 
+* adc load
+cloadp outp 0 2p
+cloadn outn 0 2p
+
 * electrode through 10 kohm a side, tone from zero phase after done
 vsp sourcep 0 dc 0 sin(0 10m 1k {start})
 vsn sourcen 0 dc 0 sin(0 -10m 1k {start})
