@@ -29,7 +29,7 @@ SAMPLE_START = STOP - (PERIODS * PER_PERIOD + LEAD_SAMPLES) * SAMPLE_PERIOD
 TRACK_END = 2.3e-6 + 50e-9 + 10e-6
 HOLD_READ = 1e-6
 
-SAMPLER = f""".include {ROOT}/benches/channel/sampler.inc"""
+SAMPLER = f".include {ROOT}/benches/channel/sampler.inc"
 PLAIN = """cloadp outp 0 2p
 cloadn outn 0 2p"""
 

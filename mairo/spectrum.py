@@ -1,4 +1,4 @@
-"""Tone measurements on transient records: THD and the amplitude of the fundamental."""
+"""Tone measurements on transient records and on sampled data: THD and the amplitude of the fundamental."""
 
 import numpy as np
 
