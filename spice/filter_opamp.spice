@@ -56,7 +56,7 @@ xn5 outp vref1 vss vss sg13_hv_nmos w=4u l=1u as=2.4p ad=2.4p ps=9.2u pd=9.2u
 xn6 outn vref1 vss vss sg13_hv_nmos w=4u l=1u as=2.4p ad=2.4p ps=9.2u pd=9.2u
 
 * miller compensation
-* rz near 1.5/gm2 puts the zero just above the output pole
+* rz well above 1/gm2 puts the zero in the left half plane, near the output pole
 xrzp o1p nzp vss rhigh w=0.5u l=5.46u b=0
 xrzn o1n nzn vss rhigh w=0.5u l=5.46u b=0
 * 4 pF: gbw near 1.4 MHz

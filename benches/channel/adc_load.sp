@@ -13,6 +13,9 @@ rsp sourcep inp 10k
 rsn sourcen inn 10k
 
 .control
+* The controller's xspice bridge lowers trtol to 1 for the whole circuit. The default of 7
+* nearly halves this run, and moved sampled_thd_db by 0.03 dB and settle_error_mv by 0.001 mV at tt.
+set xtrtol=7
 save v(outp) v(outn) {held} v(sourcep) v(sourcen) i(vdd) v(xdut.done) v(xdut.code_lv5) v(xdut.code_lv4) v(xdut.code_lv3) v(xdut.code_lv2) v(xdut.code_lv1) v(xdut.code_lv0)
 tran {step} {stop} 0 {step} uic
 meas tran tdone when v(xdut.done)={half} rise=1

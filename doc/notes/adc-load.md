@@ -60,7 +60,10 @@ sampler's charge injection acts after the sample is taken (see above).
 The output stage carries 14 uA a side instead of 5 uA: drivers xn3 and xn4 go from 20u/1u to
 56u/1u (14 times the 1 uA replica xnr), and the pMOS loads xp3 and xp4 from 30u/1u to 75u/1u
 (15 times the 1 uA of the common-mode amplifier's diode, for the driver and the 1 uA bleed). Nothing
-else changes. More standing current was chosen over a charge reservoir because the reservoir
+else changes. In units, the driver is 14 of the replica's 4u/1u and the load 15 of the diode's 5u/1u.
+The driver's gm rises from 97.5 to 251 uS (operating point of the op-amp in the filter at code 22,
+schematic, tt, design run), so the unchanged zero resistor is now about 3.7/gm2 instead of 1.45/gm2
+and the Miller zero moves below the output pole, which raises the differential phase margin. More standing current was chosen over a charge reservoir because the reservoir
 would need several pF of cap_cmim a side to lower the kick noticeably, which is a large part of
 the drawn cell, and its series resistor adds a pole and a zero to the Miller loop. The current
 scales the area directly. In the design run of the filter alone the settling error was 0.452 mV at
