@@ -2,23 +2,23 @@
 
 The ADC that the channel drives samples each output onto 2 pF through a transmission gate. Bench
 adc_load models that load in benches/channel/sampler.inc: kit gates (nMOS 2u/0.45u with pMOS
-4u/0.4u) driven from the supply with 20 ns edges, 10 us of track in every 33.3 us (30 kS/s), and
-a reset of the capacitor to the bench's own vdd/2 for 2.3 us before each track. The sampling
-capacitor is a plain 2 pF capacitor, so that it equals the plain load of the comparison run at
-every corner. The bench runs the calibrated channel twice with a 40 mVpp differential 1 kHz tone,
-once into the sampler and once into the plain 2 pF, and compares 60 samples over two whole periods.
+4u/0.4u) driven from the supply with 20 ns edges, 10 us of track in every 33.3 us (30 kS/s), and a
+reset of the capacitor to the bench's own vdd/2 for 2.3 us before each track. The sampling capacitor
+is a plain 2 pF capacitor, so that it equals the plain load of the comparison run at every corner.
+The bench runs the calibrated channel twice with a 40 mVpp differential 1 kHz tone, once into the
+sampler and once into the plain 2 pF, and compares 60 samples over two whole periods.
 
 A sample is the capacitor's differential voltage when the track gate starts to fall. The switches'
 own charge injection, which appears once the gate has fallen, is left out of the rows because no
 change of the channel can remove it. It is a step of 2.1 to 2.7 mV differential that follows the
 signal almost linearly. The bench prints it as injection_mv, and the THD of the held values as
-held_thd_db. At tt and ff the held values' THD is within 0.7 dB of the samples', but at ss, with
-3.0 V of gate drive at 0 C, the injection's own distortion brings it to -74.04 dB on the repaired
-op-amp and -68.68 dB on the drawn one, so the ADC's switches need their own budget.
+held_thd_db. At tt and ff the held values' THD is within 0.7 dB of the samples', but at ss, with 3.0
+V of gate drive at 0 C, the injection's own distortion brings it to -74.04 dB on the repaired op-amp
+and -68.68 dB on the drawn one, so the ADC's switches need their own budget.
 
 ## Failure
 
-Into the sampler the op-amp of the landed channel left up to 0.85 mV of error at the end of the
+Into the sampler the op-amp of the landed channel left up to 0.86 mV of error at the end of the
 track, against 0.5 mV, while the output noise of the channel is about 0.16 mV.
 
 | Figure (bench adc_load) | tt, schematic | tt, extracted | ss, extracted | ff, extracted |
@@ -37,46 +37,47 @@ repaired schematic, and ff, repaired schematic).
 
 ## Cause
 
-At the start of each track the capacitor shares its charge with the output, which jumps towards
-vcm by about two thirds of its distance from vcm. The summing node follows the output through C2
-(nearly 90 % of the jump), so both ends of the filter's R2 and R3 carry the kick until the op-amp has pulled the
-output back. The charge that flows through them during that time changes the voltage on C1, and
+At the start of each track the capacitor shares its charge with the output, which jumps towards vcm
+by about two thirds of its distance from vcm. The summing node follows the output through C2 (nearly
+90 % of the jump), so both ends of the filter's R2 and R3 carry the kick until the op-amp has pulled
+the output back. The charge that flows through them during that time changes the voltage on C1, and
 C1 relaxes only with the filter's own poles (a time constant of about 30 us). The op-amp's inputs
-are back within 10 uV after 2 us, while the output still carries the filter's error at
-the end of the track, and part of it reaches the next sample.
+are back within 10 uV after 2 us, while the output still carries the filter's error at the end of
+the track, and part of it reaches the next sample.
 
 The error therefore follows the volt-second area of the kick. An output that the sample pulls down
-must be pulled up by the pMOS current source alone, at the 6 uA that it carries at rest, so it is the
-slow side. In the channel runs above, an output kicked down took 1.2 to 1.3 us to come within 5 mV
-of the plain-load run, and an output kicked up 0.6 us. In a design run of the filter alone
-(code 22, the input amplifier's outputs as sources through 1 Mohm, schematic, tt), the output kicked
-down stayed 125 to 170 mV off for 60 ns, and its area over the track was 3.6 times that of the
-other side.
+must be pulled up by the pMOS current source alone, at the 6 uA that it carries at rest, so it is
+the slow side. In the channel runs above, an output kicked down took 1.2 to 1.3 us to come within 5
+mV of the plain-load run, and an output kicked up 0.6 us. In a design run of the filter alone (code
+22, the input amplifier's outputs as sources through 1 Mohm, schematic, tt), the output kicked down
+stayed 125 to 170 mV off for 60 ns, and its area over the track was 3.6 times that of the other
+side.
 
-Other mechanisms were ruled out in the same design runs. The output common-mode loop is
-disturbed by about 20 mV and recovers in about 3 us, which cancels in the differential sample.
-Shortening the Miller zero resistor to two thirds changed the error by less than 0.01 mV. The
-sampler's charge injection acts after the sample is taken (see above).
+Other mechanisms were ruled out in the same design runs. The output common-mode loop is disturbed by
+about 20 mV and recovers in about 3 us, which cancels in the differential sample. With 16 uA a side,
+shortening the Miller zero resistor to two thirds changed the error by less than 0.01 mV. The sampler's charge
+injection acts after the sample is taken (see above).
 
 ## Fix
 
-The output stage carries 14 uA a side instead of 5 uA: drivers xn3 and xn4 go from 20u/1u to
-56u/1u (14 times the 1 uA replica xnr), and the pMOS loads xp3 and xp4 from 30u/1u to 75u/1u
-(15 times the 1 uA of the common-mode amplifier's diode, for the driver and the 1 uA bleed). Nothing
-else changes. In units, the driver is 14 of the replica's 4u/1u and the load 15 of the diode's 5u/1u.
-The driver's gm rises from 97.5 to 251 uS (operating point of the op-amp in the filter at code 22,
-schematic, tt, design run), so the unchanged zero resistor is now about 3.7/gm2 instead of 1.45/gm2
-and the Miller zero moves below the output pole, which raises the differential phase margin. More standing current was chosen over a charge reservoir because the reservoir
-would need several pF of cap_cmim a side to lower the kick noticeably, which is a large part of
-the drawn cell, and its series resistor adds a pole and a zero to the Miller loop. The current
-scales the area directly. In the design run of the filter alone the settling error was 0.452 mV at
-6 uA a side, 0.237 mV at 11 uA, 0.191 mV at 13.5 uA, 0.171 mV at 15 uA and 0.160 mV at 16 uA.
+The drivers of the output stage carry 14 uA a side instead of 5 uA. Drivers xn3 and xn4 go from
+20u/1u to 56u/1u (14 times the 1 uA replica xnr), and the pMOS loads xp3 and xp4 from 30u/1u to
+75u/1u (15 times the 1 uA of the common-mode amplifier's diode, for the driver and the 1 uA bleed).
+Nothing else changes. In units, the driver is 14 of the replica's 4u/1u and the load 15 of the
+diode's 5u/1u. The driver's gm rises from 97.5 to 251 uS (operating point of the op-amp in the
+filter at code 22, schematic, tt, design run), so the unchanged zero resistor is now about 3.7/gm2
+instead of 1.45/gm2 and the Miller zero moves below the output pole, which raises the differential
+phase margin. More standing current was chosen over a charge reservoir because the reservoir would
+need several pF of cap_cmim a side to lower the kick noticeably, which is a large part of the drawn
+cell, and its series resistor adds a pole and a zero to the Miller loop. The current scales the area
+directly. In the design run of the filter alone the settling error was 0.452 mV at 6 uA a side,
+0.237 mV at 11 uA, 0.191 mV at 13.5 uA, 0.171 mV at 15 uA and 0.160 mV at 16 uA.
 
 ## Result
 
-The figures after the fix are from the schematic (`--schematic`), because the drawn op-amp still
-has the old output stage. Each row was made by `signoff sim signoff/mairo.toml BENCH --corner
-CORNER --schematic`, except opamp_noise, which was made by `signoff sim signoff/filter_opamp.toml
+The figures after the fix are from the schematic (`--schematic`), because the drawn op-amp still has
+the old output stage. Each row was made by `signoff sim signoff/mairo.toml BENCH --corner CORNER
+--schematic`, except opamp_noise, which was made by `signoff sim signoff/filter_opamp.toml
 opamp_noise --corner CORNER --schematic`.
 
 | Figure | tt before | tt after | ss after | ff after |
@@ -99,9 +100,9 @@ in ngspice with the op-amp of f4d4ef7 and the tt models.
 At ss the channel bench's small-signal deck fails its operating point with the new op-amp (every
 node NaN at 0 C, the failure of the 1e16 ohm shunt described in design review item 27), while its
 tone transient runs. The channel's ss figures above come from that bench's own tone record, read
-with the bench's functions, and from its small-signal deck rerun by hand with `.option rshunt=1e14`, which solved by Newton with
-the DC pins carrying 9.1 pA and 3.4 pA.
+with the bench's functions, and from its small-signal deck rerun by hand with `.option rshunt=1e14`,
+which solved by Newton with the DC pins carrying 9.1 pA and 3.4 pA.
 
-The bench takes about 5 minutes of CPU time at tt (3.0 minutes for the run into the sampler and
-2.0 for the run into the plain 2 pF). With the trtol of 1 that the controller's bridge imposes it
-took 8.4 minutes.
+The bench takes about 5 minutes of CPU time at tt (3.0 minutes for the run into the sampler and 2.0
+for the run into the plain 2 pF). With the trtol of 1 that the controller's bridge imposes it took
+about 8.5 minutes.
