@@ -2,8 +2,8 @@
 * The deck sets the parameters supply and sample_start (start of the first reset). Each output
 * reaches its 2 pF sampling capacitor through a transmission gate that tracks for 10 us in every
 * 33.3 us, and a second gate resets the capacitor to vcm for 2.3 us before each track. The
-* sampling capacitor is a plain 2 pF, the ADC's own capacitor, so that run and the plain-load
-* run see the same 2 pF at every corner.
+* sampling capacitor is a plain 2 pF, so the sampled run and the plain-load run see the same
+* 2 pF at every corner.
 
 .subckt adc_sampler in hold vcm track trackb reset resetb vdd vss
 * kit transmission gates, nmos 2u/0.45u and pmos 4u/0.4u
@@ -14,7 +14,7 @@ xpr vcm resetb hold vdd sg13_hv_pmos w=4u l=0.4u as=2.4p ad=2.4p ps=9.2u pd=9.2u
 csample hold vss 2p
 .ends adc_sampler
 
-* phases at 30 kS/s with 20 ns edges, 50 ns apart
+* phases at 30 kS/s, swinging to the supply with 20 ns edges, 50 ns apart
 .param sample_period={1m/30} edge=20n gap=50n reset_time=2.3u track_time=10u
 vreset adc_reset 0 pulse(0 {supply} {sample_start} {edge} {edge} {reset_time - edge} {sample_period})
 vresetb adc_resetb 0 pulse({supply} 0 {sample_start} {edge} {edge} {reset_time - edge} {sample_period})
