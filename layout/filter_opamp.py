@@ -5,18 +5,36 @@ import klayout.db as db
 gds_path = globals().get("gds", "build/gds/filter_opamp.gds")
 png_path = globals().get("png", "")
 
+# output stage: total w and l in um, and fingers
+# Rows 2 and 3 are drawn as tall as a finger of FINGER_ROOM, and at three times these widths
+# they are still narrower than the miller capacitors, so the stage can grow without moving
+# the pair or the passives.
+OUTPUT_STAGE = {
+    "xn3": (20, 1, 2), "xn4": (20, 1, 2),
+    "xp3": (30, 1, 2), "xp4": (30, 1, 2),
+    "xn5": (4, 1, 1), "xn6": (4, 1, 1),
+    "xnr": (4, 1, 1),
+}
+FINGER_ROOM = 15.0
+
 layout = db.Layout()
 layout.dbu = 0.001
 layout.technology_name = "sg13g2"
 top = layout.create_cell("filter_opamp")
 
 LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
     "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0),
     "NWell": (31, 0), "ThickGateOx": (44, 0), "Metal3.pin": (30, 2), "Metal3.text": (30, 25),
 }
 HP, HN = "sg13_hv_pmos", "sg13_hv_nmos"
 TRACK = 0.8
+TWINS = {"inp": "inn", "o1p": "o1n", "outp": "outn", "nzp": "nzn"}
+TWINS.update({n: p for p, n in TWINS.items()})
+
+
+def twin(net):
+    return TWINS.get(net, net)
 
 
 def layer(name):
@@ -70,11 +88,11 @@ def mirror(trans):
 # kinds of stub never meet in the channel between two rows.
 
 class Row:
-    def __init__(self, y):
+    def __init__(self, y, room=0.0):
         self.y = y
         self.down = []
         self.up = []
-        self.top = y
+        self.top = y + room
         self.boxes = []
 
 
@@ -163,31 +181,50 @@ def wells(boxes, nwell):
         box("NWell", whole.left - 0.7, whole.bottom - 0.7, whole.right + 0.7, whole.top + 0.7)
 
 
+def stage(name, model, drain, source, gate, flip=False):
+    """An output-stage device from OUTPUT_STAGE, strips alternating from the source."""
+    w, l, fingers = OUTPUT_STAGE[name]
+    strips = [source if n % 2 == 0 else drain for n in range(fingers + 1)]
+    return (model, w, l, strips[::-1] if flip else strips, gate, fingers)
+
+
+def dummy(name, model, net):
+    w, l, fingers = OUTPUT_STAGE[name]
+    return (model, w, l, [net] * (fingers + 1), None, fingers)
+
+
 # channels
 # Each channel between two rows holds one Metal3 track for every net that it carries, in the
-# order given from the bottom up (None leaves a track empty, to keep a sensitive net away
-# from an output).
+# order given from the bottom up (None leaves a track empty). The twins of a pair run side by
+# side between two supply tracks and across the same span, so that a p net and its n twin
+# have the same neighbours over the same length.
 
 CHANNELS = [
-    ["vss", "dc1", "cm1", "o1p", "o1n"],
-    ["cm1g", "dc1", "cm1", "vss", "vref1", "tailc2", "dc2", "cm2", "outp", "outn"],
-    ["outp", "outn", "vdd", "dc2", "cm2", "vref1", "vcm", "sense2", None, "o1p", "o1n"],
-    ["cm2g", "dc2", "cm2", "vdd", "vref1", "ibias2", "ibias1", "tailc1", "dc1", "cm1", "tail1", "o1p", "o1n"],
-    ["vref1", "ibias1", "ibias2", "sense1", None, "inp", "inn", "tail1", "o1p", "o1n"],
-    ["inp", "inn", None, "sense1", "o1p", "o1n", None, "sense2", "nzp", "nzn", None, "outp", "outn"],
+    ["dc1", None, "cm1", "vss", "o1p", "o1n", "vss"],
+    ["cm1g", "dc1", "vref1", "cm1", "dc2", "tailc2", "cm2", "vss", "outp", "outn", "vss"],
+    ["vss", "o1p", "o1n", "vss", "sense2", "vref1", "dc2", "vcm", "cm2", "vdd", "outp", "outn", "vdd"],
+    ["dc2", "cm2g", "cm2", "vdd", "o1p", "o1n", "vdd", "dc1", "tailc1", "cm1", "ibias1", "ibias2", "vref1", "tail1"],
+    ["vref1", "ibias1", "ibias2", "sense1", "vdd", "inp", "inn", "vdd", "tail1", "vdd", "o1p", "o1n", "vdd"],
+    ["vdd", "inp", "inn", "vdd", "sense1", "vss", "nzp", "nzn", "vss", "o1p", "o1n", "vss",
+     "sense2", "vss", "outp", "outn", "vss"],
 ]
 tracks = []
 
 
+def lanes(nets, first):
+    return [(net, first + n * TRACK) for n, net in enumerate(nets) if net]
+
+
 def channel_above(row, nets):
     first = row.top + 1.0
-    tracks.append({net: first + n * TRACK for n, net in enumerate(nets) if net})
+    tracks.append(lanes(nets, first))
     return first + (len(nets) - 1) * TRACK + 1.6
 
 
 # row 1: stage-1 loads and cmfb-1 diodes, l = 8u
 # load units go a-b-b-a about the axis, with the diodes' halves mirrored outside them
-tracks.append({net: -1.6 - (len(CHANNELS[0]) - 1 - n) * TRACK for n, net in enumerate(CHANNELS[0])})
+# Rows 1 and 2 are tied at the axis as well as at their ends, to keep LU.b with a wider row 2.
+tracks.append(lanes(CHANNELS[0], -1.6 - (len(CHANNELS[0]) - 1) * TRACK))
 row1 = Row(0.0)
 group(row1, [
     ("tap", "ptap1", "vss"),
@@ -196,6 +233,7 @@ group(row1, [
     (HN, 1.5, 8, ["vss", "dc1"], "dc1"),       # xnc1a
     (HN, 3, 8, ["vss", "o1p"], "cm1g"),        # xn1a
     (HN, 3, 8, ["vss", "o1n"], "cm1g"),        # xn2a
+    ("tap", "ptap1", "vss"),
     (HN, 3, 8, ["o1n", "vss"], "cm1g"),        # xn2b
     (HN, 3, 8, ["o1p", "vss"], "cm1g"),        # xn1b
     (HN, 1.5, 8, ["dc1", "vss"], "dc1"),
@@ -205,39 +243,39 @@ group(row1, [
 ], centre=0.0)
 wells(row1.boxes, False)
 
-# row 2: output drivers, bleeds, cmfb-2 pair and its tail, l = 1u
-row2 = Row(channel_above(row1, CHANNELS[1]))
+# row 2: output drivers, bleeds, replica, cmfb-2 pair and its tail, l = 1u
+row2 = Row(channel_above(row1, CHANNELS[1]), FINGER_ROOM + 0.6)
 group(row2, [
     ("tap", "ptap1", "vss"),
-    (HN, 4, 1, ["vss", "outp"], "vref1"),              # xn5
-    (HN, 20, 1, ["vss", "outp", "vss"], "o1p", 2),     # xn3
+    stage("xn5", HN, "outp", "vss", "vref1"),
+    stage("xn3", HN, "outp", "vss", "o1p"),
     (HN, 4, 1, ["vss", "tailc2"], "vref1"),            # xntc2a
-    (HN, 4, 1, ["vss", "vref1"], "vref1"),             # xnr
-    (HN, 2, 1, ["vss", "vss"], None),
+    stage("xnr", HN, "vref1", "vss", "vref1"),
     (HN, 2, 1, ["tailc2", "dc2"], "sense2"),           # xnc2a
     (HN, 2, 1, ["tailc2", "cm2"], "vcm"),              # xnc2b
+    ("tap", "ptap1", "vss"),
     (HN, 2, 1, ["cm2", "tailc2"], "vcm"),
     (HN, 2, 1, ["dc2", "tailc2"], "sense2"),
-    (HN, 2, 1, ["vss", "vss"], None),
+    dummy("xnr", HN, "vss"),
     (HN, 4, 1, ["tailc2", "vss"], "vref1"),            # xntc2b
-    (HN, 20, 1, ["vss", "outn", "vss"], "o1n", 2),     # xn4
-    (HN, 4, 1, ["outn", "vss"], "vref1"),              # xn6
+    stage("xn4", HN, "outn", "vss", "o1n", flip=True),
+    stage("xn6", HN, "outn", "vss", "vref1", flip=True),
     ("tap", "ptap1", "vss"),
 ], centre=0.0)
 wells(row2.boxes, False)
 
 # row 3: output loads and cmfb-2 diodes, vdd well
-row3 = Row(channel_above(row2, CHANNELS[2]))
+row3 = Row(channel_above(row2, CHANNELS[2]), FINGER_ROOM + 0.6)
 group(row3, [
     ("tap", "ntap1", "vdd"),
-    (HP, 30, 1, ["vdd", "outp", "vdd"], "cm2g", 2),    # xp3
+    stage("xp3", HP, "outp", "vdd", "cm2g"),
     (HP, 2.5, 1, ["vdd", "vdd"], None),
     (HP, 2.5, 1, ["vdd", "dc2"], "dc2"),               # xpc2a
     (HP, 2.5, 1, ["vdd", "cm2"], "cm2"),               # xpc2b
     (HP, 2.5, 1, ["cm2", "vdd"], "cm2"),
     (HP, 2.5, 1, ["dc2", "vdd"], "dc2"),
     (HP, 2.5, 1, ["vdd", "vdd"], None),
-    (HP, 30, 1, ["vdd", "outn", "vdd"], "cm2g", 2),    # xp4
+    stage("xp4", HP, "outn", "vdd", "cm2g", flip=True),
     ("tap", "ntap1", "vdd"),
 ], centre=0.0)
 wells(row3.boxes, True)
@@ -293,21 +331,61 @@ wells([quad4, quad5], True)
 rows = [row1, row2, row3, row4, row5]
 
 # passives
-# The p half is drawn left of the pair's axis and mirrored for the n half. Resistors have
-# their ends at the bottom and the capacitors' plates come down to Metal2 through via stacks,
-# so everything reaches the top channel as a Metal2 stub.
+# Everything is drawn mirrored about the pair's axis, p half on the left. Resistors have
+# their ends at the bottom and the capacitors' plates come down to Metal2 through via
+# stacks, so everything reaches the top channel as a Metal2 stub.
 passive_y = channel_above(row5, CHANNELS[5]) + 1.0
 passives = []
+PITCH = 0.68
 
 
-def resistor(trans, length, bends, nets):
-    cell = pcell("rhigh", w="0.5u", l=f"{length}u", b=str(bends))
+def resistor(trans, length, nets):
+    cell = pcell("rhigh", w="0.5u", l=f"{length}u", b="0")
     for t, names in ((trans, nets[0]), (mirror(trans), nets[1])):
         place(cell, t)
         for pad, net in zip(shapes_of(cell, "Metal1"), names):
             point = t * pad.center()
             via("Metal1", "Metal2", point.x, point.y)
             passives.append((point.x, point.y, net))
+
+
+def via1(x, y):
+    box("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def interleaved(y, count, length, ends):
+    """Two resistors of count straight segments each, alternating segment by segment."""
+    cell = pcell("rhigh", w="0.5u", l=f"{length}u", b="0")
+    total = 2 * count
+    centres = [(n - (total - 1) / 2) * PITCH for n in range(total)]
+    for x in centres:
+        place(cell, db.DTrans(x - 0.25, y))
+    bottom, upper = y - 0.28, y + length + 0.28
+
+    # series links
+    # A link hops over the other half's head, so the p half links on Metal1 staples at the
+    # top and Metal2 bars at the bottom, and the n half the other way round.
+    p_chain = list(range(0, total, 2))
+    n_chain = [total - 1 - n for n in p_chain]
+    for chain, staples_on_top in ((p_chain, True), (n_chain, False)):
+        for k in range(count - 1):
+            left, right = sorted((centres[chain[k]], centres[chain[k + 1]]))
+            on_top = k % 2 == 0
+            level = upper if on_top else bottom
+            if on_top == staples_on_top:
+                rise = 0.6 if on_top else -0.6
+                for x in (left, right):
+                    box("Metal1", x - 0.13, min(level, level + rise), x + 0.13, max(level, level + rise))
+                box("Metal1", left - 0.13, level + rise - 0.13, right + 0.13, level + rise + 0.13)
+            else:
+                via1(left, level)
+                via1(right, level)
+                box("Metal2", left - 0.2, level - 0.13, right + 0.2, level + 0.13)
+
+    for n, net in ((p_chain[0], ends[0]), (p_chain[-1], ends[1]), (n_chain[0], ends[2]), (n_chain[-1], ends[1])):
+        via("Metal1", "Metal2", centres[n], bottom)
+        passives.append((centres[n], bottom, net))
+    return upper + 0.8
 
 
 def capacitor(x, y, size, top_tap, bottom_tap, nets):
@@ -324,55 +402,72 @@ def capacitor(x, y, size, top_tap, bottom_tap, nets):
         passives.extend([(px, low, plus), (mx, low, minus)])
 
 
-# resistors, segments on a 0.68u pitch, l of each segment as the schematic gives it
-resistor(db.DTrans(-68.0, passive_y), 48.745, 49, (["sense1", "o1p"], ["sense1", "o1n"]))
-resistor(db.DTrans(-30.0, passive_y), 46.855, 25, (["sense2", "outp"], ["sense2", "outn"]))
-resistor(db.DTrans(1, False, -2.0, passive_y + 1.0), 5.46, 0, (["nzp", "o1p"], ["nzn", "o1n"]))
+# miller resistors beside the axis, below the output sense resistors
+resistor(db.DTrans(1, False, -2.0, passive_y + 0.5), 5.46, (["nzp", "o1p"], ["nzn", "o1n"]))
 
-# sense capacitors over their own resistors, so nothing else runs under them
-capacitor(-55.0, passive_y + 8.0, 8.15, -48.5, -54.0, (("o1p", "sense1"), ("o1n", "sense1")))
-capacitor(-27.0, passive_y + 8.0, 11.5, -17.0, -26.0, (("outp", "sense2"), ("outn", "sense2")))
+# sense resistors, halves interleaved
+# Segments are straight, so each is as long as the schematic's bent segment plus its share of
+# the bends: 26 x 47.505u and 50 x 49.41u give the schematic's effective lengths.
+sense1_y = interleaved(passive_y + 3.0, 26, 47.505, ("outp", "sense2", "outn")) + 3.0
+miller_y = interleaved(sense1_y, 50, 49.41, ("o1p", "sense1", "o1n")) + 4.0
 
-# miller capacitors above the resistors, plates reached in the gaps between resistor blocks
-resistor_top = passive_y + 50.5
-capacitor(-53.6, resistor_top + 3.5, 51.6, -9.0, -31.5, (("nzp", "outp"), ("nzn", "outn")))
+# sense capacitors beside the output sense resistors, nothing under them
+capacitor(-31.5, passive_y + 4.0, 11.5, -30.3, -21.0, (("outp", "sense2"), ("outn", "sense2")))
+capacitor(-44.0, passive_y + 4.0, 8.15, -43.0, -36.6, (("o1p", "sense1"), ("o1n", "sense1")))
+
+# miller capacitors on top, plates reached outside the resistors
+capacitor(-53.6, miller_y, 51.6, -50.5, -46.0, (("nzp", "outp"), ("nzn", "outn")))
 
 # channel wiring
-# Trunks on Metal2 outside the rows carry a net from one channel to the next, p-side nets
-# on the left and n-side nets on the right, with a quiet net between each input and its
-# stage-1 output.
-TRUNKS = {
-    -1: ["inp", "tail1", "o1p", "sense1", "ibias1", "dc1", "cm1", "vss", "outp"],
-    1: ["inn", "ibias2", "o1n", "sense2", "vref1", "dc2", "cm2", "vdd", "outn"],
-}
+# Trunks on Metal2 outside the rows carry a net from one channel to the next. Each twin's
+# trunk runs between two of vss at the same distance from the axis as its twin's, and
+# outside the trunks of the common nets, so that no common net's track crosses it.
+LEFT_TRUNKS = ["dc1", "ibias1", "cm1", "tail1", None, "vdd", "vss", "o1p", "vss", "outp", "vss"]
+RIGHT_TRUNKS = ["dc2", "ibias2", "sense2", "vref1", "cm2", "vdd", "vss", "o1n", "vss", "outn", "vss"]
+assert [twin(net) for net in LEFT_TRUNKS[5:]] == RIGHT_TRUNKS[5:]
 reach = max(max(abs(b.left), abs(b.right)) for row in rows for b in row.boxes)
-reach = max(reach, max(abs(x) for x, _, _ in passives), 68.0) + 2.5
-trunk_x = {net: side * (reach + n * TRACK) for side, nets in TRUNKS.items() for n, net in enumerate(nets)}
+reach = max(reach, max(abs(x) for x, _, _ in passives)) + 2.5
+trunks = [(side * (reach + n * TRACK), net) for side, nets in ((-1, LEFT_TRUNKS), (1, RIGHT_TRUNKS))
+          for n, net in enumerate(nets) if net]
+
+# the inputs and the stage-1 sense climb beside the quad, which keeps their tracks short
+trunks += [(quad5.left - 3.0, "inp"), (quad5.right + 3.0, "inn"), (quad5.left - 9.0, "sense1")]
+levels = [y for channel in tracks for _, y in channel]
+for x, net in trunks:
+    own = [y for channel in tracks for name, y in channel if name == net]
+    assert sum(any(name == net for name, _ in channel) for channel in tracks) > 1, net
+    low, high = (min(levels), max(levels)) if net in ("vss", "vdd") else (min(own), max(own))
+    wire("Metal2", [(x, low), (x, high)], 0.30)
 
 ends = {}
 stubs = [([], row1.down)] + [(below.up, above.down) for below, above in zip(rows, rows[1:])] + [(row5.up, passives)]
-for (ups, downs), lanes in zip(stubs, tracks):
-    reached = {net: [] for net in lanes}
+for (ups, downs), channel in zip(stubs, tracks):
+    reached = {y: [] for _, y in channel}
     for x, y, net in ups:
-        wire("Metal4", [(x, y), (x, lanes[net])], 0.26)
-        via("Metal3", "Metal4", x, lanes[net])
-        reached[net].append(x)
+        level = min(level for name, level in channel if name == net)
+        wire("Metal4", [(x, y), (x, level)], 0.26)
+        via("Metal3", "Metal4", x, level)
+        reached[level].append(x)
     for x, y, net in downs:
-        wire("Metal2", [(x, y), (x, lanes[net])], 0.26)
-        via("Metal2", "Metal3", x, lanes[net])
-        reached[net].append(x)
-    for net, xs in reached.items():
-        assert xs, f"empty track {net}"
-        if sum(net in other for other in tracks) > 1:
-            xs.append(trunk_x[net])
-            via("Metal2", "Metal3", trunk_x[net], lanes[net])
-        wire("Metal3", [(min(xs), lanes[net]), (max(xs), lanes[net])], 0.30)
-        ends.setdefault(net, (min(xs), lanes[net]))
+        level = max(level for name, level in channel if name == net)
+        wire("Metal2", [(x, y), (x, level)], 0.26)
+        via("Metal2", "Metal3", x, level)
+        reached[level].append(x)
+    for net, level in channel:
+        for x, name in trunks:
+            if name == net:
+                reached[level].append(x)
+                via("Metal2", "Metal3", x, level)
+        assert reached[level], f"empty track {net}"
 
-for net, x in trunk_x.items():
-    levels = [lanes[net] for lanes in tracks if net in lanes]
-    assert len(levels) > 1, net
-    wire("Metal2", [(x, min(levels)), (x, max(levels))], 0.30)
+    # a twin's track spans what its own and its twin's track reach, mirrored
+    for net, level in channel:
+        xs = reached[level]
+        if net != twin(net):
+            outer = max(abs(x) for name, y in channel if name in (net, twin(net)) for x in reached[y])
+            xs = [-outer, outer]
+        wire("Metal3", [(min(xs), level), (max(xs), level)], 0.30)
+        ends.setdefault(net, (min(xs), level))
 
 # port labels on the tracks
 for port in ["inp", "inn", "outp", "outn", "vcm", "ibias1", "ibias2", "cm1", "cm1g", "cm2", "cm2g", "vdd", "vss"]:

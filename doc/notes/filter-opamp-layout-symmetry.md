@@ -1,0 +1,87 @@
+# Symmetry of the filter op-amp layout
+
+The first layout of the filter op-amp coupled its two halves to different neighbours. The
+capacitances below are summed over every coupling capacitor between two nets in
+build/extracted/filter_opamp.spice (`signoff extract signoff/filter_opamp.toml`), for the
+layout of commit f4d4ef7 and for the present one.
+
+| Nets, p side / n side | First layout, p | First layout, n | Present, p | Present, n |
+|---|---|---|---|---|
+| o1p, o1n to tail1 | 16.84 fF | 3.92 fF | 2.67 fF | 2.60 fF |
+| o1p, o1n to sense2 | 0.48 fF | 10.11 fF | 0.25 fF | 0.31 fF |
+| outp, outn to vdd | 1.85 fF | 9.57 fF | 10.89 fF | 10.91 fF |
+| o1p, o1n to cm1 | 7.06 fF | 0.76 fF | 0.18 fF | 0.18 fF |
+| o1p, o1n to sense1 | 8.57 fF | 2.73 fF | 7.87 fF | 7.77 fF |
+| outp, outn to vss | 47.61 fF | 44.64 fF | 80.75 fF | 80.55 fF |
+| o1p, o1n to ibias2 | 0.00 fF | 2.68 fF | 0.00 fF | 0.00 fF |
+| outp, outn to cm2 | 0.00 fF | 2.43 fF | 0.18 fF | 0.18 fF |
+| inp, inn to tail1 | 13.73 fF | 12.18 fF | 11.74 fF | 11.72 fF |
+| o1p to inp, o1n to inn | 2.73 fF | 3.99 fF | 2.06 fF | 2.06 fF |
+| o1p, o1n, total | 66.76 fF | 54.37 fF | 152.50 fF | 152.06 fF |
+| outp, outn, total | 64.22 fF | 69.73 fF | 134.62 fF | 134.29 fF |
+| inp, inn, total | 25.99 fF | 26.11 fF | 25.49 fF | 25.61 fF |
+
+In the present layout no coupling of a p net differs from its n twin's by more than 0.36 fF
+(o1p and o1n to vss). The halves of each common-mode sense resistor were separate meanders
+about 100 um apart, and are now interleaved segment by segment.
+
+## Cause
+
+The Metal2 trunks carried every p net on the left and every n net on the right, each beside
+different nets (o1p beside tail1 and sense1, o1n beside ibias2 and sense2, outn beside vdd).
+In the channels a twin's track reached from its trunk to its devices only, so o1p and o1n
+ran over different lengths beside different tracks (o1p beside cm1 below row 1).
+
+## Fix
+
+- Each sense resistor is drawn as two chains of straight rhigh segments, alternating p and n
+  on a 0.68 um pitch, linked in series by Metal1 staples and Metal2 bars that hop over the
+  other chain's heads. A straight segment is as long as the schematic's bent segment plus its
+  share of the bends (50 of 49.41 um and 26 of 47.505 um), which gives the schematic's
+  effective length, and LVS merges each chain into the schematic's resistor.
+- The twin trunks (o1p, outp on the left, o1n, outn on the right) lie at equal distances from
+  the axis, each between two vss trunks and outside the trunks of the common nets, which are
+  drawn on one side only.
+- In every channel the two twins run side by side between two supply tracks and over the same
+  span, from one twin's trunk to the other's.
+- The inputs and sense1 climb from one channel to the next beside the cross-quad, so the input
+  tracks stay as short as before.
+
+The cell measures 123.1 by 298.2 um (36,711 um², figure filter_opamp.area_um2 of `signoff run
+signoff/filter_opamp.toml`), against 154.1 by 227.8 um (35,096 um²) before.
+
+## Output stage
+
+The sizes of xn3, xn4, xp3, xp4, xn5, xn6 and xnr (w, l and fingers) are set in OUTPUT_STAGE
+at the top of layout/filter_opamp.py, and rows 2 and 3 are drawn as tall as a 15 um finger.
+Two copies of the script with every one of these widths tripled, once by tripling the fingers
+and once with fingers of up to 15 um, passed DRC (`signoff run signoff/filter_opamp.toml --only
+drc` on their GDS) with the cross-quad, the passives and the trunks in the same places and the
+cell the same size. A new size also needs the schematic's, or LVS refuses the cell.
+
+## Loop margins
+
+Phase margins from filter_loop on the extracted op-amp (`signoff sim signoff/mairo.toml
+filter_loop --corner tt,ss,ff -j 2`, worst of codes 0 and 63):
+
+| Loop | First layout, tt / ss / ff | Present layout, tt / ss / ff |
+|---|---|---|
+| Differential | 86.7 / 97.8 / 76.2 deg | 85.8 / 97.0 / 75.3 deg |
+| Stage-1 common mode | 65.5 / 68.5 / 64.5 deg | 61.6 / 64.6 / 61.0 deg |
+| Output common mode | 90.0 / 94.7 / 87.2 deg | 84.7 / 89.9 / 82.5 deg |
+
+Most of the loss in the common-mode loops comes from the resistor model, not from wiring. The
+rhigh model places each device's capacitance at its two ends, so one bent device puts half of it
+on the sense node, while 50 segments spread it along the resistor as the drawn resistor has it.
+With every wiring capacitor deleted from both extracted netlists (a design run of the tt
+filter_loop decks by hand, not kept as a bench), the stage-1 margin was 69.4 deg before and
+65.6 deg after, and the output margin 94.4 and 90.4 deg.
+
+## Other rows
+
+On the present layout, opamp_noise gives 89.5, 86.2 and 95.9 nV/rtHz at tt, ss and ff (`signoff
+run signoff/filter_opamp.toml`, which ends SIGNOFF PASS), and opamp_rail gives 1.82 mV at tt.
+Over ten mismatch samples at tt, cmrr gives 71.19 to 102.95 dB with a median of 78.14 dB, against
+71.19 to 103.01 dB and 78.14 dB for the first layout in the same run setup (`signoff sim
+signoff/mairo.toml cmrr --corner tt --samples 10 -j 2`). The channel's rejection is set by the
+input amplifier's pair (see the note on its CMRR), so the op-amp's symmetry does not move it.
