@@ -485,5 +485,9 @@ if png_path:
     view = lay.LayoutView()
     view.load_layout(gds_path)
     view.max_hier()
+    # the rhigh cells' value labels would cover the resistors
+    for node in view.each_layer():
+        if node.source_layer == 63:
+            node.visible = False
     view.zoom_fit()
     view.save_image(png_path, 600, 900)
