@@ -251,11 +251,13 @@ group(row2, [
     stage("xn3", HN, "outp", "vss", "o1p"),
     (HN, 4, 1, ["vss", "tailc2"], "vref1"),            # xntc2a
     stage("xnr", HN, "vref1", "vss", "vref1"),
+    (HN, 2, 1, ["vss", "vss"], None),
     (HN, 2, 1, ["tailc2", "dc2"], "sense2"),           # xnc2a
     (HN, 2, 1, ["tailc2", "cm2"], "vcm"),              # xnc2b
     ("tap", "ptap1", "vss"),
     (HN, 2, 1, ["cm2", "tailc2"], "vcm"),
     (HN, 2, 1, ["dc2", "tailc2"], "sense2"),
+    (HN, 2, 1, ["vss", "vss"], None),
     dummy("xnr", HN, "vss"),
     (HN, 4, 1, ["tailc2", "vss"], "vref1"),            # xntc2b
     stage("xn4", HN, "outn", "vss", "o1n", flip=True),
