@@ -12,17 +12,21 @@ layout of commit f4d4ef7 and for the present one.
 | outp, outn to vdd | 1.85 fF | 9.57 fF | 10.89 fF | 10.91 fF |
 | o1p, o1n to cm1 | 7.06 fF | 0.76 fF | 0.18 fF | 0.18 fF |
 | o1p, o1n to sense1 | 8.57 fF | 2.73 fF | 7.87 fF | 7.77 fF |
-| outp, outn to vss | 47.61 fF | 44.64 fF | 80.75 fF | 80.55 fF |
+| outp, outn to vss | 47.61 fF | 44.64 fF | 80.75 fF | 80.56 fF |
 | o1p, o1n to ibias2 | 0.00 fF | 2.68 fF | 0.00 fF | 0.00 fF |
 | outp, outn to cm2 | 0.00 fF | 2.43 fF | 0.18 fF | 0.18 fF |
 | inp, inn to tail1 | 13.73 fF | 12.18 fF | 11.74 fF | 11.72 fF |
 | o1p to inp, o1n to inn | 2.73 fF | 3.99 fF | 2.06 fF | 2.06 fF |
+| o1p, o1n to vdd | 0.03 fF | 0.81 fF | 19.26 fF | 19.27 fF |
 | o1p, o1n, total | 66.76 fF | 54.37 fF | 152.50 fF | 152.06 fF |
-| outp, outn, total | 64.22 fF | 69.73 fF | 134.62 fF | 134.29 fF |
+| outp, outn, total | 64.22 fF | 69.73 fF | 134.63 fF | 134.31 fF |
 | inp, inn, total | 25.99 fF | 26.11 fF | 25.49 fF | 25.61 fF |
 
 In the present layout no coupling of a p net differs from its n twin's by more than 0.36 fF
-(o1p and o1n to vss). The halves of each common-mode sense resistor were separate meanders
+(o1p and o1n to vss). The twins' total capacitance has grown, mostly to the supply tracks that
+now flank them, and the differential coupling between o1p and o1n is 49.0 fF (1.45 fF before)
+and between outp and outn 31.2 fF (0.99 fF), against the 4 pF miller capacitors and the
+3.5 pF load. The halves of each common-mode sense resistor were separate meanders
 about 100 um apart, and are now interleaved segment by segment.
 
 ## Cause
@@ -81,6 +85,8 @@ filter_loop decks by hand, not kept as a bench), the stage-1 margin was 69.4 deg
 
 On the present layout, opamp_noise gives 89.5, 86.2 and 95.9 nV/rtHz at tt, ss and ff (`signoff
 run signoff/filter_opamp.toml`, which ends SIGNOFF PASS), and opamp_rail gives 1.82 mV at tt.
+The channel bench at tt gives 31.79 dB, 7.598 kHz, -118.3 dB THD, 3.97 uVrms and 51.9 uA
+(`signoff sim signoff/mairo.toml channel --corner tt`), as with the first layout.
 Over ten mismatch samples at tt, cmrr gives 71.19 to 102.95 dB with a median of 78.14 dB, against
 71.19 to 103.01 dB and 78.14 dB for the first layout in the same run setup (`signoff sim
 signoff/mairo.toml cmrr --corner tt --samples 10 -j 2`). The channel's rejection is set by the
