@@ -87,7 +87,7 @@ On the present layout, opamp_noise gives 89.5, 86.2 and 95.9 nV/rtHz at tt, ss a
 run signoff/filter_opamp.toml`, which ends SIGNOFF PASS), and opamp_rail gives 1.82 mV at tt.
 The channel bench at tt gives 31.79 dB, 7.598 kHz, -118.3 dB THD, 3.97 uVrms and 51.9 uA
 (`signoff sim signoff/mairo.toml channel --corner tt`), as with the first layout.
-Over ten mismatch samples at tt, cmrr gives 71.19 to 102.95 dB with a median of 78.14 dB, against
+Over ten mismatch samples at tt, cmrr gives 71.19 to 102.96 dB with a median of 78.14 dB, against
 71.19 to 103.01 dB and 78.14 dB for the first layout in the same run setup (`signoff sim
 signoff/mairo.toml cmrr --corner tt --samples 10 -j 2`). The channel's rejection is set by the
 input amplifier's pair (see the note on its CMRR), so the op-amp's symmetry does not move it.
