@@ -10,8 +10,8 @@ png_path = globals().get("png", "")
 # they are still narrower than the miller capacitors, so the stage can grow without moving
 # the pair or the passives.
 OUTPUT_STAGE = {
-    "xn3": (20, 1, 2), "xn4": (20, 1, 2),
-    "xp3": (30, 1, 2), "xp4": (30, 1, 2),
+    "xn3": (56, 1, 4), "xn4": (56, 1, 4),
+    "xp3": (75, 1, 6), "xp4": (75, 1, 6),
     "xn5": (4, 1, 1), "xn6": (4, 1, 1),
     "xnr": (4, 1, 1),
 }
