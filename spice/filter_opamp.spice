@@ -28,7 +28,7 @@ xn2b o1n cm1g vss vss sg13_hv_nmos w=3u l=8u as=1.8p ad=1.8p ps=7.2u pd=7.2u
 
 * stage-1 cm sense
 * 8 Mohm keeps the sense off the stage-1 output resistance
-* 50 segments of 48.745u as drawn: leff 2470.4u, the straight 2470.5u
+* drawn as 50 straight segments of 49.41u, interleaved with the other half, same leff
 xrs1p o1p sense1 vss rhigh w=0.5u l=48.745u b=49
 xrs1n o1n sense1 vss rhigh w=0.5u l=48.745u b=49
 xcs1p o1p sense1 cap_cmim w=8.15u l=8.15u
@@ -64,7 +64,7 @@ xccp nzp outp cap_cmim w=51.6u l=51.6u
 xccn nzn outn cap_cmim w=51.6u l=51.6u
 
 * output cm sense
-* 26 segments of 46.855u: leff 1235.2u
+* drawn as 26 straight segments of 47.505u, interleaved with the other half, same leff
 xrs2p outp sense2 vss rhigh w=0.5u l=46.855u b=25
 xrs2n outn sense2 vss rhigh w=0.5u l=46.855u b=25
 xcs2p outp sense2 cap_cmim w=11.5u l=11.5u

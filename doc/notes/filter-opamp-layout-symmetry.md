@@ -91,3 +91,12 @@ Over ten mismatch samples at tt, cmrr gives 71.19 to 102.96 dB with a median of 
 71.19 to 103.01 dB and 78.14 dB for the first layout in the same run setup (`signoff sim
 signoff/mairo.toml cmrr --corner tt --samples 10 -j 2`). The channel's rejection is set by the
 input amplifier's pair (see the note on its CMRR), so the op-amp's symmetry does not move it.
+
+## With the repaired output stage
+
+The output stage was then drawn at the sizes of the ADC-load repair (drivers 56u/1u in four
+fingers, loads 75u/1u in six) by changing the script's output-stage table alone. The cell kept its
+outline (123.1 by 298.2 um, 36,711 um², from signoff's area figure) and passed DRC and LVS, and the
+extracted couplings stayed symmetric: the largest difference between twins is still 0.36 fF (o1p
+and o1n to vss), outp and outn see 12.90 and 12.92 fF to vdd and 82.25 and 81.96 fF to vss
+(`signoff extract signoff/filter_opamp.toml`, the same summing script).
