@@ -4,7 +4,10 @@ Design review
 The plan was reviewed before design work by reading and hand calculation (items 1 to 8), the plan for
 corners, layout, model, controller and faults again after the first cut (items 9 to 13), and the first
 cut was then run outside CI at other clocks, references, supply orders, crossings and mismatch samples
-(items 14 to 22). Each fault is kept below with the test or run that covers it.
+(items 14 to 22). The signed-off channel was then run against loads and events that no bench applied,
+its netlists, layout, model and flow were read, and the plan for the LFP setting and the next drawn
+blocks was reviewed (items 23 to 35). Each fault is kept below with the test or run that covers it.
+An item marked open has no repair yet.
 
 .. list-table::
    :header-rows: 1
@@ -199,3 +202,96 @@ cut was then run outside CI at other clocks, references, supply orders, crossing
        their parents join.
      - ``filter_loop`` and ``lna_loop`` open the loops at the listed cells' pins, and ``filter_loop``
        simulates the extracted op-amp.
+   * - 23
+     - Into a sampling ADC load (2 pF through a kit transmission gate, 10 us of track at 30 kS/s, reset
+       to vcm) the output was kicked by about 0.26 V and still 0.86 mV off at the end of the track,
+       and the samples' THD was -70.4 dB against -118 dB into the plain 2 pF.
+     - Hides a linearity fault from every row
+     - The kick's charge flows through R2 and R3 into C1 while the output is away, and C1 relaxes
+       only with the filter's own poles. The pull-up, a 6 uA current source, was the slow side. The
+       output stage now carries 14 uA a side (drivers 56u/1u, loads 75u/1u), still class A.
+     - Bench ``adc_load`` at every corner: rows ``adc_thd`` (samples' THD at most -70 dB) and
+       ``adc_settle`` (error against the plain load at most 0.5 mV), on the extracted op-amp.
+   * - 24
+     - An LFP setting made by banks 3.75 times longer scales the rhigh's own capacitance with them,
+       which leaves the cutoff at 2.09 to 2.11 kHz with no trim error and loads the spike setting.
+     - Breaks the LFP cutoff at typical
+     - C1 and C2 are switched to 3.75 times by transmission gates on their quieter plates, with every
+       switched-out plate held. The banks and the code are shared by both settings.
+     - Bench ``lfp``: row ``lfp_cutoff_typical`` at tt, ``lfp_gain``, ``lfp_thd`` and ``lfp_switch``
+       at every corner. ``filter_loop`` takes the worst of codes 0 and 63 in both settings. The spike
+       rows run in the same job.
+   * - 25
+     - In the LFP band (1 Hz to 2 kHz) the pseudo-resistors' noise current and the off settle switch's
+       junction made 7.2 to 7.4 uVrms at ff, 70 C against 8, and the model has no 1/f² term.
+     - Thin LFP noise margin, wrong model figure
+     - Pseudo-resistor elements 0.5u/3u (were 0.5u/2u) and an nMOS settle switch alone, which lower
+       the ff noise to 6.3 uVrms. The model's LFP terms are open.
+     - Rows ``lfp_noise`` at every corner and ``highpass_hot`` (at most 0.7 Hz at ff). Rows
+       ``model_lfp_dr`` and ``model_lfp_noise`` are open and listed as pending.
+   * - 26
+     - The comparator's and the two-Cin planted faults edit schematics that will stop being simulated
+       once those blocks are drawn.
+     - Breaks the fault checks once drawn
+     - Open. Each fault moves to a block that stays schematic before the block's layout key lands.
+     - The faults of the channel's configuration after each drawing.
+   * - 27
+     - At six 0 C corners of the grid the small-signal solve ended in NaN. The 1e16 ohm shunt left
+       leakage-held nodes near 1e-16 S, below the sparse solver's pivot threshold. Node iref was only
+       the first node that ngspice names.
+     - Leaves gain, cutoff and noise unmeasured
+     - Every node is shunted with 1e14 ohm. The noise moves by less than 0.1 % at tt and ss.
+     - The channel bench at tt/wcs 3.0 V, ss/wcs 3.6 V and sf/bcs 3.0 V at 0 C solves by plain Newton
+       (note on the channel's operating point). The whole grid in both settings and the pins under
+       mismatch are open.
+   * - 28
+     - The input amplifier's common-mode loop gain is about 6, so its static output common-mode error
+       reaches -52 mV at ss and +42 mV at ff.
+     - Thins the swing and artifact margin
+     - Open.
+     - A row on the static common-mode error at every corner, to come with the repair.
+   * - 29
+     - The comparator's cascode xmc1 sits 35 mV inside triode at the trip point at ss.
+     - Thins preamplifier gain and kickback isolation at ss
+     - Open.
+     - Rows ``preamp_gain`` and ``kickback`` at ss, to be rerun with the repair.
+   * - 30
+     - The model's noise agreement is partly circular: the input amplifier is fitted from probes inside
+       the channel's deck, the noise gain cancels in the fit, and the filter's noise is its deck's raw
+       curve.
+     - Weakens model_noise as evidence
+     - Open.
+     - Row ``model_noise``, and a circuit fault that moves it, to come with the repair.
+   * - 31
+     - The datasheet's input level for -60 dB of THD extrapolates the model's cubic to outputs of tens
+       of volts. The input amplifier alone crosses -60 dB at about 255 mVpp.
+     - A false datasheet figure
+     - Open.
+     - A row comparing the model's THD with the transistors above the floor, to come with the repair.
+   * - 32
+     - The flow sets its density markers apart by whole rule category, which also drops the
+       maximum-density bounds, and its fill step wrote no fill.
+     - An unstated exception
+     - Open.
+     - Bench ``flow``, to print the maximum densities beside the markers.
+   * - 33
+     - opamp_noise took its operating point from ngspice's transient fallback.
+     - A row taken from an unverified DC state
+     - The deck shunts every node with 1e14 ohm and lowers the sparse solver's pivot threshold to
+       1e-18, and solves by Newton at tt, ss and ff.
+     - Row ``opamp_noise`` of the op-amp's own configuration. Its runs carry no transient-fallback note.
+   * - 34
+     - Comments with false or stale figures in lna_ota.spice and filter_opamp.spice.
+     - Misleads the next designer
+     - Open, except the output stage's and the sense resistors' comments in filter_opamp.spice, which
+       were rewritten when those devices changed.
+     - A reading of both files' comments against the records, to come with the repair.
+   * - 35
+     - The drawn op-amp coupled its halves to different neighbours (o1p to tail1 16.8 fF against 3.9 fF,
+       o1n to sense2 10.1 fF against 0.5 fF, outn to vdd 9.6 fF against 1.9 fF), and the halves of each
+       sense resistor were about 100 um apart.
+     - Costs CMRR margin
+     - Sense resistor halves interleaved segment by segment, twin trunks mirrored between vss trunks, and
+       twin tracks side by side between supply tracks. No twin pair now differs by more than 0.36 fF.
+     - The extracted netlist's couplings (note on the op-amp layout's symmetry), ``filter_loop`` and
+       ``cmrr`` on the extracted cell.
