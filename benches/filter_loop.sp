@@ -41,6 +41,9 @@ icm2 0 cm2 dc 0 ac 0
 cloadp outp 0 2p
 cloadn outn 0 2p
 
+* KLU: the extracted op-amp's coupling capacitors slow the sparse solver, and no .noise runs here
+.option klu
+
 .control
 op
 let supply = v(vdd)

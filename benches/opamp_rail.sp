@@ -28,6 +28,9 @@ xop fon fop fop fon vcm ibias1 ibias2 fcm1 fcm1 fcm2 fcm2 vdd 0 filter_opamp
 cfp fop 0 2p
 cfn fon 0 2p
 
+* KLU: the extracted op-amp's coupling capacitors slow the sparse solver, and no .noise runs here
+.option klu
+
 .ic v(outp)={level} v(outn)={split ? vdd - level : level} v(fop)={level} v(fon)={level}
 
 .control

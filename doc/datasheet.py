@@ -212,18 +212,19 @@ def main():
         "MAIRO is one neural-recording front-end channel for IHP SG13G2, for a head-worn closed-loop "
         "neurostimulator chip. A capacitively coupled input amplifier (26 dB) drives a second-order "
         "active-RC multiple-feedback Butterworth low-pass filter (6 dB, 7.5 kHz), which drives the 2 pF "
-        "inputs of an on-chip ADC. A bias block mirrors a 1 uA reference into every block. A calibration "
+        "sampling inputs of an on-chip ADC. A static pin selects a 2 kHz local-field-potential setting "
+        "with the same gain and calibration. A bias block mirrors a 1 uA reference into every block. A calibration "
         "block trims the filter's rhigh banks against an off-chip 1 Mohm resistor under a SystemVerilog "
         "controller and then switches its currents off. Every analog device is sg13_hv at 3.3 V, and the "
         "controller runs on the kit's 1.2 V standard cells.", "",
         "## Block diagram", "",
         "```",
         "                ┌────────────────────────┐      ┌────────────────────────────┐",
-        " inp ── 10 kΩ ──┤ LNA, 26 dB             │      │ FILTER, 6 dB, 7.5 kHz      ├── outp ── 2 pF",
+        " inp ── 10 kΩ ──┤ LNA, 26 dB             │      │ FILTER, 6 dB, 7.5 or 2 kHz ├── outp ── ADC",
         "                │ Cin/Cf = 20, pseudo-R  ├──────┤ MFB of rhigh banks and     │",
-        " inn ── 10 kΩ ──┤ folded-cascode OTA     ├──────┤ cap_cmim, two-stage op-amp ├── outn ── 2 pF",
-        "                └───────────▲────────────┘      └─────────────▲──────────────┘",
-        "                            │ settle                          │ code[5:0]",
+        " inn ── 10 kΩ ──┤ folded-cascode OTA     ├──────┤ cap_cmim, two-stage op-amp ├── outn ── ADC",
+        "                └───────────▲────────────┘      └──────▲──────────────▲──────┘",
+        "                            │ settle                   │ lfp          │ code[5:0]",
         " iref 1 uA ──► BIAS ──► currents and vcm to every block",
         " rext 1 MΩ ──► CAL: replica bank, 2 x 1 uA, clocked comparator, level shifters",
         "                            ▲ cmp, code, cal_en, strobe, settle",
@@ -238,6 +239,7 @@ def main():
         "| rext | analog | about 1 V | off-chip 1 Mohm ± 3 % to vss, at most 20 pF in all |",
         "| clk | input | vddd | calibration clock, 50 to 150 kHz |",
         "| rst_n | input | vddd | reset, active low; calibration starts when it rises |",
+        "| lfp | input | vddd, static | high for the 2 kHz local-field-potential setting |",
         "| vdd, vddd, vss | supply | 3.0 to 3.6 V, 1.08 to 1.32 V, 0 V | in any order |", "",
         "## Operation", "",
         "When rst_n rises the controller asserts settle and cal_en. Settle closes a switch across each "

@@ -23,3 +23,7 @@ xdut inp inn outp outn iref rext clk rst_n lfp vdd vddd 0 channel
 * Gmin stepping from the default 1e-12 S never settles the summing nodes, which only the
 * pseudo-resistors hold at DC, so the operating point starts lower and takes more iterations.
 .option gmin=1e-14 itl1=1000
+
+* KLU: the extracted op-amp's coupling capacitors slow the sparse solver, and these decks
+* run no .noise
+.option klu

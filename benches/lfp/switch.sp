@@ -5,6 +5,9 @@
 .include {root}/benches/channel/held.inc
 .include state.spice
 
+* KLU: the extracted op-amp's coupling capacitors slow the sparse solver, and no .noise runs here
+.option klu
+
 * spike setting, then lfp and back, through its pad
 vlfp setting 0 pwl(0 0 {rise} 0 {rise_end} {vddd} {fall} {vddd} {fall_end} 0)
 rlfp setting lfp 1k

@@ -5,6 +5,9 @@
 .include {root}/benches/channel/held.inc
 .include state.spice
 
+* KLU: the extracted op-amp's coupling capacitors slow the sparse solver, and no .noise runs here
+.option klu
+
 * lfp setting
 vlfp lfp 0 {vddd}
 

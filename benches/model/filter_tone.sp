@@ -44,6 +44,9 @@ cstand stand 0 10p
 * Distortion near -100 dB needs a tighter tolerance than the kit's benches and a fixed
 * step of 4000 points a period, so the stand-in's harmonics show the floor of the run.
 .option reltol=1e-6
+* The extracted op-amp's coupling capacitors made each sparse factorisation about 15 times
+* slower, and KLU orders that matrix well. No .noise runs in this deck.
+.option klu
 
 .control
 save v(outp) v(outn) v(stand)

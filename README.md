@@ -3,18 +3,20 @@
 MAIRO is one neural-recording front-end channel for IHP SG13G2, delivered as IP for a head-worn
 closed-loop neurostimulator chip. A capacitively coupled input amplifier (26 dB) drives a
 second-order active-RC multiple-feedback Butterworth low-pass filter (6 dB, 7.5 kHz), which
-drives the 2 pF inputs of an on-chip ADC. A bias block mirrors a 1 uA reference into every
+drives the 2 pF sampling inputs of an on-chip ADC. A static pin selects a second setting for
+local field potentials, in which switched capacitors move the filter's cutoff to 2 kHz with the
+same gain and calibration. A bias block mirrors a 1 uA reference into every
 block, and a calibration block trims the filter's rhigh banks against an off-chip 1 Mohm
 resistor under a SystemVerilog controller, then switches its currents off. Every analog device
 is an sg13_hv transistor, rhigh or cap_cmim at 3.3 V, and the controller runs at 1.2 V.
 
 ```
                 ┌────────────────────────┐      ┌────────────────────────────┐
- inp ── 10 kΩ ──┤ LNA, 26 dB             │      │ FILTER, 6 dB, 7.5 kHz      ├── outp ── 2 pF
+ inp ── 10 kΩ ──┤ LNA, 26 dB             │      │ FILTER, 6 dB, 7.5 or 2 kHz ├── outp ── ADC
                 │ Cin/Cf = 20, pseudo-R  ├──────┤ MFB of rhigh banks and     │
- inn ── 10 kΩ ──┤ folded-cascode OTA     ├──────┤ cap_cmim, two-stage op-amp ├── outn ── 2 pF
-                └───────────▲────────────┘      └─────────────▲──────────────┘
-                            │ settle                          │ code[5:0]
+ inn ── 10 kΩ ──┤ folded-cascode OTA     ├──────┤ cap_cmim, two-stage op-amp ├── outn ── ADC
+                └───────────▲────────────┘      └──────▲──────────────▲──────┘
+                            │ settle                   │ lfp          │ code[5:0]
  iref 1 uA ──► BIAS ──► currents and vcm to every block
  rext 1 MΩ ──► CAL: replica bank, 2 x 1 uA, clocked comparator, level shifters
                             ▲ cmp, code, cal_en, strobe, settle
@@ -165,7 +167,7 @@ the Debian and Python packages and then calls `make check`.
 ```
 make gds         # draws the filter op-amp into build/gds/filter_opamp.gds
 make png         # its layout plot, doc/filter_opamp_layout.png
-make typical     # the channel bench at tt: calibrates, takes the 1 kHz tone, prints gain, cutoff and THD
+make typical     # the channel and lfp benches at tt: both settings' gain, cutoff, THD and noise
 make model       # the model bench at tt: block runs, fits, prints the dynamic range and the noise agreement
 make sweeps      # the model's linearity at tt, ss and ff into sweeps/linearity.md and doc/plots/
 make logic       # the controller's testbench and reset test in Icarus
@@ -191,6 +193,18 @@ reference. The final code is held for two cycles, cal_en falls, settle is releas
 later and `done` rises, 42 cycles after reset (420 us at 100 kHz). The clock may run at up to
 150 kHz. The supplies may come up in either order or together.
 
+The static pin `lfp` selects the local-field-potential setting when high. It is level-shifted
+once, and its transmission gates switch extra cap_cmim in parallel with C1 and C2 of the filter,
+3.75 times each, so the cutoff moves from 7.5 to 2 kHz while the gain, the Butterworth shape and
+the calibration code stay. A capacitor switched out has both plates held (C1's at vcm, C2's
+shorted to its output plate). The setting may change while the channel runs, and no new
+calibration is needed.
+
+The outputs drive a sampling ADC. The figures of bench adc_load hold for each output sampled onto
+2 pF through a transmission gate (nMOS 2u/0.45u with pMOS 4u/0.4u, gates driven from the 3.3 V
+supply with 20 ns edges) that tracks for 10 us in every 33.3 us (30 kS/s), with the capacitor
+reset to vdd/2 for 2.3 us before each track.
+
 | Port | Direction | Level | Function |
 |---|---|---|---|
 | inp, inn | in | electrode | differential input, capacitively coupled |
@@ -198,6 +212,7 @@ later and `done` rises, 42 cycles after reset (420 us at 100 kHz). The clock may
 | iref | in | 1 uA into the pin | bias reference |
 | rext | analog | about 1 V | off-chip 1 Mohm ± 3 % to vss, at most 20 pF in total |
 | clk, rst_n | in | vddd | calibration clock (100 to 150 kHz) and reset |
+| lfp | in | vddd, static | high for the 2 kHz setting, low for 7.5 kHz |
 | vdd, vddd, vss | supply | 3.3 V, 1.2 V, 0 V | |
 
 ## Files
@@ -208,8 +223,8 @@ later and `done` rises, 42 cycles after reset (420 us at 100 kHz). The clock may
 | layout/ | the klayout.db script that draws the filter op-amp |
 | rtl/ | the calibration controller, its one-vector wrapper for d_cosim, and its testbenches (rtl/tb/) |
 | flow/ | the controller's OpenROAD flow: configuration, constraints and the script of bench flow |
-| benches/ | ngspice decks; the command benches channel, cmrr, model and logic, and the decks that they fill in (benches/channel/, benches/model/); the post script of lna_swing; filter_ac and cal_dc are block decks for design work, which no row reads |
-| mairo/ | THD and noise integration, the error and noise model, the deck runner of the command benches, and the device-area estimate |
+| benches/ | ngspice decks; the command benches channel, lfp, adc_load, cmrr, model and logic, and the decks that they fill in (benches/channel/, benches/lfp/, benches/model/), with the ADC's sampler in benches/channel/sampler.inc; the post script of lna_swing; filter_ac and cal_dc are block decks for design work, which no row reads |
+| mairo/ | THD of records and of sampled data, noise integration, settling time and cutoff, the error and noise model, the deck runner of the command benches, and the device-area estimate |
 | tests/ | known-answer tests of that code, test inputs (tests/cases/) and the planted faults (tests/faults/) |
 | sweeps/ | make corners and make sweeps, the generated corners configuration, and their recorded tables and model parameters |
 | signoff/ | the channel's configuration, the drawn op-amp's, the locked limits and the pending list |

@@ -100,3 +100,22 @@ outline (123.1 by 298.2 um, 36,711 um², from signoff's area figure) and passed 
 extracted couplings stayed symmetric: the largest difference between twins is still 0.36 fF (o1p
 and o1n to vss), outp and outn see 12.90 and 12.92 fF to vdd and 82.25 and 81.96 fF to vss
 (`signoff extract signoff/filter_opamp.toml`, the same summing script).
+
+## Simulation time of the extracted cell
+
+The interleaved chains brought about 300 inner nets and 1,750 coupling capacitors into the
+extracted netlist (187 capacitors and 6 inner nets before). With ngspice's default sparse solver
+every factorisation of a deck that holds the cell became far slower, and the first CI run on this
+layout stopped the model bench at its time limit: one 2.5 ms distortion transient of the filter
+(reltol 1e-6) had not finished after 17 minutes on a loaded machine. The same transient cut to
+0.3 ms took 94.7 s with the new cell, 2.5 s with the old one and 6.4 s with the new cell's
+coupling capacitors deleted, each with the same 1208 time points and 2414 iterations, so the cost
+was in the factorisation alone. With KLU it took 4.6 s.
+
+The decks that hold the extracted op-amp and run no .noise therefore select KLU: the channel's
+calibration transients (benches/channel/start.inc, shared by the channel, adc_load, lfp and model
+benches), the LFP tone and setting change, the model's filter distortion transient, opamp_rail and
+filter_loop. The .noise decks keep the sparse solver, because KLU breaks .noise. At tt the rows'
+figures stayed as they were within the transients' own floor (`signoff sim signoff/mairo.toml
+BENCH --corner tt` before and after): filter_loop and opamp_rail gave the same margins and errors,
+the channel's THD moved from -118.46 to -118.68 dB and the model's dynamic range stayed at 71.03 dB.
