@@ -44,9 +44,8 @@ cstand stand 0 10p
 * Distortion near -100 dB needs a tighter tolerance than the kit's benches and a fixed
 * step of 4000 points a period, so the stand-in's harmonics show the floor of the run.
 .option reltol=1e-6
-* The extracted op-amp's coupling capacitors made each sparse factorisation about 15 times
-* slower, and KLU orders that matrix well. No .noise runs in this deck.
-.option klu
+* The sparse solver stays here although the extracted op-amp makes it slow, because KLU left
+* a residue near -130 dB in the filter's third harmonic that no tolerance removed.
 
 .control
 save v(outp) v(outn) v(stand)
