@@ -27,9 +27,12 @@ is an sg13_hv transistor, rhigh or cap_cmim at 3.3 V, and the controller runs at
 
 The filter op-amp is drawn (layout/filter_opamp.py), and every bench that contains it simulates
 the netlist that signoff extracts from its GDS. Every other block is simulated from its
-schematic. The figures below come from one `signoff run signoff/mairo.toml` in a clean clone
-of ea7f408 under `bash .ci/run` (SIGNOFF PASS, kept in doc/records/ and read by the datasheet,
-doc/datasheet.md). The channel bench calibrates with the controller acting,
+schematic. The transistor figures below come from one `signoff run signoff/mairo.toml` in a clean
+clone of 7dbcfe7 under `bash .ci/run`, in which every row of this table was met except the model's,
+whose bench ran out of time there (see the note on the op-amp layout's symmetry). The later commits
+changed only the solver of the decks without .noise and the model bench's time limit. The model's
+figures at tt come from `signoff sim signoff/mairo.toml model --corner tt` at 3bc4a47 (schematic
+blocks with the extracted op-amp). The channel bench calibrates with the controller acting,
 applies a 40 mVpp differential 1 kHz tone after done and then runs .ac and .noise with the code
 it found. Typical is tt, 3.3 V and 27 C, and the worst is taken over tt, ss (3.0 V, 0 C, wcs)
 and ff (3.6 V, 70 C, bcs).
@@ -38,22 +41,30 @@ and ff (3.6 V, 70 C, bcs).
 |---|---|---|---|---|
 | Gain at 1 kHz | channel | 31.79 dB | 31.76 dB | 31 to 33 dB |
 | Cutoff (-3 dB) | channel | 7.597 kHz | typical only | 7.125 to 7.875 kHz |
-| THD, 40 mVpp at 1 kHz | channel | -118.5 dB | -99.9 dB | -60 dB |
+| THD, 40 mVpp at 1 kHz | channel | -118.5 dB | -104.3 dB | -60 dB |
 | Input-referred noise, 300 Hz to 7.5 kHz | channel | 3.97 uVrms | 4.15 uVrms | 8 uVrms |
-| Supply current after calibration | channel | 51.9 uA | typical only | 90 uA |
+| Supply current after calibration | channel | 68.9 uA | typical only | 90 uA |
 | Code found | channel | 22 | 3 at ss, 57 at ff | |
+| Sampled THD into the ADC's sampler, 40 mVpp at 1 kHz | adc_load | -78.9 dB | -78.9 dB | -70 dB |
+| Sample error against the plain 2 pF at the end of the track | adc_load | 0.30 mV | 0.30 mV | 0.5 mV |
+| LFP cutoff (-3 dB) | lfp | 2.018 kHz | typical only | 1.90 to 2.10 kHz |
+| LFP gain at 100 Hz | lfp | 31.78 dB | 31.75 dB | 31 to 33 dB |
+| LFP input-referred noise, 1 Hz to 2 kHz | lfp | 4.88 uVrms | 6.30 uVrms | 8 uVrms |
+| LFP THD, 40 mVpp at 100 Hz | lfp | -113.4 dB | -85.2 dB | -60 dB |
+| Settling after a setting change, worse direction | lfp | 0 us | 0 us | 1000 us |
+| Input amplifier's high-pass corner at ff, 70 C | lna_ac | | 0.168 Hz | 0.7 Hz |
 | Trim error under mismatch, 10 samples a corner | trim | | 0.81 % | 3 % |
 | Trim error, reference 0.97 or 1.03 Mohm | trim | | 0.59 % | 3 % |
 | Phase margin, input amplifier | lna_loop | 119 deg | 114 deg | 50 deg |
 | Phase margin, input amplifier CM loop | lna_loop | 80 deg | 70 deg | 50 deg |
-| Phase margin, filter op-amp (extracted) | filter_loop | 87 deg | 76 deg | 50 deg |
-| Phase margin, filter stage-1 CM loop (extracted) | filter_loop | 66 deg | 64 deg | 50 deg |
-| Phase margin, filter output CM loop (extracted) | filter_loop | 90 deg | 87 deg | 50 deg |
+| Phase margin, filter op-amp, both settings (extracted) | filter_loop | 108 deg | 95 deg | 50 deg |
+| Phase margin, filter stage-1 CM loop, both settings (extracted) | filter_loop | 58.2 deg | 57.9 deg | 50 deg |
+| Phase margin, filter output CM loop, both settings (extracted) | filter_loop | 82 deg | 80 deg | 50 deg |
 | Start-up, supply at 90 % to settled, any supply order | startup | 427 us | 437 us | 1000 us |
-| CMRR at 1 kHz under mismatch, 10 samples (stretch) | cmrr | 71.2 to 103.0 dB | tt only | 70 dB |
-| Dynamic range, 14.1 mVrms over noise, 300 Hz to 7.5 kHz | model | 71.03 dB | 70.62 dB | 64 dB |
-| Model's integrated noise against the channel's .noise | model | 0.012 dB | 0.012 dB | 1 dB |
-| Model's gain at 1 kHz (project row) | model | 31.80 dB | 31.77 dB | 31 to 33 dB |
+| CMRR at 1 kHz under mismatch, 10 samples (stretch) | cmrr | 70.3 to 91.8 dB | tt only | 70 dB |
+| Dynamic range, 14.1 mVrms over noise, 300 Hz to 7.5 kHz | model | 71.03 dB | not run to the end | 64 dB |
+| Model's integrated noise against the channel's .noise | model | 0.011 dB | not run to the end | 1 dB |
+| Model's gain at 1 kHz (project row) | model | 31.80 dB | not run to the end | 31 to 33 dB |
 | Controller: failed checks of testbench and reset test | logic | 0 | | 0 |
 | Controller: worst slack, slow and fast corners, 5 % derate | flow | 0.34 and 0.111 ns | | 0 ns |
 | Controller: detailed-route and DRC violations | flow | 0 | | 0 |
@@ -64,18 +75,24 @@ comparator offset 2.8 mV at three sigma of 30 samples at tt (at most 6 mV), the 
 amplifier's high-pass corner 0.47 Hz (at most 30 Hz), its loop gain at 1 kHz 29.2 (at least 28),
 the input level where its THD crosses -60 dB 224 mVpp (at least 150 mVpp), its output
 common-mode shift at 40 mVpp 0.09 mV (at most 20 mV), and the filter op-amp's recovery from a
-rail 1.9 mV (at most 20 mV). The code found is the nearest code at every corner and at 150 kHz.
+rail 4.4 mV (at most 20 mV). The code found is the nearest code at every corner and at 150 kHz.
 
 The drawn op-amp passes `signoff run signoff/filter_opamp.toml` (SIGNOFF PASS in the same CI run): DRC, LVS, extraction, and its
 input noise at 1 kHz alone in a gain of -1, 89.5 nV/rtHz at tt and 95.9 nV/rtHz at ff (extracted,
-at most 100). Its cell measures 154.1 by 227.8 um (35,100 um²).
+at most 100), now solved by Newton at every corner. Its cell measures 123.1 by 298.2 um
+(36,711 um², from its GDS). Its output stage carries 14 uA a side so that it settles the ADC's
+kick within the track (doc/notes/adc-load.md), and the halves of its sense resistors are
+interleaved (doc/notes/filter-opamp-layout-symmetry.md).
 
 THD figures below about -90 dB are at the level of the transient's own accuracy (reltol of 1e-4,
 steps of at most 0.5 us), so they show only that the distortion is far below the limit. The
-small-signal runs of the channel and cmrr benches shunt every node with 1e16 ohm and pin the
+small-signal runs of the channel, lfp and cmrr benches shunt every node with 1e14 ohm and pin the
 input amplifier's outputs and vcm at DC to their values in the calibration transient, so that
-Newton's iteration reaches the transient's own state. The shunt raises the integrated noise by
-about 2 % at tt and ss (see doc/notes/channel-operating-point.md).
+Newton's iteration reaches the transient's own state. Against 1e16 ohm the shunt moves the
+integrated noise by less than 0.1 % at tt and ss, and it solves the cold corners where 1e16 ohm
+failed (doc/notes/channel-operating-point.md). The sampled THD is taken from each sampling
+capacitor at the instant its track gate starts to fall, so the ADC switches' own charge injection
+(2 to 2.5 mV, printed by the bench) is left out of the row.
 
 ### Model
 
@@ -99,9 +116,12 @@ floor. The same bench runs the whole channel's .noise for comparison.
 | Model's THD at 40 mVpp, 1 kHz / channel bench's | -115.2 / -118.2 dB | -113.3 / -114.5 dB | -96.8 / -99.9 dB | |
 | Fitted Cin/Cf, loop gain at DC, noise gain | 19.98, 35.4, 1.204 | 19.98, 37.7, 1.189 | 19.98, 31.6, 1.222 | |
 
-These figures come from `make sweeps` (`signoff sim signoff/mairo.toml model --corner tt,ss,ff`,
-schematic with the extracted op-amp), and the CI run's model bench gave the same dynamic range,
-noise agreement and gain at every corner. The channel bench's THD in that sweep run was -118.5 dB.
+These figures come from `make sweeps` on the previous release's circuits (`signoff sim
+signoff/mairo.toml model --corner tt,ss,ff`, schematic with the extracted op-amp), as do
+sweeps/linearity.md, sweeps/model/ and doc/plots/. On this release make sweeps was run once and
+stopped at ss and ff, while the model's filter transient still used KLU (see the note on the op-amp
+layout's symmetry), so these records have not been renewed and stand in signoff/pending. At tt the
+model bench of this release gave 71.03 dB, 0.011 dB and 31.80 dB.
 
 `make sweeps` records the model's THD and gain from 1 mVpp to full scale and from 1 Hz to 20 kHz
 at tt, ss and ff in sweeps/linearity.md and doc/plots/, and compares the model's THD at 40 mVpp
@@ -144,16 +164,17 @@ leaves them out of violations. The kit's larger deck found no other marker on th
 
 ### Corners and mismatch
 
-Under mismatch the trim error stays within 0.96 % over 100 fixed-seed samples at tt (sample 75),
-and within 0.90 % and 0.64 % over 30 samples at ss and ff. Over 30 samples at tt the CMRR ranges
-from 71.2 to 103.0 dB, and the channel's output offset, which calibration does not trim, has a
-mean of 0.66 mV and a standard deviation of 3.0 mV (sweeps/mismatch.md, make corners' mismatch
-part, schematic with the extracted op-amp for cmrr).
-
-`make corners` runs the channel over process, supply, temperature and passives, each block's
-shortest bench at the crossings of the ranges, and the long mismatch runs, and records every
-result in a table for each part in sweeps/. All three parts have run. In the channel grid (sweeps/channel.md) 55 of 61 corners met every binding row, and at six corners at 0 C (ss/wcs 3.6 V; tt/wcs, sf/wcs, sf/bcs, fs/typ and fs/bcs at 3.0 V) the small-signal deck found no DC operating point, so their gain, cutoff and noise are not recorded; their calibration and tone ran. Every open item, with its reason, is
-listed in `signoff/pending`, which `make check` prints.
+The tables of `make corners` in sweeps/ were made on the circuits before this release's output
+stage, pseudo-resistors and LFP capacitors, so they describe the previous channel and must run
+again. On those circuits the trim error stayed within 0.96 % over 100 fixed-seed samples at tt and
+within 0.90 % and 0.64 % over 30 samples at ss and ff, the CMRR over 30 samples at tt ranged from
+71.2 to 103.0 dB, and the output offset, which calibration does not trim, had a mean of 0.66 mV and
+a standard deviation of 3.0 mV (sweeps/mismatch.md). In its channel grid (sweeps/channel.md) 55 of
+61 corners met every binding row, and six corners at 0 C found no small-signal operating point with
+the 1e16 ohm shunt. With 1e14 ohm, three of them (tt/wcs and sf/bcs at 3.0 V, ss/wcs at 3.6 V) solve
+by Newton on the present circuits (`signoff sim sweeps/corners.toml channel`), and the other three
+were not rerun. Every open item, with its reason, is listed in `signoff/pending`, which `make check`
+prints.
 
 ## Running it
 

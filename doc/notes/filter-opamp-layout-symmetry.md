@@ -114,8 +114,15 @@ was in the factorisation alone. With KLU it took 4.6 s.
 
 The decks that hold the extracted op-amp and run no .noise therefore select KLU: the channel's
 calibration transients (benches/channel/start.inc, shared by the channel, adc_load, lfp and model
-benches), the LFP tone and setting change, the model's filter distortion transient, opamp_rail and
-filter_loop. The .noise decks keep the sparse solver, because KLU breaks .noise. At tt the rows'
-figures stayed as they were within the transients' own floor (`signoff sim signoff/mairo.toml
-BENCH --corner tt` before and after): filter_loop and opamp_rail gave the same margins and errors,
-the channel's THD moved from -118.46 to -118.68 dB and the model's dynamic range stayed at 71.03 dB.
+benches), the LFP tone and setting change, opamp_rail and filter_loop. The .noise decks keep the
+sparse solver, because KLU breaks .noise. At tt the rows' figures stayed as they were within the
+transients' own floor (`signoff sim signoff/mairo.toml BENCH --corner tt` before and after):
+filter_loop and opamp_rail gave the same margins and errors, the channel's THD moved from -118.46 to
+-118.68 dB and adc_load's sampled THD stayed at -78.9 dB.
+
+The model's filter distortion transient keeps the sparse solver. With KLU it left a residue near
+-130 dB in the filter's third harmonic that a tighter tolerance (reltol 1e-7, vntol 1e-9) did not
+change, so at ss and ff no three steps of the filter's ladder followed the cube and the model bench
+failed (`make sweeps`). With the sparse solver the same decks at ss gave -133.2, -126.9 and
+-120.6 dB at 28, 40 and 56 mVpp (41.9 dB a decade), against -136.8, -128.0 and -120.3 dB with KLU,
+at about 6 minutes a run on a loaded machine, so the model bench is allowed 60 minutes.
