@@ -29,7 +29,9 @@ The filter op-amp is drawn (layout/filter_opamp.py), and every bench that contai
 the netlist that signoff extracts from its GDS. Every other block is simulated from its
 schematic. The transistor figures below come from one `signoff run signoff/mairo.toml` in a clean
 clone of 7dbcfe7 under `bash .ci/run`, in which every row of this table was met except the model's,
-whose bench ran out of time there (see the note on the op-amp layout's symmetry). The later commits
+whose bench ran out of time there (see the note on the op-amp layout's symmetry). With the
+repaired op-amp the filter's third harmonic no longer follows the cube over the model's ladder at
+ff, so the model bench fails there and its three rows stand in signoff/pending. The later commits
 changed only the solver of the decks without .noise and the model bench's time limit. The model's
 figures at tt come from `signoff sim signoff/mairo.toml model --corner tt` at 3bc4a47 (schematic
 blocks with the extracted op-amp). The channel bench calibrates with the controller acting,
@@ -62,9 +64,9 @@ and ff (3.6 V, 70 C, bcs).
 | Phase margin, filter output CM loop, both settings (extracted) | filter_loop | 82 deg | 80 deg | 50 deg |
 | Start-up, supply at 90 % to settled, any supply order | startup | 427 us | 437 us | 1000 us |
 | CMRR at 1 kHz under mismatch, 10 samples (stretch) | cmrr | 70.3 to 91.8 dB | tt only | 70 dB |
-| Dynamic range, 14.1 mVrms over noise, 300 Hz to 7.5 kHz | model | 71.03 dB | not run to the end | 64 dB |
-| Model's integrated noise against the channel's .noise | model | 0.011 dB | not run to the end | 1 dB |
-| Model's gain at 1 kHz (project row) | model | 31.80 dB | not run to the end | 31 to 33 dB |
+| Dynamic range, 14.1 mVrms over noise, 300 Hz to 7.5 kHz | model | 71.03 dB | no value at ff (pending) | 64 dB |
+| Model's integrated noise against the channel's .noise | model | 0.011 dB | no value at ff (pending) | 1 dB |
+| Model's gain at 1 kHz (project row) | model | 31.80 dB | no value at ff (pending) | 31 to 33 dB |
 | Controller: failed checks of testbench and reset test | logic | 0 | | 0 |
 | Controller: worst slack, slow and fast corners, 5 % derate | flow | 0.34 and 0.111 ns | | 0 ns |
 | Controller: detailed-route and DRC violations | flow | 0 | | 0 |
