@@ -126,3 +126,9 @@ change, so at ss and ff no three steps of the filter's ladder followed the cube 
 failed (`make sweeps`). With the sparse solver the same decks at ss gave -133.2, -126.9 and
 -120.6 dB at 28, 40 and 56 mVpp (41.9 dB a decade), against -136.8, -128.0 and -120.3 dB with KLU,
 at about 6 minutes a run on a loaded machine, so the model bench is allowed 60 minutes.
+
+Even on the sparse solver the filter's third harmonic does not follow the cube over the ladder at
+ff (-135.4, -128.5 and -122.4 dB at 28, 40 and 56 mVpp, 43.1 dB a decade against 40 within 3, and
+-144 to -150 dB without a cubic trend below), because the repaired output stage leaves so little
+distortion that higher-order terms take over. The model bench therefore fails at ff, and its rows
+stand in signoff/pending.
