@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 from mairo.decks import (NUMBER, BenchError, bench_main, check_operating_point, check_pins,  # noqa: E402
                          code_bits, environment, fill, found_code, includes, measured, node_sets, run, table)
 from mairo.noise import input_referred  # noqa: E402
+from mairo.settling import upper_cutoff  # noqa: E402
 from mairo.spectrum import RecordError, amplitude, thd_db  # noqa: E402
 
 TONE_START = 500e-6
@@ -55,12 +56,7 @@ def small_signal(env, folder, code, rest):
     wide = table(folder / "wide.txt", 1)
     frequency, magnitude = wide[:, 0], np.hypot(wide[:, 1], wide[:, 2])
     reference = np.interp(np.log10(TONE_HZ), np.log10(frequency), magnitude)
-    above = np.nonzero((frequency > TONE_HZ) & (magnitude < reference / np.sqrt(2)))[0]
-    if not above.size:
-        raise BenchError("the gain never falls 3 dB below its 1 kHz value")
-    upper = above[0]
-    cutoff = 10 ** np.interp(np.log(reference / np.sqrt(2)), np.log(magnitude[[upper, upper - 1]]),
-                             np.log10(frequency[[upper, upper - 1]]))
+    cutoff = upper_cutoff(frequency, magnitude, TONE_HZ)
 
     band = table(folder / "band.txt", 1)
     noise = table(folder / "noise.txt", 1)
