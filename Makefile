@@ -50,6 +50,12 @@ record:
 	  test -f build/signoff/$$name/spec/values.csv || { echo "no signoff run of $$name: run make signoff first"; exit 1; }; \
 	  { echo "# signoff run signoff/$$name.toml at commit $$(git rev-parse --short HEAD), copied by make record"; \
 	    cat build/signoff/$$name/spec/values.csv; } > doc/records/$${name}_values.csv; \
+	  { echo "# signoff run signoff/$$name.toml at commit $$(git rev-parse --short HEAD), copied by make record"; \
+	    $(PYTHON) -c 'import csv, json, sys; checks = json.load(open(sys.argv[1]))["checks"]; \
+	      out = csv.writer(sys.stdout, lineterminator="\n"); out.writerow(["check", "status", "item", "text"]); \
+	      [out.writerow([name, checks[name]["status"], item["name"], item["text"]]) \
+	       for name in ("drc", "lvs", "pex") if name in checks for item in checks[name]["items"]]' \
+	      build/signoff/$$name/report.json; } > doc/records/$${name}_checks.csv; \
 	done
 
 datasheet: gds

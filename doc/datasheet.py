@@ -7,8 +7,6 @@ import re
 import sys
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
@@ -51,6 +49,28 @@ def records(name):
         except (KeyError, TypeError, ValueError):
             raise DatasheetError(f"{path.name}: garbled entry {entry}") from None
     return rows, origin
+
+
+def drawn_checks(name):
+    """The DRC, LVS and extraction verdicts of a sign-off run, as one sentence, and the run it names."""
+    path = RECORDS / f"{name}_checks.csv"
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise DatasheetError(f"no record of the drawn checks: {error}; run make signoff, then make record") from None
+    origin = lines[0].lstrip("# ") if lines and lines[0].startswith("#") else "a run not named"
+    found = {}
+    for entry in csv.DictReader(line for line in lines if not line.startswith("#")):
+        if not entry.get("check") or not entry.get("status") or entry.get("text") is None:
+            raise DatasheetError(f"{path.name}: garbled entry {entry}")
+        found[entry["check"]] = (entry["status"], entry["text"])
+    missing = [check for check in ("drc", "lvs", "pex") if check not in found]
+    if missing:
+        raise DatasheetError(f"{path.name} has no {', '.join(missing)}")
+    failed = [check for check, (status, _) in found.items() if status != "pass"]
+    if failed:
+        raise DatasheetError(f"{path.name}: {', '.join(failed)} did not pass")
+    return f"DRC {found['drc'][1]}, LVS {found['lvs'][1]}", origin
 
 
 def pick(rows, name, worst, corner=None):
@@ -138,6 +158,7 @@ def mismatch():
 def main():
     mairo, mairo_origin = records("mairo")
     opamp, opamp_origin = records("filter_opamp")
+    opamp_checks, opamp_checks_origin = drawn_checks("filter_opamp")
     fitted = models()
     width, height = opamp_area()
     circuits = read(sorted((ROOT / "spice").glob("*.spice")))
@@ -161,7 +182,6 @@ def main():
     dr = {corner: model.dr_db() for corner, model in fitted.items()}
     noise_model = {corner: model.noise_vrms() * 1e6 for corner, model in fitted.items()}
     cutoff_model = {corner: model.cutoff_khz() for corner, model in fitted.items()}
-    reach = {corner: float(np.sqrt(10 ** (-3) / model.hd3(1.0))) * 1e3 for corner, model in fitted.items()}
 
     characteristics = [
         ("Gain at 1 kHz", "after calibration", f"{typical('gain'):.2f} dB",
@@ -177,8 +197,6 @@ def main():
          f"{min(dr.values()):.1f} dB", "64 dB", source("dynamic_range")),
         ("Model noise against .noise", "magnitude", f"{typical('model_noise'):.3f} dB",
          f"{highest('model_noise'):.3f} dB", "1 dB", source("model_noise")),
-        ("Input at THD -60 dB", "1 kHz", f"{reach['tt']:.0f} mVpp", f"{min(reach.values()):.0f} mVpp",
-         "", "model, extrapolated from its cubic terms"),
         ("Input amplifier alone at THD -60 dB", "1 kHz, loaded by the filter's R1",
          f"{typical('lna_full_scale'):.0f} mVpp", f"{lowest('lna_full_scale'):.0f} mVpp", "", source("lna_full_scale")),
         ("CMRR at 1 kHz", f"{len(mairo['cmrr'])} mismatch samples at tt", "",
@@ -279,6 +297,11 @@ def main():
         "tighter tolerance, and at 40 mVpp and tt the two compare as follows: " + (agreement[0] if agreement else
                                                                                   "no comparison recorded") + "",
         "",
+        "The channel's input level for -60 dB of THD is not stated, because the model's cubic terms are fitted "
+        "well below full scale and the model does not yet clip at the output swing that the transistors show, "
+        "so an extrapolation would overstate it. The input amplifier alone, loaded by the filter, crosses "
+        "-60 dB at the level in the table (lna_swing, transistors).",
+        "",
         "## Over corners", "",
     ]
     if grid:
@@ -329,7 +352,7 @@ def main():
         "The controller is constrained at 1 MHz in its flow and runs at up to 150 kHz.", "",
         "## Area", "",
         f"The drawn filter op-amp measures {width:.1f} by {height:.2f} um ({width * height:,.0f} um²), from its GDS, "
-        f"and passes DRC, LVS and extraction in its own sign-off ({opamp_origin}). "
+        f"and passes DRC, LVS and extraction in its own sign-off ({opamp_checks}; {opamp_checks_origin}). "
         f"The rest of the channel is not drawn. Its devices alone (gate, resistor and capacitor areas with "
         f"their contacts and heads) add up to {channel_devices / 1e6:.3f} mm², estimated from the schematics by "
         f"mairo/area.py. The drawn op-amp takes {factor:.1f} times its own device footprint "

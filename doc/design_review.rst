@@ -6,8 +6,10 @@ corners, layout, model, controller and faults again after the first cut (items 9
 cut was then run outside CI at other clocks, references, supply orders, crossings and mismatch samples
 (items 14 to 22). The signed-off channel was then run against loads and events that no bench applied,
 its netlists, layout, model and flow were read, and the plan for the LFP setting and the next drawn
-blocks was reviewed (items 23 to 35). Each fault is kept below with the test or run that covers it.
-An item marked open has no repair yet.
+blocks was reviewed (items 23 to 35). The LFP setting and the sampling-load repair were then run
+under signal, with other source impedances and under mismatch, and the model bench's failure at ff
+was reproduced from its own decks (items 36 to 39). Each fault is kept below with the test or run
+that covers it. An item marked open has no repair yet, and names the test that will come with it.
 
 .. list-table::
    :header-rows: 1
@@ -234,7 +236,9 @@ An item marked open has no repair yet.
        once those blocks are drawn.
      - Breaks the fault checks once drawn
      - Open. Each fault moves to a block that stays schematic before the block's layout key lands.
-     - The faults of the channel's configuration after each drawing.
+     - The ``[[fault]]`` entries of the channel's configuration, which signoff reruns at every corner
+       in each CI run. Before the comparator's layout key lands its fault moves to the comparator's
+       instance in cal (rep and refs swapped), still to be caught by ``trim_rounding``.
    * - 27
      - At six 0 C corners of the grid the small-signal solve ended in NaN. The 1e16 ohm shunt left
        leakage-held nodes near 1e-16 S, below the sparse solver's pivot threshold. Node iref was only
@@ -295,3 +299,41 @@ An item marked open has no repair yet.
        twin tracks side by side between supply tracks. No twin pair now differs by more than 0.36 fF.
      - The extracted netlist's couplings (note on the op-amp layout's symmetry), ``filter_loop`` and
        ``cmrr`` on the extracted cell.
+   * - 36
+     - Row ``lfp_switch`` could not fail as stimulated. The bench changed the setting with the inputs at
+       rest, so nothing departed. Under a 40 mVpp 100 Hz tone changed at an output peak, spike to LFP
+       steps the differential output by about 0.55 V, because the C2 extension, shorted to the output in
+       the spike setting, holds 0 V and takes its share of the output's charge at once.
+     - A row that earns nothing
+     - SWITCH_FIX
+     - Bench ``lfp`` changes the setting under the tone at an output peak in each direction and compares
+       each with a run held in the target setting from the start (row ``lfp_switch``, worse direction,
+       at every corner). Known-answer tests of the comparison in ``tests/test_settling.py``.
+   * - 37
+     - Rows ``dynamic_range``, ``model_noise`` and ``model_gain`` and the two-Cin fault stood in the
+       pending list, because the model bench stopped when no three steps of the filter's HD3 ladder
+       followed the cube at ff. The filter's own fifth-order term steepens the top of its ladder and the
+       transient's step-dependent residue near -140 dB flattens the bottom, so no window fits with any
+       solver. None of the three rows reads the cubic terms.
+     - A gate eased
+     - Where no window follows the cube, the block's term is an upper bound, the largest HD3/A² over
+       every step clear of the linear stand-in's floor up to full scale, flagged in the model's
+       parameters and in ``make sweeps``. No lowest step is taken as a floor. The noise, gain and
+       dynamic-range figures are printed ahead of the distortion fits. MODEL_SOLVER
+     - Bench ``model`` at tt, ss and ff (rows ``dynamic_range``, ``model_noise``, ``model_gain``), the
+       fault ``lna_two_cin_units_left_out`` caught by ``model_gain``, and the bound rule's known-answer
+       tests in ``tests/test_model.py``.
+   * - 38
+     - Checks that could not be rerun. Item 35's coupling sums came from a script outside the project,
+       item 33 relied on the absence of a sign-off note, and items 26 and 28 to 34 named no test.
+     - Checks that can't be rerun
+     - COUPLING_FIX
+     - ``mairo/couplings.py`` on the extracted op-amp (note on the op-amp layout's symmetry); benches
+       ``opamp_noise`` and ``opamp_rail`` at every corner; this table.
+   * - 39
+     - The datasheet printed the channel's input level at -60 dB of THD from the model's cubic (item 31)
+       and credited the redrawn op-amp's DRC and LVS to a run of the previous layout.
+     - A false datasheet figure
+     - The figure is dropped until item 31's repair, and ``make record`` copies the op-amp's DRC, LVS
+       and extraction verdicts from the same sign-off run as its values, which the datasheet cites.
+     - ``make record`` and ``make datasheet`` after the release's sign-off run.
