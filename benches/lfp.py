@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """LFP bench: the channel's calibration with the controller acting, then the LFP setting from the
 calibrated state with the code held: .ac and .noise from 1 Hz, a 100 Hz tone, and a setting change
-each way while the channel runs. Run by signoff as a command bench, at the corner it sets."""
+each way under that tone. Run by signoff as a command bench, at the corner it sets."""
 
 import re
 import sys
@@ -16,8 +16,8 @@ sys.path.insert(0, str(ROOT))
 from mairo.decks import (NUMBER, BenchError, bench_main, check_operating_point, check_pins,  # noqa: E402
                          code_bits, environment, fill, found_code, includes, measured, node_sets, run, table)
 from mairo.noise import input_referred  # noqa: E402
-from mairo.settling import settling_time, upper_cutoff  # noqa: E402
-from mairo.spectrum import RecordError, amplitude, thd_db  # noqa: E402
+from mairo.settling import upper_cutoff, worst_change  # noqa: E402
+from mairo.spectrum import amplitude, thd_db  # noqa: E402
 
 # the channel bench's tone start, so the state is the one its small-signal deck starts from
 CALIBRATED = 500e-6
@@ -27,11 +27,15 @@ TONE_LEAD = 5e-3
 TONE_STEP = 5e-6
 BAND = (1, 2000)
 
-# each setting held for 1.5 ms, longer than the 1 ms limit, so a run that never settles fails
-SWITCH_AT = 50e-6
-SWITCH_WINDOW = 1.5e-3
+# The setting changes at the first output peak of the tone, once in each direction, and each change
+# run is compared with a run held in its target setting from the same state. The tone deck is the
+# run held in LFP. The window is longer than the 1 ms limit, so a run that never settles fails.
+SWITCH_BAND = 0.02
+SWITCH_WINDOW = 1.2e-3
+SWITCH_SEARCH = (2.4e-3, 2.9e-3)
+SWITCH_STOP = SWITCH_SEARCH[1] + SWITCH_WINDOW
 SWITCH_EDGE = 20e-9
-SWITCH_STEP = 1e-6
+SWITCH_AGREEMENT = 2e-3
 
 
 def calibrate(env, folder):
@@ -99,34 +103,60 @@ def tone(env, folder, code):
     data = table(folder / "tone.txt", 2)
     time, output, source = data[:, 0], data[:, 1], data[:, 3]
     gain = amplitude(time, output, TONE_HZ, TONE_PERIODS) / amplitude(time, source, TONE_HZ, TONE_PERIODS)
-    return thd_db(time, output, TONE_HZ, TONE_PERIODS), 20 * np.log10(gain)
+    return thd_db(time, output, TONE_HZ, TONE_PERIODS), 20 * np.log10(gain), (time, output)
 
 
-def switch(env, folder, code):
-    """Settling after the setting changes to LFP and back, each against the rest before the first change,
-    and the largest differential and common-mode departures from that rest."""
-    rise, fall = SWITCH_AT, SWITCH_AT + SWITCH_WINDOW
-    stop = fall + SWITCH_WINDOW
+def switch(env, folder, code, name, before, after, change):
+    """The tone deck's stimulus with the setting changed from before to after at change (levels
+    of the lfp pin), or held when they are equal. Returns the differential output record."""
+    stop = change + SWITCH_WINDOW if before != after else SWITCH_STOP
     deck = fill("lfp/switch.sp", includes=includes(env, folder), root=ROOT, vdd=env["vdd"], vddd=env["vddd"],
-                rise=rise, rise_end=rise + SWITCH_EDGE, fall=fall, fall_end=fall + SWITCH_EDGE, step=SWITCH_STEP,
-                stop=stop, **code_bits(env, code))
-    run(folder, "switch", deck)
-    data = table(folder / "switch.txt", 3)
-    time, positive, negative, setting = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
-    supply = float(env["vdd"])
-    held = ((time > rise + 5e-6) & (time < fall), time > fall + 5e-6)
-    if np.any(setting[held[0]] < 0.9 * supply) or np.any(setting[held[1]] > 0.1 * supply):
-        raise BenchError("the filter's lfp gate line did not follow the setting")
-    before = time < rise
-    if np.count_nonzero(before) < 2:
-        raise BenchError("the record holds no rest before the first change")
-    rest = (np.mean(positive[before] - negative[before]), np.mean((positive[before] + negative[before]) / 2))
-    to_lfp = settling_time(time, positive, negative, rest, rise, fall)
-    to_spike = settling_time(time, positive, negative, rest, fall, stop)
-    after = time >= rise
-    peak = (np.max(np.abs(positive[after] - negative[after] - rest[0])),
-            np.max(np.abs((positive[after] + negative[after]) / 2 - rest[1])))
-    return to_lfp, to_spike, peak
+                before=before, after=after, change=change, change_end=change + SWITCH_EDGE, step=TONE_STEP,
+                stop=stop, record=f"{name}.txt", **code_bits(env, code))
+    run(folder, name, deck)
+    data = table(folder / f"{name}.txt", 2)
+    time, output, gate = data[:, 0], data[:, 1], data[:, 3]
+    supply, logic = float(env["vdd"]), float(env["vddd"])
+    for span, level in ((time < change, before), (time > change + 5e-6, after)):
+        expected = supply if level > logic / 2 else 0.0
+        if np.any(span) and np.any(np.abs(gate[span] - expected) > 0.1 * supply):
+            raise BenchError(f"the filter's lfp gate line did not follow the setting in {name}")
+    return time, output
+
+
+def output_peak(record):
+    """Time of the tone's first output peak, the largest magnitude within SWITCH_SEARCH."""
+    time, output = record
+    near = (time >= SWITCH_SEARCH[0]) & (time <= SWITCH_SEARCH[1])
+    if np.count_nonzero(near) < 10:
+        raise BenchError("the held record holds no first peak")
+    peak = np.argmax(np.abs(output[near]))
+    if peak in (0, np.count_nonzero(near) - 1):
+        raise BenchError(f"the output peaks at the edge of its search, {time[near][peak] * 1e6:.1f} us")
+    return float(time[near][peak])
+
+
+def setting_changes(env, folder, code, pool, held_lfp, held_spike):
+    """Both changes under the tone, each at an output peak of the setting it leaves, against the
+    run held in its target setting. Before each change the run must agree with the run held in the
+    setting it leaves, which checks that the held runs start from the same state."""
+    vddd = float(env["vddd"])
+    held = {"lfp": held_lfp, "spike": held_spike}
+    directions = {"to_lfp": ("spike", "lfp", 0, vddd), "to_spike": ("lfp", "spike", vddd, 0)}
+    peaks = {name: output_peak(held[leaving]) for name, (leaving, *_) in directions.items()}
+    jobs = {name: pool.submit(switch, env, folder, code, name, before, after, peaks[name])
+            for name, (_, _, before, after) in directions.items()}
+    changes = {name: (job.result(), held[directions[name][1]], peaks[name]) for name, job in jobs.items()}
+
+    agreement = 0.0
+    for name, ((time, output), _, start) in changes.items():
+        earlier = time < start - TONE_STEP
+        leaving = held[directions[name][0]]
+        agreement = max(agreement, np.max(np.abs(output[earlier] - np.interp(time[earlier], *leaving))))
+    if agreement > SWITCH_AGREEMENT:
+        raise BenchError(f"the change runs depart {agreement * 1e3:.2f} mV from the held runs before the change")
+    results, worst = worst_change(changes, SWITCH_WINDOW, SWITCH_BAND)
+    return results, worst, peaks, agreement
 
 
 def main():
@@ -135,24 +165,28 @@ def main():
     code, done_at, rest = calibrate(env, folder)
     with ThreadPoolExecutor(max_workers=2) as pool:
         small = pool.submit(small_signal, env, folder, code, rest)
-        held = [pool.submit(work, env, folder, code) for work in (tone, switch)]
+        held_lfp = pool.submit(tone, env, folder, code)
+        held_spike = pool.submit(switch, env, folder, code, "held_spike", 0, 0, SWITCH_SEARCH[0])
+        thd, tone_gain, record = held_lfp.result()
+        results, worst, peaks, agreement = setting_changes(env, folder, code, pool, record, held_spike.result())
         gain, cutoff, noise, log, errors = small.result()
-        (thd, tone_gain), (to_lfp, to_spike, peak) = (job.result() for job in held)
     print(log)
     print(f"op_dm_error_mv = {errors[0] * 1e3:.3f}")
     print(f"op_cm_error_mv = {errors[1] * 1e3:.3f}")
     print(f"code = {code}")
     print(f"done_us = {done_at * 1e6:.3f}")
     print(f"lfp_tone_gain_db = {tone_gain:.4f}")
-    print(f"lfp_switch_to_lfp_us = {to_lfp * 1e6:.2f}")
-    print(f"lfp_switch_to_spike_us = {to_spike * 1e6:.2f}")
-    print(f"lfp_switch_peak_dm_mv = {peak[0] * 1e3:.3f}")
-    print(f"lfp_switch_peak_cm_mv = {peak[1] * 1e3:.3f}")
+    for name in ("to_lfp", "to_spike"):
+        settled, departure = results[name]
+        print(f"lfp_switch_{name}_at_us = {peaks[name] * 1e6:.1f}")
+        print(f"lfp_switch_{name}_us = {settled * 1e6:.2f}")
+        print(f"lfp_switch_{name}_departure_mv = {departure * 1e3:.2f}")
+    print(f"lfp_switch_agreement_mv = {agreement * 1e3:.3f}")
     print(f"lfp_gain_db = {gain:.4f}")
     print(f"lfp_cutoff_khz = {cutoff:.4f}")
     print(f"lfp_noise_uvrms = {noise:.4f}")
     print(f"lfp_thd_db = {thd:.2f}")
-    print(f"lfp_switch_us = {max(to_lfp, to_spike) * 1e6:.2f}")
+    print(f"lfp_switch_us = {results[worst][0] * 1e6:.2f}")
 
 
 if __name__ == "__main__":
