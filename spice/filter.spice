@@ -34,8 +34,8 @@ xc2n sumn outn cap_cmim w=43.1u l=43.1u
 xc1xa c1ap c1am cap_cmim w=101.5u l=101.5u
 xc1xb c1bp c1bm cap_cmim w=101.5u l=101.5u
 
-* series gates, 1u/0.45u with 2u/0.4u: two in series stay below 8 kohm at ss, 0 C, which
-* keeps the zero with 15.5 pF above 1 MHz
+* series gates, 1u/0.45u with 2u/0.4u: two in series with a 15.45 pF half keep the extra
+* zero well above 100 kHz wherever xp and xn swing
 xs1an xp lfp c1ap vss sg13_hv_nmos w=1u l=0.45u as=0.6p ad=0.6p ps=3.2u pd=3.2u
 xs1ap xp lfpb c1ap vdd sg13_hv_pmos w=2u l=0.4u as=1.2p ad=1.2p ps=5.2u pd=5.2u
 xs1bn xn lfp c1am vss sg13_hv_nmos w=1u l=0.45u as=0.6p ad=0.6p ps=3.2u pd=3.2u
@@ -59,19 +59,23 @@ xh1dp c1bm lfp vcm vdd sg13_hv_pmos w=1u l=0.4u as=0.6p ad=0.6p ps=3.2u pd=3.2u
 xc2xp c2p outp cap_cmim w=71.5u l=71.5u
 xc2xn c2n outn cap_cmim w=71.5u l=71.5u
 
-* series gates on the summing-node side, 0.5u/0.45u with 1u/0.4u: below 8 kohm at ss, 0 C,
-* zero with 7.7 pF above 2 MHz, and the least junction on the summing node
+* series gates on the summing-node side, 0.5u/0.45u with 1u/0.4u: the zero with 7.67 pF stays
+* above 1 MHz, and the summing node gets the least junction
 xs2pn sump lfp c2p vss sg13_hv_nmos w=0.5u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 xs2pp sump lfpb c2p vdd sg13_hv_pmos w=1u l=0.4u as=0.6p ad=0.6p ps=3.2u pd=3.2u
 xs2nn sumn lfp c2n vss sg13_hv_nmos w=0.5u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 xs2np sumn lfpb c2n vdd sg13_hv_pmos w=1u l=0.4u as=0.6p ad=0.6p ps=3.2u pd=3.2u
 
-* hold gates short the switched-out c2 extension to its output plate
-* Held to vcm instead, it would load each output with 7.7 pF in the spike setting.
-xh2pn c2p lfpb outp vss sg13_hv_nmos w=0.5u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
-xh2pp c2p lfp outp vdd sg13_hv_pmos w=1u l=0.4u as=0.6p ad=0.6p ps=3.2u pd=3.2u
-xh2nn c2n lfpb outn vss sg13_hv_nmos w=0.5u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
-xh2np c2n lfp outn vdd sg13_hv_pmos w=1u l=0.4u as=0.6p ad=0.6p ps=3.2u pd=3.2u
+* hold gates to vcm
+* The switched-out extension keeps the output's charge against vcm, close to what it needs
+* against the summing node, so a change to lfp under signal is seamless. Shorted to the output
+* instead, it would step the output by about 70 % of its value at the change, and the filter
+* would take a few hundred microseconds to recover. The cost is 7.67 pF on each output in the
+* spike setting.
+xh2pn c2p lfpb vcm vss sg13_hv_nmos w=0.5u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+xh2pp c2p lfp vcm vdd sg13_hv_pmos w=1u l=0.4u as=0.6p ad=0.6p ps=3.2u pd=3.2u
+xh2nn c2n lfpb vcm vss sg13_hv_nmos w=0.5u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+xh2np c2n lfp vcm vdd sg13_hv_pmos w=1u l=0.4u as=0.6p ad=0.6p ps=3.2u pd=3.2u
 
 * wire and bottom plates
 cw_xp xp vss 130f

@@ -15,7 +15,7 @@ def held_tone(time):
 
 def changed(time, step, tau):
     """The held tone with a decaying step after START."""
-    offset = np.where(time >= START, step * np.exp(-(time - START) / np.maximum(tau, 1e-30)), 0.0)
+    offset = np.where(time >= START, step * np.exp(-(time - START) / tau), 0.0)
     return held_tone(time) + offset
 
 
