@@ -14,27 +14,93 @@ by kit transmission gates (sg13_hv, nMOS gate on lfp, pMOS gate on lfpb).
 | Extension | Value | Series gates | Held when out |
 |---|---|---|---|
 | C1, two halves turned opposite ways, between xp and xn | 2 x 15.45 pF (101.5 um square) | one at each plate, 1u/0.45u with 2u/0.4u | both plates to vcm, 0.5u/0.45u with 1u/0.4u |
-| C2, summing node to output, each side | 7.67 pF (71.5 um square), bottom plate on the output | at the summing-node plate, 0.5u/0.45u with 1u/0.4u | summing-node plate shorted to the output plate, 0.5u/0.45u with 1u/0.4u |
+| C2, summing node to output, each side | 7.67 pF (71.5 um square), bottom plate on the output | at the summing-node plate, 0.5u/0.45u with 1u/0.4u | summing-node plate to vcm, 0.5u/0.45u with 1u/0.4u |
 
 The extension of C1 has a gate at both plates because xp and xn are equally quiet. In the spike
 setting both plates sit at vcm, so xp and xn see only the junctions of the off gates and the
 bottom plates hang on vcm. The extension of C2 has its gate on the summing-node side, where the
-signal is smallest. Its switched-out plate is shorted to the output instead of being held at
-vcm, because a plate at vcm would load each output with 7.7 pF in the spike setting. Shorted,
-the capacitor carries no charge and the output sees only its bottom plate (about 0.15 pF). No
-plate is left floating in either setting, so none can drift to a rail.
+signal is smallest, and in the spike setting its summing-node plate is held at vcm while its
+bottom plate stays on the output. It therefore loads each output with 7.67 pF in the spike
+setting, and in exchange it already carries the output's charge when it is switched in (see the
+next section). No plate is left floating in either setting, so none can drift to a rail.
 
-The gate on-resistance at vdd/2 was taken from an operating point of one gate alone (schematic,
-kit corners at the project's corner conditions):
+The cmim PCell stops at 8 pF, so each 15.45 pF half of the C1 extension (xc1xa, xc1xb) must be
+split into smaller units when the extensions are drawn. The extensions add about 30 800 um² of
+cap_cmim (0.031 mm²).
 
-| Gate | tt | ss, 3.0 V, 0 C | ff, 3.6 V, 70 C |
-|---|---|---|---|
-| 1u/0.45u with 2u/0.4u | 2.65 kohm | 3.54 kohm | 2.29 kohm |
-| 0.5u/0.45u with 1u/0.4u | | 7.36 kohm | |
+The gates' on-resistance was taken from a DC sweep of one gate alone with both ends at the same
+voltage, from 0.8 to 2.6 V, at ss, 3.0 V, 0 C (schematic, the corner where the gates are
+weakest). The resistance peaks near 2.0 V, where both devices are weak.
 
-At ss the extra zero is at 1.46 MHz for a half of C1 (two gates in series with 15.45 pF) and at
-2.8 MHz for C2 (7.36 kohm with 7.67 pF), well above 100 kHz. The extensions add about
-30 800 um² of cap_cmim (0.031 mm²).
+| Gate | at 1.5 V | largest, 0.8 to 2.6 V (at 2.0 V) |
+|---|---|---|
+| 1u/0.45u with 2u/0.4u | 3.54 kohm | 5.12 kohm |
+| 0.5u/0.45u with 1u/0.4u | 7.36 kohm | 9.99 kohm |
+
+At tt and 1.65 V the larger gate has 2.65 kohm. Two larger gates in series with a half of C1 give
+the extra zero at 1.01 MHz at the largest resistance, and at 0.92 MHz with the cap_cmim at wcs
+(1.1 times). The C2 extension's zero is at 2.08 MHz, and at 1.89 MHz with the cap_cmim at wcs.
+Both stay well above 100 kHz over the whole range, although only xp and xn carry signal, and
+little of it at 100 Hz, while the summing nodes stay at the op-amp's input common mode.
+
+## Setting change under signal
+
+At rest a setting change moves nothing, because every switched plate sits at vcm or at its own
+node before it is switched. Under signal the plates carry charge. The C2 extension needs
+7.67 pF times the difference between the output and the summing node, about 3 pC a side at the
+peak of a 40 mVpp tone, as soon as it is switched in. The C1 extension sees only xp minus xn,
+which at 100 Hz is a small part of the output, and the plates of both extensions move by only
+a few millivolts of common mode when they are switched out.
+
+The previous design shorted the switched-out C2 plate to the output, so the extension held no charge
+in the spike setting. A change to LFP at an output peak then took the extension's charge from
+the output at once, which stepped the differential output by about 7.67/(7.67 + 2.8) of its
+value, and the LFP poles took about 0.4 ms to bring it back within 20 mV. Holding the plate at vcm
+instead keeps the extension charged to the output's voltage against vcm, which differs from the
+voltage that it needs against the summing node only by the few millivolts of common mode between
+vcm and the summing node. Each direction of the change is measured by bench lfp (see Results)
+against a run held in the target setting. The loop margins come from bench filter_loop (worst of
+codes 0 and 63 in both settings) and the sampler's figures from bench adc_load. Every figure is
+from the extracted op-amp with the other cells as schematics.
+
+| Figure | Plate shorted to the output, tt | Plate held at vcm, tt |
+|---|---|---|
+| lfp_switch_us, spike to LFP | 427.67 us | 0 us |
+| largest departure, spike to LFP | 555.27 mV | 0.92 mV |
+| lfp_switch_us, LFP to spike | 0 us | 0 us |
+| largest departure, LFP to spike | 1.08 mV | 1.18 mV |
+| pm_dm_deg | 107.87 | 95.76 |
+| pm_cm1_deg | 58.23 | 58.24 |
+| pm_cm2_deg | 82.43 | 81.05 |
+| sampled_thd_db | -78.90 dB | -85.93 dB |
+| settle_error_mv | 0.302 mV | 0.125 mV |
+| kick_mv | 231.7 mV | 179.2 mV |
+
+The shorted design's loop margins at ss and ff are 121.53, 61.09 and 87.65 degrees and 94.96,
+57.89 and 80.02 degrees (differential, stage-1 and output common mode). The lfp and filter_loop
+figures were made by `signoff sim signoff/mairo.toml lfp --corner tt` and `signoff sim
+signoff/mairo.toml filter_loop --corner tt,ss,ff`, the sampler's by `signoff sim
+signoff/mairo.toml adc_load --corner tt`, each design from its own copy of the project.
+
+The plate is held at vcm. The change is then seamless in both directions at every corner. Both
+designs meet every row measured here, but the shorted design drops about 0.4 ms of recording after
+each change to LFP, which a closed-loop stimulator would see as an artifact of its own. The vcm hold
+costs 9 to 15 degrees of differential phase margin (tt 12, ss 15, ff 9), which still leaves more
+than 35 degrees above the limit, and moves the common-mode margins by at most 2 degrees. The extra
+7.67 pF on each output in the spike setting also takes part of the sampler's charge at the start of
+each track, so at tt the settling error at the end of the track falls from 0.302 to 0.125 mV and the
+sampled THD improves by 7 dB. With the vcm hold adc_load gives -84.56 dB and 0.148 mV at ss and
+-86.83 dB and 0.097 mV at ff (`signoff sim signoff/mairo.toml adc_load --corner ss,ff`).
+
+The output stage's 14 uA a side was chosen for that settling error (see the note on the sampling
+load), so with the vcm hold it could carry less. The design runs of the filter alone in that
+note give a settling error that falls from 0.452 mV at 6 uA to 0.184 mV at 14 uA (interpolated).
+Scaling that curve to the channel's 0.302 mV at 14 uA with the plate shorted, and assuming that
+the vcm hold divides the error by the same 2.4 at every current, 0.302 mV would be kept at about
+6 uA a side, and the channel's output noise of about 0.16 mV at about 11 uA a side. That would
+save about 16 uA or 6 uA of supply current. This is an estimate and the current has not been
+changed, because the extra load and a smaller gm2 both lower the differential phase margin, so
+filter_loop and adc_load must be run at every corner before the output stage is resized.
 
 ## Why not longer banks
 
@@ -49,32 +115,54 @@ ratio to C changes by 3.75.
 
 `signoff sim signoff/mairo.toml lfp --corner CORNER` runs the bench `benches/lfp.py`. It runs the
 channel bench's calibration transient, writes the calibrated state and holds the code found.
-From that state it runs three decks in the LFP setting: .ac and .noise from 1 Hz (electrode
-sources noiseless, shunt 1e14 ohm from benches/channel/held.inc), a 40 mVpp differential 100 Hz
-tone from zero phase at a 5 us step, and a change to LFP and back to spike at rest, each setting
-held for 1.5 ms. The filter op-amp is the extracted layout and every other cell is its schematic.
+From that state it runs .ac and .noise from 1 Hz in the LFP setting (electrode sources
+noiseless, shunt 1e14 ohm from benches/channel/held.inc) and four transients under a 40 mVpp
+differential 100 Hz tone through 10 kohm a side, from zero phase at a 5 us step. The tone deck
+(25 ms in LFP) gives the THD and serves as the run held in LFP, a run held in the spike setting
+stops at 4.1 ms, and two runs change the setting at the first output peak of the setting that
+they leave (near 2.53 ms in spike and 2.61 ms in LFP at tt) and stop 1.2 ms later. Each change is
+judged against the held run of its target setting. The figure is the time after the change until
+the two runs' differential outputs stay within 20 mV of each other to the end of the window, with
+the last exit from the band interpolated between samples. A run that never settles gives the 1.2 ms window and fails
+the row. Before its change each run must agree within 2 mV with the held run of the setting that
+it leaves (it agrees exactly at tt, ss and ff), which shows that both held runs start from the same state.
+The filter op-amp is the extracted layout and every other cell is its schematic.
 
 | Figure | tt | ss | ff | Row |
 |---|---|---|---|---|
 | code found | 22 | 3 | 57 | |
-| lfp_cutoff_khz | 2.0181 | 1.8476 | 2.247 | 1.90 to 2.10 at tt |
-| lfp_gain_db, 100 Hz | 31.778 | 31.796 | 31.745 | 31 to 33 |
+| lfp_cutoff_khz | 2.0183 | 1.8477 | 2.2473 | 1.90 to 2.10 at tt |
+| lfp_gain_db, 100 Hz | 31.779 | 31.796 | 31.745 | 31 to 33 |
 | lfp_noise_uvrms, 1 Hz to 2 kHz | 4.880 | 4.717 | 6.302 | at most 8 |
-| lfp_thd_db, 100 Hz | -113.15 | -115.15 | -85.16 | at most -60 |
+| lfp_thd_db, 100 Hz | -113.52 | -115.37 | -85.16 | at most -60 |
+| lfp_switch_us, spike to LFP | 0 | 0 | 0 | |
+| lfp_switch_us, LFP to spike | 0 | 0 | 0 | |
 | lfp_switch_us, worse direction | 0 | 0 | 0 | at most 1000 |
-| largest common-mode departure after a change, mV | 1.27 | 3.01 | 2.99 | |
+| largest departure, spike to LFP, mV | 0.92 | 1.19 | 0.76 | |
+| largest departure, LFP to spike, mV | 1.18 | 1.39 | 1.06 | |
+| change to LFP at, us | 2531.6 | 2531.6 | 2526.6 | |
+| change to spike at, us | 2611.4 | 2621.4 | 2601.4 | |
 
-A setting change at rest moves the outputs by at most 3 mV of common mode and 0.07 mV
-differentially, so they never leave the 20 mV differential and 50 mV common-mode band. The
-charge on the switched plates is small, because every plate sits at vcm or at its own node
-before it is switched.
+The table was made by `signoff sim signoff/mairo.toml lfp --corner tt,ss,ff -j 1`. The bench
+takes 149 s of CPU time at tt (`/usr/bin/time` around `signoff sim signoff/mairo.toml lfp
+--corner tt`, at most 2 ngspice processes at a time), about as much as the earlier bench with its
+change at rest (150 s), and took 482 s for the three corners. The calibration transient takes
+about half of it.
 
-The spike setting keeps its figures (`signoff sim signoff/mairo.toml channel --corner tt,ff`,
-extracted op-amp): gain 31.792 dB and 31.757 dB, cutoff 7.5974 kHz at tt, THD -118.1 dB and
--104.15 dB, noise 3.967 and 4.152 uVrms, at tt and ff. The filter op-amp's loops, worst of codes
-0 and 63 in both settings (`signoff sim signoff/mairo.toml filter_loop --corner tt,ss,ff`,
-extracted op-amp), keep at least 70.97 degrees (differential), 64.59 degrees (stage-1 common
-mode) and 86.96 degrees (output common mode), the lowest of each at ff.
+The spike setting keeps its figures with the vcm hold (`signoff sim signoff/mairo.toml channel
+--corner tt`, extracted op-amp): gain 31.793 dB, cutoff 7.5977 kHz, THD -118.58 dB, noise
+3.967 uVrms and supply current 68.88 uA.
+
+The filter op-amp's loops, worst of codes 0 and 63 in both settings (`signoff sim
+signoff/mairo.toml filter_loop --corner tt,ss,ff`, extracted op-amp with its 14 uA output stage,
+vcm hold), keep at least 85.68 degrees (differential, at ff), 57.92 degrees (stage-1 common mode,
+at ff) and 79.26 degrees (output common mode, at ff).
+
+| Loop | tt | ss | ff |
+|---|---|---|---|
+| pm_dm_deg | 95.76 | 106.84 | 85.68 |
+| pm_cm1_deg | 58.24 | 61.09 | 57.92 |
+| pm_cm2_deg | 81.05 | 85.68 | 79.26 |
 
 ## LFP noise at ff, 70 C
 
