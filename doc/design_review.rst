@@ -305,7 +305,11 @@ that covers it. An item marked open has no repair yet, and names the test that w
        steps the differential output by about 0.55 V, because the C2 extension, shorted to the output in
        the spike setting, holds 0 V and takes its share of the output's charge at once.
      - A row that earns nothing
-     - SWITCH_FIX
+     - The switched-out C2 extension is held at vcm through a second gate instead of shorted to the
+       output, so it already carries the output's voltage when it is switched in. At tt the change to
+       LFP then departs 0.92 mV (555 mV with the short, back within 20 mV after 428 us), at a cost of
+       12 degrees of differential phase margin (107.9 to 95.8) and with the sampler's settling error
+       falling from 0.30 to 0.13 mV.
      - Bench ``lfp`` changes the setting under the tone at an output peak in each direction and compares
        each with a run held in the target setting from the start (row ``lfp_switch``, worse direction,
        at every corner). Known-answer tests of the comparison in ``tests/test_settling.py``.
