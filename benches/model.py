@@ -21,11 +21,11 @@ from mairo.spectrum import harmonics  # noqa: E402
 TONE_START = 500e-6
 
 # Each block's third harmonic is simulated on a half-octave ladder up to full scale, and its cubic
-# term is fitted on the highest three steps that stand 20 dB above the floor and rise at 40 dB a
-# decade within 3 dB. At ff and 70 C the pseudo-resistors' third harmonic grows more slowly than
-# the cube above about 15 mVpp, and at tt both blocks have a floor of their own near -150 dB,
-# below the linear stand-in's, so no one fixed set of amplitudes follows the cube at every corner.
-# The steps above the window, and full scale, are printed beside the cubic's extrapolation.
+# term is fitted on the highest three steps that stand 20 dB above the stand-in's floor and rise at
+# 40 dB a decade within 3 dB. At ff the pseudo-resistors' third harmonic grows more slowly than the
+# cube above about 15 mVpp, and the filter is so linear that a fifth-order term steepens the top of
+# its ladder while the transient's own residue near -140 dB flattens the bottom. Where no three
+# steps follow the cube the term is a bound over every step clear of the floor (mairo.model.fit_ladder).
 LADDER = [0.005, 0.007, 0.01, 0.014, 0.02, 0.028, 0.04, 0.056]
 FULL_SCALE = 0.1
 DESIGN_GAIN = 20
@@ -112,90 +112,86 @@ def tone(env, folder, block, amplitude, code):
 
 
 def distortion(tones, block, reference):
-    """HD3 fit of one block on the highest window of three ladder steps that follows the cube, with
-    amplitudes referred to the electrode through the input amplifier's gain where the block is the
-    filter. Fails when no window does."""
-    amplitudes, ratios, floors = [], [], []
-    for amplitude in LADDER:
-        fundamental, ratio, floor = tones[block, amplitude]
-        amplitudes.append(amplitude if block == "lna" else amplitude * DESIGN_GAIN / reference)
-        ratios.append(ratio)
-        floors.append(floor)
-        print(f"{block}_hd3_{amplitude * 1e3:g}mvpp_db = {20 * np.log10(ratio):.2f}")
-        print(f"{block}_floor_{amplitude * 1e3:g}mvpp_db = {20 * np.log10(floor):.2f}")
-    floor = max(floors)
-    refused = []
-    for start in range(len(LADDER) - 3, -1, -1):
-        window = slice(start, start + 3)
-        try:
-            fit = model.fit_hd3(amplitudes[window], ratios[window], floor)
-        except model.ModelError as error:
-            refused.append(f"{LADDER[start] * 1e3:g} mVpp: {error}")
-            continue
-        if fit.slope is not None and len(fit.fitted) == 3:
-            print(f"{block}_window_mvpp = {LADDER[start] * 1e3:g}")
-            print(f"{block}_hd3_slope = {fit.slope:.3f}")
-            return fit, floor, LADDER[start + 2]
-        refused.append(f"{LADDER[start] * 1e3:g} mVpp: {fit.status}")
-    raise BenchError(f"no three steps of the {block}'s ladder follow the cube: " + "; ".join(refused))
+    """HD3 term of one block from its ladder, with amplitudes referred to the electrode through the
+    input amplifier's gain where the block is the filter. A ladder that does not follow the cube
+    gives a bound, never a failure."""
+    steps = LADDER + [FULL_SCALE]
+    amplitudes = [step if block == "lna" else step * DESIGN_GAIN / reference for step in steps]
+    ratios = [tones[block, step][1] for step in steps]
+    floor = max(tones[block, step][2] for step in steps)
+    for step, ratio in zip(steps, ratios):
+        print(f"{block}_hd3_{step * 1e3:g}mvpp_db = {20 * np.log10(ratio):.2f}")
+        print(f"{block}_floor_{step * 1e3:g}mvpp_db = {20 * np.log10(tones[block, step][2]):.2f}")
+    fit, refused = model.fit_ladder(amplitudes, ratios, floor)
+    print(f"{block}_hd3_bound = {int(fit.bound)}")
+    if fit.bound:
+        print(f"{block}: no three steps follow the cube, so its term is a bound over {len(fit.fitted)} steps "
+              f"({'; '.join(refused)})", file=sys.stderr)
+    else:
+        window = [step for step, referred in zip(steps, amplitudes) if np.isclose(fit.fitted, referred).any()]
+        print(f"{block}_window_mvpp = {window[0] * 1e3:g}")
+        print(f"{block}_hd3_slope = {fit.slope:.3f}")
+    for step, referred, ratio in zip(steps, amplitudes, ratios):
+        print(f"{block}_term_{step * 1e3:g}mvpp_db = {20 * np.log10(model.hd3(referred, fit.coefficient)):.2f}")
+    return fit, floor
 
 
 def main():
     env = environment()
     folder = Path(env["dir"])
     code, rest = calibrate(env, folder)
-    with ThreadPoolExecutor(JOBS) as pool:
+    pool = ThreadPoolExecutor(JOBS)
+    try:
         channel_job = pool.submit(channel_blocks, env, folder, code, rest)
         filter_job = pool.submit(filter_block, env, folder, code)
         tone_jobs = {(block, amplitude): pool.submit(tone, env, folder, block, amplitude, code)
                      for block in ("lna", "filter") for amplitude in LADDER + [FULL_SCALE]}
         channel = channel_job.result()
         alone = filter_job.result()
+
+        # small-signal figures first, so that no distortion run or fit can hold them back
+        lna = model.fit_input_amplifier(channel["frequency"], channel["lna"], channel["inputs"], channel["summing"])
+        density = channel["lna_noise"] / np.abs(channel["lna_band"])
+        lna.update(model.fit_noise(channel["grid"], density, lna["noise_gain"]))
+        stage = model.fit_lowpass(alone["frequency"], alone["filter"])
+        if not np.allclose(alone["grid"], channel["grid"], rtol=1e-9):
+            raise BenchError("the filter's .noise grid is not the channel's")
+        parameters = {"corner": env["corner"], "lna": lna, "filter": stage,
+                      "noise": {"frequency": channel["grid"], "filter_output": alone["filter_noise"]}}
+        linear = model.Model(parameters, distortion=False)
+        transistors = input_referred(channel["grid"], channel["channel_noise"], np.abs(channel["channel_band"]),
+                                     300, 7500)
+        noise = linear.noise_vrms()
+        print(f"code = {code}")
+        print(f"lna_gain = {lna['gain']:.4f}")
+        print(f"lna_loop_dc = {lna['loop_dc']:.2f}")
+        print(f"lna_loop_pole_khz = {lna['loop_pole_hz'] / 1e3:.3f}")
+        print(f"lna_highpass_hz = {lna['highpass_hz']:.4f}")
+        print(f"lna_noise_gain = {lna['noise_gain']:.4f}")
+        print(f"lna_white_nv = {lna['white'] * 1e9:.3f}")
+        print(f"lna_corner_hz = {lna['corner_hz']:.1f}")
+        print(f"filter_gain = {stage['gain']:.4f}")
+        print(f"filter_cutoff_khz = {stage['cutoff_hz'] / 1e3:.4f}")
+        print(f"filter_q = {stage['q']:.4f}")
+        print(f"channel_noise_uvrms = {transistors * 1e6:.4f}")
+        print(f"noise_uvrms = {noise * 1e6:.4f}")
+        print(f"noise_error_db = {abs(20 * np.log10(noise / transistors)):.3f}")
+        print(f"gain_db = {linear.gain_db():.4f}")
+        print(f"cutoff_khz = {linear.cutoff_khz():.4f}")
+        print(f"dr_db = {linear.dr_db():.2f}", flush=True)
+
         tones = {key: job.result() for key, job in tone_jobs.items()}
+    finally:
+        pool.shutdown(cancel_futures=True)
 
-    lna = model.fit_input_amplifier(channel["frequency"], channel["lna"], channel["inputs"], channel["summing"])
-    density = channel["lna_noise"] / np.abs(channel["lna_band"])
-    lna.update(model.fit_noise(channel["grid"], density, lna["noise_gain"]))
-    stage = model.fit_lowpass(alone["frequency"], alone["filter"])
-    if not np.allclose(alone["grid"], channel["grid"], rtol=1e-9):
-        raise BenchError("the filter's .noise grid is not the channel's")
-
-    reference = abs(model.input_amplifier(TONE_HZ, lna["gain"], lna["loop_dc"], lna["loop_pole_hz"], lna["highpass_hz"]))
-    lna["hd3"], lna_floor, lna_top = distortion(tones, "lna", reference)
-    stage["hd3"], filter_floor, filter_top = distortion(tones, "filter", reference)
-    parameters = {"corner": env["corner"], "lna": lna, "filter": stage,
-                  "noise": {"frequency": channel["grid"], "filter_output": alone["filter_noise"]},
-                  "floor": max(lna_floor, filter_floor), "full_scale_vpp": FULL_SCALE}
+    reference = abs(linear.h_lna(TONE_HZ))
+    lna["hd3"], lna_floor = distortion(tones, "lna", reference)
+    stage["hd3"], filter_floor = distortion(tones, "filter", reference)
+    parameters.update(floor=max(lna_floor, filter_floor), full_scale_vpp=FULL_SCALE)
     model.write_parameters(folder / "model.json", parameters)
     fitted = model.Model(parameters)
-    for block, table, top in (("lna", lna, lna_top), ("filter", stage, filter_top)):
-        for amplitude in [step for step in LADDER if step > top] + [FULL_SCALE]:
-            referred = amplitude if block == "lna" else amplitude * DESIGN_GAIN / reference
-            print(f"{block}_hd3_{amplitude * 1e3:g}mvpp_db = {20 * np.log10(tones[block, amplitude][1]):.2f}")
-            print(f"{block}_cubic_{amplitude * 1e3:g}mvpp_db = "
-                  f"{20 * np.log10(model.hd3(referred, table['hd3'].coefficient)):.2f}")
-
-    transistors = input_referred(channel["grid"], channel["channel_noise"], np.abs(channel["channel_band"]), 300, 7500)
-    noise = fitted.noise_vrms()
-    print(f"code = {code}")
-    print(f"lna_gain = {lna['gain']:.4f}")
-    print(f"lna_loop_dc = {lna['loop_dc']:.2f}")
-    print(f"lna_loop_pole_khz = {lna['loop_pole_hz'] / 1e3:.3f}")
-    print(f"lna_highpass_hz = {lna['highpass_hz']:.4f}")
-    print(f"lna_noise_gain = {lna['noise_gain']:.4f}")
-    print(f"lna_white_nv = {lna['white'] * 1e9:.3f}")
-    print(f"lna_corner_hz = {lna['corner_hz']:.1f}")
-    print(f"filter_gain = {stage['gain']:.4f}")
-    print(f"filter_cutoff_khz = {stage['cutoff_hz'] / 1e3:.4f}")
-    print(f"filter_q = {stage['q']:.4f}")
-    print(f"floor_db = {20 * np.log10(parameters['floor']):.1f}")
+    print(f"floor_db = {20 * np.log10(fitted.floor):.1f}")
     print(f"thd_40_db = {fitted.thd_db(0.04):.2f}")
-    print(f"channel_noise_uvrms = {transistors * 1e6:.4f}")
-    print(f"noise_uvrms = {noise * 1e6:.4f}")
-    print(f"noise_error_db = {abs(20 * np.log10(noise / transistors)):.3f}")
-    print(f"gain_db = {fitted.gain_db():.4f}")
-    print(f"cutoff_khz = {fitted.cutoff_khz():.4f}")
-    print(f"dr_db = {fitted.dr_db():.2f}")
 
 
 if __name__ == "__main__":

@@ -306,56 +306,77 @@ def fit_noise(frequency, density, noise_gain, band=BAND_HZ):
 
 @dataclass
 class Hd3Fit:
-    """Coefficient of hd3(), the free slope of the log-log fit, the amplitudes fitted (Vpp), and
-    whether no point stood clear of the floor, in which case the coefficient is an upper bound."""
+    """Coefficient of hd3(), the free slope of the log-log fit, the amplitudes (Vpp) that the
+    coefficient comes from, and whether it is only an upper bound."""
 
     coefficient: float
     slope: float | None
     fitted: list
-    at_floor: bool
+    bound: bool
 
     @property
     def status(self):
-        if self.at_floor:
-            return "at floor"
-        return "one point" if self.slope is None else "fitted"
+        if not self.bound:
+            return "fitted"
+        return "bound" if self.fitted else "at floor"
 
 
-def fit_hd3(amplitudes, ratios, floor):
-    """Coefficient of hd3() from measured HD3 ratios at three or more amplitudes (Vpp).
-
-    Only points at least 20 dB above the floor (measured on a linear stand-in) are fitted. The
-    coefficient comes from a log-log fit with the slope held at 2. With two or more points the
-    free slope must lie within 2 ± 0.15 (40 dB a decade within 3 dB) or ModelError is raised. One
-    point gives its own coefficient and no slope. With none, the bound max(floor, ratio)/amplitude²
-    at the largest amplitude is returned and flagged at_floor.
-    """
+def _distortion_data(amplitudes, ratios, floor, minimum=3):
     amplitudes = _column(amplitudes, "distortion amplitudes")
     ratios = _column(ratios, "distortion ratios", amplitudes.size)
-    if amplitudes.size < 3:
-        raise ModelError(f"{amplitudes.size} distortion amplitudes, fewer than 3")
+    if amplitudes.size < minimum:
+        raise ModelError(f"{amplitudes.size} distortion amplitudes, fewer than {minimum}")
     if np.any(amplitudes <= 0) or np.unique(amplitudes).size != amplitudes.size:
         raise ModelError("distortion amplitudes must be positive and distinct")
     if np.any(ratios < 0):
         raise ModelError("a distortion ratio is negative")
-    if not (np.isfinite(floor) and floor > 0):
+    if isinstance(floor, bool) or not isinstance(floor, (int, float, np.floating)) or not (np.isfinite(floor) and floor > 0):
         raise ModelError(f"distortion floor {floor!r} is not a positive number")
+    order = np.argsort(amplitudes)
+    return amplitudes[order], ratios[order], ratios[order] >= floor * 10 ** (ABOVE_FLOOR_DB / 20)
 
-    clear = ratios >= floor * 10 ** (ABOVE_FLOOR_DB / 20)
-    x, y = np.log10(amplitudes[clear]), np.log10(ratios[clear])
-    fitted = sorted(float(value) for value in amplitudes[clear])
-    if not clear.any():
-        largest = int(np.argmax(amplitudes))
-        bound = max(floor, ratios[largest]) / amplitudes[largest] ** 2
-        return Hd3Fit(float(bound), None, [], True)
-    coefficient = float(10 ** np.mean(y - 2 * x))
-    if clear.sum() == 1:
-        return Hd3Fit(coefficient, None, fitted, False)
 
+def fit_hd3(amplitudes, ratios, floor):
+    """Coefficient of hd3() from the HD3 ratios of three or more amplitudes (Vpp) that all stand at
+    least 20 dB above the floor (measured on a linear stand-in).
+
+    The coefficient comes from a log-log fit with the slope held at 2. ModelError is raised when a
+    point is not clear of the floor or when the free slope lies outside 2 ± 0.15 (40 dB a decade
+    within 3 dB).
+    """
+    amplitudes, ratios, clear = _distortion_data(amplitudes, ratios, floor)
+    if not clear.all():
+        low = ", ".join(f"{value * 1e3:g}" for value in amplitudes[~clear])
+        raise ModelError(f"the distortion at {low} mVpp is within {ABOVE_FLOOR_DB:.0f} dB of the floor")
+    x, y = np.log10(amplitudes), np.log10(ratios)
     slope = float(np.polyfit(x, y, 1)[0])
     if abs(slope - 2) > SLOPE_TOLERANCE:
         raise ModelError(f"the distortion rises {20 * slope:.1f} dB a decade, not 40 within {20 * SLOPE_TOLERANCE:.0f}")
-    return Hd3Fit(coefficient, slope, fitted, False)
+    return Hd3Fit(float(10 ** np.mean(y - 2 * x)), slope, [float(value) for value in amplitudes], False)
+
+
+def fit_ladder(amplitudes, ratios, floor, window=3):
+    """Coefficient of hd3() from a ladder of amplitudes (Vpp) up to full scale.
+
+    The cube is fitted on the highest window of consecutive steps that all stand 20 dB above the
+    floor and rise at 40 dB a decade within 3 dB (fit_hd3). Where no window does, the coefficient
+    is the largest HD3/A² over every step clear of the floor, so hd3() bounds each of them, and it
+    is flagged as a bound. The lowest step is never taken as the floor. With no step clear, the
+    bound is the larger of the floor and the ratio at the largest amplitude. Returns the fit and
+    the reason for each window refused, highest first.
+    """
+    amplitudes, ratios, clear = _distortion_data(amplitudes, ratios, floor, window)
+    refused = []
+    for start in range(amplitudes.size - window, -1, -1):
+        steps = slice(start, start + window)
+        try:
+            return fit_hd3(amplitudes[steps], ratios[steps], floor), refused
+        except ModelError as error:
+            refused.append(f"{amplitudes[start] * 1e3:g} mVpp: {error}")
+    if not clear.any():
+        return Hd3Fit(float(max(floor, ratios[-1]) / amplitudes[-1] ** 2), None, [], True), refused
+    coefficients = ratios[clear] / amplitudes[clear] ** 2
+    return Hd3Fit(float(coefficients.max()), None, [float(value) for value in amplitudes[clear]], True), refused
 
 
 # stored form
@@ -385,17 +406,20 @@ def _hd3_form(table, where):
         table = asdict(table)
     slope = _key(table, "slope", where)
     fitted = _key(table, "fitted", where)
-    at_floor = _key(table, "at_floor", where)
-    if not isinstance(fitted, list) or not isinstance(at_floor, bool):
+    bound = _key(table, "bound", where)
+    if not isinstance(fitted, list) or not isinstance(bound, bool):
         raise ModelError(f"{where} is garbled")
+    if not bound and (slope is None or not fitted):
+        raise ModelError(f"{where} is fitted without a slope or amplitudes")
     return {"coefficient": _number(_key(table, "coefficient", where), f"{where}.coefficient", positive=True),
             "slope": None if slope is None else _number(slope, f"{where}.slope"),
             "fitted": [_number(value, f"{where}.fitted", positive=True) for value in fitted],
-            "at_floor": at_floor}
+            "bound": bound}
 
 
-def checked_parameters(parameters):
-    """The parameters of one corner's model in their stored form, or ModelError."""
+def checked_parameters(parameters, distortion=True):
+    """The parameters of one corner's model in their stored form, or ModelError. Without
+    distortion the cubic terms, floor and full scale are neither needed nor kept."""
     corner = _key(parameters, "corner", "the model")
     if not isinstance(corner, str) or not corner:
         raise ModelError(f"corner {corner!r} is not a name")
@@ -403,7 +427,8 @@ def checked_parameters(parameters):
     for block, keys in BLOCK_KEYS.items():
         table = _key(parameters, block, "the model")
         form[block] = {key: _number(_key(table, key, block), f"{block}.{key}") for key in keys}
-        form[block]["hd3"] = _hd3_form(_key(table, "hd3", block), f"{block}.hd3")
+        if distortion:
+            form[block]["hd3"] = _hd3_form(_key(table, "hd3", block), f"{block}.hd3")
     lna, stage = form["lna"], form["filter"]
     if lna["gain"] == 0 or stage["gain"] == 0:
         raise ModelError("a block's gain is zero")
@@ -420,8 +445,10 @@ def checked_parameters(parameters):
     if np.any(output < 0):
         raise ModelError("noise.filter_output holds a negative density")
     form["noise"] = {"frequency": frequency.tolist(), "filter_output": output.tolist()}
-    form["floor"] = _number(_key(parameters, "floor", "the model"), "floor", positive=True)
-    form["full_scale_vpp"] = _number(_key(parameters, "full_scale_vpp", "the model"), "full_scale_vpp", positive=True)
+    if distortion:
+        form["floor"] = _number(_key(parameters, "floor", "the model"), "floor", positive=True)
+        form["full_scale_vpp"] = _number(_key(parameters, "full_scale_vpp", "the model"), "full_scale_vpp",
+                                         positive=True)
     return form
 
 
@@ -446,15 +473,16 @@ def read_parameters(path):
 class Model:
     """One corner's channel from its fitted parameters."""
 
-    def __init__(self, parameters):
-        self.parameters = checked_parameters(parameters)
+    def __init__(self, parameters, distortion=True):
+        self.parameters = checked_parameters(parameters, distortion)
+        self.distortion = distortion
         self.corner = self.parameters["corner"]
         lna, stage = self.parameters["lna"], self.parameters["filter"]
         self.h_lna = partial(input_amplifier, gain=lna["gain"], loop_dc=lna["loop_dc"],
                              loop_pole_hz=lna["loop_pole_hz"], highpass_hz=lna["highpass_hz"])
         self.h_filter = partial(lowpass, gain=stage["gain"], cutoff_hz=stage["cutoff_hz"], q=stage["q"])
-        self.floor = self.parameters["floor"]
-        self.full_scale_vpp = self.parameters["full_scale_vpp"]
+        self.floor = self.parameters.get("floor")
+        self.full_scale_vpp = self.parameters.get("full_scale_vpp")
 
     @classmethod
     def read(cls, path):
@@ -498,19 +526,26 @@ class Model:
     def dr_db(self, signal_rms=SIGNAL_RMS):
         return dynamic_range_db(self.noise_vrms(), signal_rms)
 
+    def coefficients(self):
+        if not self.distortion:
+            raise ModelError("this model was read without its distortion terms")
+        return self.parameters["lna"]["hd3"]["coefficient"], self.parameters["filter"]["hd3"]["coefficient"]
+
     def hd3(self, amplitude_vpp, frequency=TONE_HZ):
-        return channel_hd3(amplitude_vpp, frequency, self.parameters["lna"]["hd3"]["coefficient"],
-                           self.parameters["filter"]["hd3"]["coefficient"], self.h_lna, self.h_filter)
+        return channel_hd3(amplitude_vpp, frequency, *self.coefficients(), self.h_lna, self.h_filter)
 
     def thd_db(self, amplitude_vpp, frequency=TONE_HZ):
         """THD is HD3 alone, because the channel is fully differential and its even harmonics cancel."""
         return 20 * np.log10(self.hd3(amplitude_vpp, frequency))
 
-    def at_floor(self):
+    def bound(self):
         """True when a block's distortion is only a bound, so THD is an upper bound."""
-        return self.parameters["lna"]["hd3"]["at_floor"] or self.parameters["filter"]["hd3"]["at_floor"]
+        self.coefficients()
+        return self.parameters["lna"]["hd3"]["bound"] or self.parameters["filter"]["hd3"]["bound"]
 
     def gain_db(self, amplitude_vpp=0.0, frequency=TONE_HZ):
-        """Gain at an input amplitude (Vpp), small-signal at zero."""
-        return 20 * np.log10(channel_gain(amplitude_vpp, frequency, self.parameters["lna"]["hd3"]["coefficient"],
-                                          self.parameters["filter"]["hd3"]["coefficient"], self.h_lna, self.h_filter))
+        """Gain at an input amplitude (Vpp), small-signal at zero, which needs no distortion terms."""
+        if not np.any(amplitude_vpp):
+            small = np.abs(self.transfer(frequency)) * np.ones(np.shape(amplitude_vpp))
+            return 20 * np.log10(small)
+        return 20 * np.log10(channel_gain(amplitude_vpp, frequency, *self.coefficients(), self.h_lna, self.h_filter))

@@ -104,12 +104,12 @@ def fit_note(model):
     notes = []
     for block in ("lna", "filter"):
         fit = model.parameters[block]["hd3"]
-        if fit["at_floor"]:
-            notes.append(f"{block} at floor")
-        elif fit["slope"] is None:
-            notes.append(f"{block} one point")
-        else:
+        if not fit["bound"]:
             notes.append(f"{block} slope {fit['slope']:.2f}")
+        elif fit["fitted"]:
+            notes.append(f"{block} bound over {len(fit['fitted'])} steps")
+        else:
+            notes.append(f"{block} at floor")
     return ", ".join(notes)
 
 
@@ -125,7 +125,8 @@ def table(models, source, comparison):
              "differential channel. The third harmonics of the input amplifier and the filter are added "
              "as if in phase, which is the worst case. Gain is the small-signal gain compressed by each "
              "block's cubic term, which is taken as compressive. A figure marked ≤ is an upper bound, "
-             "because a block's distortion did not rise 20 dB above the transient's floor. Below 1 kHz "
+             "because no three steps of a block's ladder followed the cube, so its term is the largest "
+             "HD3/A² over the steps clear of the transient's floor, or none was clear. Below 1 kHz "
              "the input amplifier's whole third harmonic is scaled as the pseudo-resistors' (by 1 kHz "
              "over the frequency), which over-states it wherever its OTA's own distortion dominates, "
              "so the THD there is an upper bound. At ff the input amplifier's third harmonic grows "
@@ -136,7 +137,7 @@ def table(models, source, comparison):
              + " | ".join(f"Gain {corner}, model (dB)" for corner in corners) + " |",
              "|---" * (1 + 2 * len(corners)) + "|"]
     for value in steps:
-        thd = [cell(models[corner].thd_db(value), models[corner].at_floor())
+        thd = [cell(models[corner].thd_db(value), models[corner].bound())
                if value <= models[corner].full_scale_vpp * (1 + 1e-9) else "-" for corner in corners]
         gain = [cell(models[corner].gain_db(value), digits=4)
                 if value <= models[corner].full_scale_vpp * (1 + 1e-9) else "-" for corner in corners]
@@ -148,7 +149,7 @@ def table(models, source, comparison):
               "|---" * (1 + 2 * len(corners)) + "|"]
     for frequency in FREQUENCIES_HZ:
         gain = [cell(models[corner].gain_db(TEST_VPP, frequency), digits=2) for corner in corners]
-        thd = [cell(models[corner].thd_db(TEST_VPP, frequency), models[corner].at_floor()) for corner in corners]
+        thd = [cell(models[corner].thd_db(TEST_VPP, frequency), models[corner].bound()) for corner in corners]
         lines.append(f"| {frequency:g} | " + " | ".join(gain + thd) + " |")
 
     lines += ["", "## Each corner", "",
@@ -157,7 +158,7 @@ def table(models, source, comparison):
               "|---|---|---|---|---|---|---|---|"]
     for corner, model in models.items():
         limit = level_at_limit(model)
-        reach = ("≥ " if model.at_floor() else "") + f"{limit * 1e3:.0f}"
+        reach = ("≥ " if model.bound() else "") + f"{limit * 1e3:.0f}"
         reach += " (above full scale)" if limit > model.full_scale_vpp else ""
         lines.append(f"| {corner} | {model.gain_db():.2f} | {model.cutoff_khz():.3f} | {model.noise_vrms() * 1e6:.3f} "
                      f"| {model.dr_db():.1f} | {reach} "
@@ -182,7 +183,7 @@ def plot(models, folder):
     figure, (thd_axes, gain_axes) = plt.subplots(1, 2, figsize=(8, 5), dpi=100)
     for corner, model in models.items():
         sweep = np.geomspace(1e-3, model.full_scale_vpp, 120)
-        bound = " (bound)" if model.at_floor() else ""
+        bound = " (bound)" if model.bound() else ""
         thd_axes.semilogx(sweep * 1e3, model.thd_db(sweep), styles.get(corner, "-"), label=corner + bound)
         gain_axes.semilogx(sweep * 1e3, model.gain_db(sweep) - model.gain_db(), styles.get(corner, "-"), label=corner)
     thd_axes.set(xlabel="input (mVpp)", ylabel="THD (dB)", title=f"model, THD at {TONE_HZ / 1e3:.0f} kHz")
@@ -198,7 +199,7 @@ def plot(models, folder):
     figure, (gain_axes, thd_axes) = plt.subplots(1, 2, figsize=(8, 5), dpi=100)
     sweep = np.geomspace(1, 20e3, 300)
     for corner, model in models.items():
-        bound = " (bound)" if model.at_floor() else ""
+        bound = " (bound)" if model.bound() else ""
         gain_axes.semilogx(sweep, model.gain_db(TEST_VPP, sweep), styles.get(corner, "-"), label=corner)
         thd_axes.semilogx(sweep, model.thd_db(TEST_VPP, sweep), styles.get(corner, "-"), label=corner + bound)
     gain_axes.set(xlabel="frequency (Hz)", ylabel="gain (dB)", title=f"model, gain at {TEST_VPP * 1e3:.0f} mVpp")

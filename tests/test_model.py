@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from mairo.model import (Hd3Fit, Model, ModelError, channel_gain, channel_hd3, channel_noise, dynamic_range_db,
-                         fit_hd3, fit_input_amplifier, fit_lowpass, fit_noise, hd3, input_amplifier,
+                         fit_hd3, fit_input_amplifier, fit_ladder, fit_lowpass, fit_noise, hd3, input_amplifier,
                          input_amplifier_noise, lowpass, read_parameters, write_parameters)
 from mairo.noise import integrate
 from mairo.spectrum import RecordError, harmonics
@@ -21,9 +21,9 @@ def parameters(**changes):
         "corner": "tt",
         "lna": {"gain": 20.0, "loop_dc": 1000.0, "loop_pole_hz": 30.0, "highpass_hz": 0.5, "white": 25e-9, "corner_hz": 200.0,
                 "noise_gain": 1.2,
-                "hd3": {"coefficient": 5e-3, "slope": 2.01, "fitted": [0.08, 0.12], "at_floor": False}},
+                "hd3": {"coefficient": 5e-3, "slope": 2.01, "fitted": [0.04, 0.08, 0.12], "bound": False}},
         "filter": {"gain": 2.0, "cutoff_hz": 7.6e3, "q": BUTTERWORTH,
-                   "hd3": {"coefficient": 1.25e-3, "slope": 1.98, "fitted": [0.08, 0.12], "at_floor": False}},
+                   "hd3": {"coefficient": 1.25e-3, "slope": 1.98, "fitted": [0.04, 0.08, 0.12], "bound": False}},
         "noise": {"frequency": frequency.tolist(),
                   "filter_output": (100e-9 * np.abs(lowpass(frequency, 2.0, 7.6e3, BUTTERWORTH))).tolist()},
         "floor": 1e-7,
@@ -195,7 +195,7 @@ def test_hd3_fit_returns_the_coefficient_of_a_cubic():
     assert fitted.coefficient == pytest.approx(abs(a3) / (16 * a1), rel=1e-3)
     assert fitted.slope == pytest.approx(2.0, abs=0.01)
     assert fitted.fitted == pytest.approx(amplitudes)
-    assert not fitted.at_floor and fitted.status == "fitted"
+    assert not fitted.bound and fitted.status == "fitted"
 
 
 def test_compression_matches_the_cubic():
@@ -212,7 +212,7 @@ def test_compression_matches_the_cubic():
 def test_a_slope_of_3_fails():
     amplitudes = np.array([0.02, 0.05, 0.12])
     with pytest.raises(ModelError, match="dB a decade"):
-        fit_hd3(amplitudes, 1e-3 * amplitudes ** 3, 1e-9)
+        fit_hd3(amplitudes, 1e-3 * amplitudes ** 3, 1e-12)
 
 
 def test_a_slope_just_inside_the_tolerance_passes():
@@ -222,29 +222,99 @@ def test_a_slope_just_inside_the_tolerance_passes():
         fit_hd3(amplitudes, 1e-3 * amplitudes ** 1.84, 1e-9)
 
 
-def test_points_near_the_floor_are_left_out():
-    floor = 1e-7
-    amplitudes = np.array([0.01, 0.04, 0.08, 0.12])
-    # the 10 mVpp point sits at the floor and would pull the slope to 1.5
-    ratios = np.array([2e-7, 0.0064 * 0.04 ** 2, 0.0064 * 0.08 ** 2, 0.0064 * 0.12 ** 2])
-    fitted = fit_hd3(amplitudes, ratios, floor)
-    assert fitted.fitted == [0.04, 0.08, 0.12]
+def test_a_point_near_the_floor_fails_a_window():
+    amplitudes = np.array([0.01, 0.04, 0.12])
+    with pytest.raises(ModelError, match="within 20 dB of the floor"):
+        fit_hd3(amplitudes, [9e-7, 0.0064 * 0.04 ** 2, 0.0064 * 0.12 ** 2], 1e-7)
+
+
+# a ladder of half-octave steps up to full scale, as the model bench runs it
+LADDER = np.array([0.005, 0.007, 0.01, 0.014, 0.02, 0.028, 0.04, 0.056, 0.1])
+
+
+def test_a_ladder_that_follows_the_cube_is_fitted_on_its_highest_window():
+    ratios = 0.0064 * LADDER ** 2
+    ratios[-1] *= 0.5
+    fitted, refused = fit_ladder(LADDER, ratios, 1e-12)
+    assert not fitted.bound and fitted.status == "fitted"
+    assert fitted.fitted == pytest.approx([0.028, 0.04, 0.056])
     assert fitted.coefficient == pytest.approx(0.0064, rel=1e-9)
     assert fitted.slope == pytest.approx(2.0, abs=1e-9)
+    assert len(refused) == 1 and refused[0].startswith("40 mVpp")
 
 
-def test_one_point_above_the_floor_gives_its_coefficient():
-    fitted = fit_hd3([0.04, 0.01, 0.12], [1e-7, 1e-7, 5e-5], 1e-7)
-    assert fitted.coefficient == pytest.approx(5e-5 / 0.12 ** 2)
-    assert fitted.slope is None and fitted.fitted == [0.12] and fitted.status == "one point"
+def test_the_order_of_the_steps_does_not_matter():
+    ratios = 0.0064 * LADDER ** 2
+    ratios[-1] *= 0.5
+    forward, _ = fit_ladder(LADDER, ratios, 1e-12)
+    backward, _ = fit_ladder(LADDER[::-1], ratios[::-1], 1e-12)
+    assert backward == forward
 
 
-@pytest.mark.parametrize("amplitudes", [[0.01, 0.04, 0.12], [0.12, 0.04, 0.01]])
-def test_at_floor_gives_the_bound_at_the_largest_amplitude(amplitudes):
-    fitted = fit_hd3(amplitudes, [3e-7, 5e-7, 2e-7], 1e-7)
-    ratio_at_largest = 2e-7 if amplitudes[0] == 0.01 else 3e-7
-    assert fitted.at_floor and fitted.slope is None and fitted.fitted == []
-    assert fitted.coefficient == pytest.approx(ratio_at_largest / 0.12 ** 2)
+def ladder_off_the_cube():
+    """The filter at ff: a residue near -140 dB under the bottom steps, a fifth-order term over the
+    top, and the largest HD3/A² at 7 mVpp."""
+    db = np.array([-148.0, -141.0, -143.0, -141.5, -139.0, -135.4, -128.5, -122.4, -116.0])
+    return 10 ** (db / 20)
+
+
+def test_a_ladder_off_the_cube_gives_the_largest_ratio_as_a_bound():
+    ratios = ladder_off_the_cube()
+    fitted, refused = fit_ladder(LADDER, ratios, 1e-12)
+    assert fitted.bound and fitted.status == "bound" and fitted.slope is None
+    assert len(refused) == LADDER.size - 2
+    assert fitted.fitted == pytest.approx(LADDER)
+    assert fitted.coefficient == pytest.approx(10 ** (-141.0 / 20) / 0.007 ** 2, rel=1e-9)
+    assert np.all(hd3(LADDER, fitted.coefficient) >= ratios * (1 - 1e-12))
+
+
+def test_the_bound_takes_the_largest_ratio_wherever_it_lies():
+    ratios = ladder_off_the_cube()
+    ratios[-1] = 10 ** (-80.0 / 20)
+    fitted, _ = fit_ladder(LADDER, ratios, 1e-12)
+    assert fitted.bound
+    assert fitted.coefficient == pytest.approx(10 ** (-80.0 / 20) / 0.1 ** 2, rel=1e-9)
+    assert np.all(hd3(LADDER, fitted.coefficient) >= ratios * (1 - 1e-12))
+
+
+def test_a_lowest_step_that_follows_the_cube_is_kept():
+    # slower than the cube everywhere, so the lowest step has the largest HD3/A²
+    db = np.array([-133.0, -129.0, -125.5, -121.0, -116.5, -113.0, -110.0, -107.5, -104.0])
+    ratios = 10 ** (db / 20)
+    fitted, _ = fit_ladder(LADDER, ratios, 10 ** (-160.0 / 20))
+    assert fitted.bound
+    assert fitted.fitted[0] == pytest.approx(0.005)
+    assert fitted.coefficient == pytest.approx(10 ** (-133.0 / 20) / 0.005 ** 2, rel=1e-9)
+    assert np.all(hd3(LADDER, fitted.coefficient) >= ratios * (1 - 1e-12))
+
+
+def test_steps_under_the_floor_are_left_out_of_the_bound():
+    ratios = ladder_off_the_cube()
+    floor = 10 ** (-162.0 / 20)
+    fitted, _ = fit_ladder(LADDER, ratios, floor)
+    # -141 dB at 7 mVpp stands 21 dB above the floor and -143 dB at 10 mVpp 19 dB
+    assert fitted.bound and 0.007 in fitted.fitted and 0.01 not in fitted.fitted
+    fitted, _ = fit_ladder(LADDER, ratios, 10 ** (-160.5 / 20))
+    assert fitted.fitted == pytest.approx(LADDER[[4, 5, 6, 7, 8]])
+    assert fitted.coefficient == pytest.approx(10 ** (-139.0 / 20) / 0.02 ** 2, rel=1e-9)
+
+
+def test_a_cubic_window_under_the_floor_is_not_fitted():
+    ratios = 0.0064 * LADDER ** 2
+    ratios[6:] *= [1.5, 2.3, 8.0]
+    floor = ratios[4] / 10 ** (19.0 / 20)
+    fitted, refused = fit_ladder(LADDER, ratios, floor)
+    assert fitted.bound and fitted.fitted == pytest.approx(LADDER[5:])
+    assert any("of the floor" in reason for reason in refused)
+
+
+def test_no_step_clear_of_the_floor_gives_the_floor_at_full_scale():
+    floor = 1e-7
+    fitted, _ = fit_ladder(LADDER, np.full(LADDER.size, 5e-7), floor)
+    assert fitted.bound and fitted.status == "at floor" and fitted.fitted == []
+    assert fitted.coefficient == pytest.approx(5e-7 / 0.1 ** 2)
+    fitted, _ = fit_ladder(LADDER, np.full(LADDER.size, 5e-8), floor)
+    assert fitted.coefficient == pytest.approx(1e-7 / 0.1 ** 2)
 
 
 @pytest.mark.parametrize("amplitudes, ratios, floor", [
@@ -252,13 +322,20 @@ def test_at_floor_gives_the_bound_at_the_largest_amplitude(amplitudes):
     ([0.01, 0.04, np.nan], [1e-5, 1e-4, 1e-3], 1e-7),
     ([0.01, 0.04, 0.12], [1e-5, 1e-4], 1e-7),
     ([0.01, 0.04, 0.04], [1e-5, 1e-4, 1e-4], 1e-7),
+    ([0.01, -0.04, 0.12], [1e-5, 1e-4, 1e-3], 1e-7),
     ([0.01, 0.04, 0.12], [1e-5, -1e-4, 1e-3], 1e-7),
+    ([0.01, 0.04, 0.12], [1e-5, 1e-4, np.inf], 1e-7),
     ([0.01, 0.04, 0.12], [1e-5, 1e-4, 1e-3], 0.0),
+    ([0.01, 0.04, 0.12], [1e-5, 1e-4, 1e-3], np.nan),
+    ([0.01, 0.04, 0.12], [1e-5, 1e-4, 1e-3], "1e-7"),
     ([0.01, 0.04, 0.12], ["x", 1e-4, 1e-3], 1e-7),
+    ([[0.01, 0.04, 0.12]], [[1e-5, 1e-4, 1e-3]], 1e-7),
 ])
 def test_garbled_distortion_fails(amplitudes, ratios, floor):
     with pytest.raises(ModelError):
         fit_hd3(amplitudes, ratios, floor)
+    with pytest.raises(ModelError):
+        fit_ladder(amplitudes, ratios, floor)
 
 
 def test_input_amplifier_distortion_falls_with_frequency():
@@ -297,7 +374,7 @@ def test_model_figures():
     assert model.thd_db(0.04) == pytest.approx(-100, abs=0.2)
     assert model.thd_db(0.08) == pytest.approx(model.thd_db(0.04) + 20 * np.log10(4), abs=1e-9)
     assert model.gain_db(0.12) < model.gain_db(0.04) < model.gain_db()
-    assert not model.at_floor()
+    assert not model.bound()
 
 
 def test_model_noise_and_dynamic_range():
@@ -311,15 +388,34 @@ def test_model_noise_and_dynamic_range():
     assert model.dr_db() == pytest.approx(20 * np.log10(14.1e-3 / expected))
 
 
+def test_small_signal_figures_need_no_distortion_terms():
+    form = parameters()
+    for block in ("lna", "filter"):
+        del form[block]["hd3"]
+    del form["floor"], form["full_scale_vpp"]
+    linear, full = Model(form, distortion=False), Model(parameters())
+    assert linear.gain_db() == pytest.approx(full.gain_db(), abs=1e-12)
+    assert linear.dr_db() == pytest.approx(full.dr_db(), abs=1e-12)
+    assert linear.cutoff_khz() == pytest.approx(full.cutoff_khz(), abs=1e-9)
+    with pytest.raises(ModelError):
+        linear.thd_db(0.04)
+    with pytest.raises(ModelError):
+        linear.gain_db(0.04)
+    with pytest.raises(ModelError):
+        Model(form)
+
+
 def test_parameters_round_trip(tmp_path):
     path = tmp_path / "model.json"
     form = parameters()
-    form["lna"]["hd3"] = Hd3Fit(5e-3, None, [], True)
+    form["filter"]["hd3"] = Hd3Fit(2e-3, None, [0.02, 0.04, 0.1], True)
     write_parameters(path, form)
     read = read_parameters(path)
-    assert read["lna"]["hd3"] == {"coefficient": 5e-3, "slope": None, "fitted": [], "at_floor": True}
+    assert read["filter"]["hd3"] == {"coefficient": 2e-3, "slope": None, "fitted": [0.02, 0.04, 0.1], "bound": True}
+    assert read["lna"]["hd3"]["bound"] is False
     assert read["filter"]["q"] == pytest.approx(BUTTERWORTH)
-    assert Model.read(path).at_floor()
+    assert Model.read(path).bound()
+    assert not Model(parameters()).bound()
 
 
 def garble(form, path, value):
@@ -344,7 +440,11 @@ def garble(form, path, value):
     (("filter", "q"), float("nan")),
     (("filter", "hd3"), KeyError),
     (("filter", "hd3", "coefficient"), None),
-    (("filter", "hd3", "at_floor"), "no"),
+    (("filter", "hd3", "bound"), "no"),
+    (("filter", "hd3", "bound"), KeyError),
+    (("filter", "hd3", "slope"), None),
+    (("filter", "hd3", "fitted"), []),
+    (("filter", "hd3", "fitted"), 0.04),
     (("noise", "filter_output"), [1e-7, float("nan")] * 72 + [1e-7]),
     (("noise", "filter_output"), [1e-7] * 144),
     (("noise", "frequency"), list(np.linspace(7500, 300, 145))),

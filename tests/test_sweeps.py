@@ -121,3 +121,16 @@ def test_amplitudes_end_at_full_scale():
 ])
 def test_compare_in_both_orders(model, channel, agree):
     assert sweeps.compare(model, channel, -90.0)[0] is agree
+
+
+def test_a_bound_is_marked_from_its_flag(tmp_path):
+    case = tmp_path / "run"
+    shutil.copytree(CASE, case)
+    form = json.loads((case / "tt" / "model.json").read_text())
+    form["filter"]["hd3"].update(slope=None, bound=True)
+    (case / "tt" / "model.json").write_text(json.dumps(form))
+    code, table = run(tmp_path, "--channel-thd", "-99.0", "--channel-floor", "-120", case=case)
+    text = table.read_text()
+    assert code == 0
+    assert "| 40 | ≤ -100.1 | ≤ -110.0 | -89.4 |" in text
+    assert "filter bound over 2 steps" in text and "lna slope 2.02" in text
