@@ -21,12 +21,12 @@ from mairo.spectrum import harmonics  # noqa: E402
 TONE_START = 500e-6
 
 # Each block's third harmonic is simulated on a half-octave ladder up to full scale, and its cubic
-# term is fitted on the highest three steps that stand 20 dB above the stand-in's floor and rise at
-# 40 dB a decade within 3 dB. At ff the pseudo-resistors' third harmonic grows more slowly than the
-# cube above about 15 mVpp, and the filter is so linear that a fifth-order term steepens the top of
-# its ladder while the transient's own residue near -140 dB flattens the bottom. Where no three
-# steps follow the cube the term is a bound over every step clear of the floor (mairo.model.fit_ladder).
-LADDER = [0.005, 0.007, 0.01, 0.014, 0.02, 0.028, 0.04, 0.056]
+# term is fitted on the highest three steps that stand 20 dB above the stand-in's floor and follow
+# the cube. Where none do, the term is a bound over every step clear of the floor
+# (mairo.model.fit_ladder). The filter's ladder starts at 28 mVpp, because its lower steps read the
+# transient's residue, not the filter: at tt on KLU 5 to 20 mVpp gave -128 to -155 dB in no order,
+# where the cube through 28 to 56 mVpp gives -161 to -137 dB.
+LADDER = {"lna": [0.005, 0.007, 0.01, 0.014, 0.02, 0.028, 0.04, 0.056], "filter": [0.028, 0.04, 0.056]}
 FULL_SCALE = 0.1
 DESIGN_GAIN = 20
 TONE_HZ = 1e3
@@ -115,7 +115,7 @@ def distortion(tones, block, reference):
     """HD3 term of one block from its ladder, with amplitudes referred to the electrode through the
     input amplifier's gain where the block is the filter. A ladder that does not follow the cube
     gives a bound, never a failure."""
-    steps = LADDER + [FULL_SCALE]
+    steps = LADDER[block] + [FULL_SCALE]
     amplitudes = [step if block == "lna" else step * DESIGN_GAIN / reference for step in steps]
     ratios = [tones[block, step][1] for step in steps]
     floor = max(tones[block, step][2] for step in steps)
@@ -145,7 +145,7 @@ def main():
         channel_job = pool.submit(channel_blocks, env, folder, code, rest)
         filter_job = pool.submit(filter_block, env, folder, code)
         tone_jobs = {(block, amplitude): pool.submit(tone, env, folder, block, amplitude, code)
-                     for block in ("lna", "filter") for amplitude in LADDER + [FULL_SCALE]}
+                     for block in ("filter", "lna") for amplitude in LADDER[block] + [FULL_SCALE]}
         channel = channel_job.result()
         alone = filter_job.result()
 

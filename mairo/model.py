@@ -18,6 +18,7 @@ SIGNAL_RMS = 14.1e-3
 FIT_LIMIT_DB = 0.2
 NOISE_LIMIT_DB = 0.2
 SLOPE_TOLERANCE = 0.15
+CUBE_RESIDUAL_DB = 1.0
 ABOVE_FLOOR_DB = 20.0
 
 
@@ -341,8 +342,9 @@ def fit_hd3(amplitudes, ratios, floor):
     least 20 dB above the floor (measured on a linear stand-in).
 
     The coefficient comes from a log-log fit with the slope held at 2. ModelError is raised when a
-    point is not clear of the floor or when the free slope lies outside 2 ± 0.15 (40 dB a decade
-    within 3 dB).
+    point is not clear of the floor, when the free slope lies outside 2 ± 0.15 (40 dB a decade
+    within 3 dB), or when a point lies more than 1 dB off the fitted cube, so that three scattered
+    points whose slope happens to be near 2 are not taken for a cube.
     """
     amplitudes, ratios, clear = _distortion_data(amplitudes, ratios, floor)
     if not clear.all():
@@ -352,7 +354,11 @@ def fit_hd3(amplitudes, ratios, floor):
     slope = float(np.polyfit(x, y, 1)[0])
     if abs(slope - 2) > SLOPE_TOLERANCE:
         raise ModelError(f"the distortion rises {20 * slope:.1f} dB a decade, not 40 within {20 * SLOPE_TOLERANCE:.0f}")
-    return Hd3Fit(float(10 ** np.mean(y - 2 * x)), slope, [float(value) for value in amplitudes], False)
+    intercept = np.mean(y - 2 * x)
+    worst = float(np.max(np.abs(20 * (y - 2 * x - intercept))))
+    if worst > CUBE_RESIDUAL_DB:
+        raise ModelError(f"a step lies {worst:.2f} dB off the cube, more than {CUBE_RESIDUAL_DB:g} dB")
+    return Hd3Fit(float(10 ** intercept), slope, [float(value) for value in amplitudes], False)
 
 
 def fit_ladder(amplitudes, ratios, floor, window=3):

@@ -216,10 +216,29 @@ def test_a_slope_of_3_fails():
 
 
 def test_a_slope_just_inside_the_tolerance_passes():
-    amplitudes = np.array([0.02, 0.05, 0.12])
+    amplitudes = np.array([0.028, 0.04, 0.056])
     assert fit_hd3(amplitudes, 1e-3 * amplitudes ** 2.14, 1e-9).slope == pytest.approx(2.14)
-    with pytest.raises(ModelError):
+    with pytest.raises(ModelError, match="dB a decade"):
         fit_hd3(amplitudes, 1e-3 * amplitudes ** 1.84, 1e-9)
+
+
+def test_scattered_points_with_a_slope_near_2_are_no_cube():
+    # three steps under a solver residue whose free slope is 37.3 dB a decade
+    amplitudes = np.array([0.01, 0.014, 0.02])
+    with pytest.raises(ModelError, match="off the cube"):
+        fit_hd3(amplitudes, 10 ** (np.array([-145.96, -155.03, -135.02]) / 20), 1e-12)
+
+
+@pytest.mark.parametrize("step_db, fits", [(0.9, True), (1.1, False), (-0.9, True), (-1.1, False)])
+def test_the_cube_residual_edge(step_db, fits):
+    # the middle of five points moved by 1.25 times step_db lies step_db off the refitted cube
+    amplitudes = np.array([0.02, 0.028, 0.04, 0.056, 0.08])
+    ratios = 0.0064 * amplitudes ** 2 * 10 ** (np.array([0, 0, 1.25 * step_db, 0, 0]) / 20)
+    if fits:
+        assert fit_hd3(amplitudes, ratios, 1e-12).coefficient > 0
+    else:
+        with pytest.raises(ModelError, match="off the cube"):
+            fit_hd3(amplitudes, ratios, 1e-12)
 
 
 def test_a_point_near_the_floor_fails_a_window():
