@@ -45,8 +45,8 @@ cstand stand 0 10p
 * step of 4000 points a period, so the stand-in's harmonics show the floor of the run.
 .option reltol=1e-6
 
-* The sparse solver takes minutes a run on the extracted op-amp's coupling capacitors. KLU
-* leaves the same step-dependent residue near -140 dB, which the bound rule covers.
+* KLU, because the sparse solver takes minutes a run on the extracted op-amp. At tt the two
+* agreed within 0.3 dB from 40 mVpp up and differed only in the residue below.
 .option klu
 
 .control

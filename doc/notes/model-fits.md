@@ -40,10 +40,78 @@ not show.
 
 A fixed set of 10, 14 and 20 mVpp for the input amplifier then passed at tt (slope 2.02) but left
 ff at 1.855 against the bound of 1.85, and the filter, fitted at 20, 28 and 40 mVpp, read 2.06 and
-2.11. Each block is now simulated on a half-octave ladder from 5 to 56 mVpp and at full scale
-(100 mVpp), and its cubic term is fitted on the highest three consecutive steps that stand 20 dB
-above the stand-in's floor and rise at 40 dB a decade within 3 dB. The bench prints the window
-that it chose and its slope, and fails when no window of the ladder follows the cube. The steps
-above the window and full scale are printed beside the cubic's extrapolation. Where the input
-amplifier's third harmonic grows more slowly than the cube (ff), the model's THD at large inputs
-is an upper bound.
+2.11. Each block is therefore simulated on a half-octave ladder up to full scale (100 mVpp), and
+its cubic term is fitted on the highest three consecutive steps that stand 20 dB above the
+stand-in's floor, rise at 40 dB a decade within 3 dB and lie within 1 dB of the fitted cube. The
+bench prints the window that it chose, its slope, and the term's HD3 beside the measured HD3 at
+every step. Where the input amplifier's third harmonic grows more slowly than the cube (ff), the
+model's THD at large inputs is an upper bound.
+
+## Bound on a ladder off the cube
+
+With the repaired output stage the filter is so linear that its ladder at ff followed the cube
+nowhere. At 40 mVpp its third harmonic is near -128 dB. Above that a fifth-order term of the
+filter itself steepens the ladder, and below it the transient's own residue, which depends on the
+time step and lies between about -128 and -155 dB, flattens it. The solver is not the cause: the
+sparse solver's ladder at ff failed as well (43.1 dB a decade from 28 to 56 mVpp, in the note on
+the op-amp's layout symmetry), and at tt the
+two solvers agree within 0.3 dB from 40 mVpp up (-124.77 and -124.70 dB at 40 mVpp, -107.55 and
+-107.53 dB at 100 mVpp) while their residue steps below 28 mVpp differ by up to 16 dB. The bench
+then stopped, and with it the noise, gain and dynamic-range figures, which do not depend on the
+distortion at all.
+
+Where no three steps of a block follow the cube, the block's term is now an upper bound: the
+largest HD3/A² over every step of its ladder that stands 20 dB above the stand-in's floor, full
+scale included, so that the term is at least the measured HD3 at each of those steps. The lowest
+step is never taken as a floor, because the input amplifier at ff follows the cube there. The term
+is flagged with `bound` in model.json, and make sweeps prints every THD that rests on it with ≤
+and labels its curves "(bound)". A window that strays more than 1 dB off the cube is not a fit,
+because on KLU at tt three residue steps (-146.0, -155.0 and -135.0 dB at 10, 14 and 20 mVpp) gave
+a free slope of 37.3 dB a decade and would otherwise have been taken for the filter's cube.
+
+The filter's ladder starts at 28 mVpp. Its lower steps read the residue, not the filter: at tt on
+KLU 5 to 20 mVpp gave -127.6, -130.2, -146.0, -155.0 and -135.0 dB, where the cube through 28 to
+56 mVpp (sparse solver) gives -161 to -137 dB. Left in, they would have set the bound at tt 33 dB
+above the filter's measured HD3 at 40 mVpp on KLU, and 21 dB above it on the sparse solver. The input amplifier keeps the whole ladder from
+5 mVpp.
+
+The bench prints its small-signal figures (noise, gain, cutoff and dynamic range) before any
+distortion run is read, and only a garbled record or a failed simulation stops it.
+
+The bench at the three corners (`MODEL_JOBS=1 signoff sim signoff/mairo.toml model --corner
+tt,ss,ff -j 3`) gives these figures. A term marked bound is the largest HD3/A² over the block's
+ladder.
+
+| Corner | dr_db | noise_error_db | gain_db | Input amplifier's term | Filter's term |
+|---|---|---|---|---|---|
+| tt | 71.03 | 0.011 | 31.8039 | fitted at 40 to 100 mVpp, slope 2.128 | bound over 28 to 100 mVpp |
+| ss | 71.23 | 0.007 | 31.8175 | fitted at 28 to 56 mVpp, slope 2.068 | bound over 28 to 100 mVpp |
+| ff | 70.62 | 0.003 | 31.7701 | fitted at 10 to 20 mVpp, slope 1.899 | fitted at 40 to 100 mVpp, slope 2.139 |
+
+At 40 mVpp the filter's bound is 1.6 dB above its measured HD3 at tt (-123.07 against -124.70 dB)
+and 3.4 dB at ss (-124.60 against -128.02 dB).
+
+With two of the twenty Cin units left out of each half of the input amplifier (the planted fault
+of row model_gain), the same command in a patched copy gives gain_db of 30.9086, 30.9212 and
+30.8768 dB at tt, ss and ff, below the row's 31 dB at every corner, while dr_db (70.43, 70.62 and
+70.04 dB) and noise_error_db (at most 0.010 dB) still meet theirs.
+
+## Simulation time
+
+The filter's tone transients hold the extracted op-amp, whose coupling capacitors make each
+factorisation of ngspice's sparse solver slow. They now run on KLU, like the other transients
+that hold the cell. The .noise decks keep the sparse solver, on the channel's grid of 721 points
+from 300 Hz to 7.5 kHz.
+
+| Model bench at tt | User CPU time | Wall time |
+|---|---|---|
+| Sparse solver, filter ladder from 5 mVpp | 5123 s (85.4 min) | 29 min 50 s |
+| KLU, filter ladder from 5 mVpp | 460 s (7.7 min) | 3 min 36 s |
+| KLU, filter ladder from 28 mVpp | 299 s (5.0 min) | 2 min 42 s |
+
+Each figure is from `MODEL_JOBS=3 /usr/bin/time -v signoff sim signoff/mairo.toml model --corner
+tt`, the first on the sparse solver, while other simulations shared the machine. Of the
+last run, the calibration transient takes about 60 s, the .noise and .ac decks of the channel and
+the filter about 20 s and 47 s, the nine tones of the input amplifier about 55 s, and each of the
+four filter tones about 28 s. The three corners in one command (`MODEL_JOBS=1 ... --corner
+tt,ss,ff -j 3`) took 925 s of CPU time and 5 min 36 s of wall time.
