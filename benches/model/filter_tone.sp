@@ -44,8 +44,10 @@ cstand stand 0 10p
 * Distortion near -100 dB needs a tighter tolerance than the kit's benches and a fixed
 * step of 4000 points a period, so the stand-in's harmonics show the floor of the run.
 .option reltol=1e-6
-* The sparse solver stays here although the extracted op-amp makes it slow, because KLU left
-* a residue near -130 dB in the filter's third harmonic that no tolerance removed.
+
+* KLU, because the sparse solver takes minutes a run on the extracted op-amp. At tt the two
+* agreed within 0.3 dB from 40 mVpp up and differed only in the residue below.
+.option klu
 
 .control
 save v(outp) v(outn) v(stand)
