@@ -25,6 +25,8 @@ def coherent_window(time, value, frequency, periods, points_per_period=256):
     The drift is the slow settling of the input amplifier's high-pass corner after the tone starts.
     """
     time, value = _checked(time, value)
+    if int(periods) != periods or periods < 2:
+        raise RecordError(f"{periods!r} periods: the drift is taken between a first and a last whole period, so at least 2")
     length = periods / frequency
     if time[-1] - time[0] < length * (1 - 1e-9):
         raise RecordError(f"the record is {time[-1] - time[0]:.3g} s long, shorter than {periods} periods")

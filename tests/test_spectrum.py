@@ -53,3 +53,10 @@ def test_short_record_fails():
     time = np.linspace(0, 1.5e-3, 1000)
     with pytest.raises(RecordError):
         thd_db(time, tone(time), 1e3, periods=2)
+
+
+@pytest.mark.parametrize("periods", [1, 0, 2.5])
+def test_window_of_fewer_than_two_whole_periods_fails(periods):
+    time = uneven_time(3e-3, 20000)
+    with pytest.raises(RecordError):
+        thd_db(time, tone(time), 1e3, periods)
