@@ -1,11 +1,16 @@
 # Symmetry of the filter op-amp layout
 
 The first layout of the filter op-amp coupled its two halves to different neighbours. The
-capacitances below are summed over every coupling capacitor between two nets in
-build/extracted/filter_opamp.spice (`signoff extract signoff/filter_opamp.toml`), for the
-layout of commit f4d4ef7 and for the present one.
+capacitances below are summed by mairo/couplings.py over every coupling capacitor between two
+nets of the extracted cell, for the layout of commit f4d4ef7 and for the redrawn layout of
+commit 7812c28, before its output stage was resized. Each layout script was run from its commit,
+its GDS extracted by `signoff extract` through a copy of signoff/filter_opamp.toml that points at
+that GDS, and the netlist summed by `python3 -m mairo.couplings NETLIST --rows 300`. The script
+sums the inner nodes of a resistor chain under the chain's name (o1p~sense1), and leaves the
+nodes that no device touches (floating metal and the rhigh bodies, which Magic ties to ground
+through 1e15 ohm) out of the couplings. The totals count them.
 
-| Nets, p side / n side | First layout, p | First layout, n | Present, p | Present, n |
+| Nets, p side / n side | First layout, p | First layout, n | Redrawn, p | Redrawn, n |
 |---|---|---|---|---|
 | o1p, o1n to tail1 | 16.84 fF | 3.92 fF | 2.67 fF | 2.60 fF |
 | o1p, o1n to sense2 | 0.48 fF | 10.11 fF | 0.25 fF | 0.31 fF |
@@ -22,7 +27,7 @@ layout of commit f4d4ef7 and for the present one.
 | outp, outn, total | 64.22 fF | 69.73 fF | 134.63 fF | 134.31 fF |
 | inp, inn, total | 25.99 fF | 26.11 fF | 25.49 fF | 25.61 fF |
 
-In the present layout no coupling of a p net differs from its n twin's by more than 0.36 fF
+In the redrawn layout no coupling of a p net differs from its n twin's by more than 0.36 fF
 (o1p and o1n to vss). The twins' total capacitance has grown, mostly to the supply tracks that
 now flank them, and the differential coupling between o1p and o1n is 49.0 fF (1.45 fF before)
 and between outp and outn 31.2 fF (0.99 fF), against the 4 pF miller capacitors and the
@@ -97,9 +102,22 @@ input amplifier's pair (see the note on its CMRR), so the op-amp's symmetry does
 The output stage was then drawn at the sizes of the ADC-load repair (drivers 56u/1u in four
 fingers, loads 75u/1u in six) by changing the script's output-stage table alone. The cell kept its
 outline (123.1 by 298.2 um, 36,711 um², from signoff's area figure) and passed DRC and LVS, and the
-extracted couplings stayed symmetric: the largest difference between twins is still 0.36 fF (o1p
-and o1n to vss), outp and outn see 12.90 and 12.92 fF to vdd and 82.25 and 81.96 fF to vss
-(`signoff extract signoff/filter_opamp.toml`, the same summing script).
+extracted couplings stayed symmetric. `signoff extract signoff/filter_opamp.toml` followed by
+`python3 -m mairo.couplings` (which reads build/extracted/filter_opamp.spice) prints:
+
+| Coupling, p side / n side | p | n | Difference |
+|---|---|---|---|
+| o1p, o1n to vss | 72.98 fF | 72.62 fF | 0.36 fF |
+| inp, inn to vss | 2.16 fF | 2.47 fF | 0.31 fF |
+| outp, outn to vss | 82.25 fF | 81.96 fF | 0.30 fF |
+| inp, inn to sense1 | 0.18 fF | 0.00 fF | 0.18 fF |
+| nzp, nzn to vss | 23.49 fF | 23.36 fF | 0.13 fF |
+| outp, outn to vdd | 12.90 fF | 12.92 fF | 0.02 fF |
+| o1p, o1n, total | 158.26 fF | 157.82 fF | 0.44 fF |
+| outp, outn, total | 140.64 fF | 140.22 fF | 0.42 fF |
+
+The largest difference between twin couplings is 0.36 fF (largest_twin_difference_ff, o1p and
+o1n to vss). The twin names are the table TWINS at the top of mairo/couplings.py.
 
 ## Simulation time of the extracted cell
 
