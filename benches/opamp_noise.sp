@@ -18,11 +18,26 @@ xop sump sumn outp outn vcm ibias1 ibias2 cm1 cm1 cm2 cm2 vdd 0 filter_opamp
 cloadp outp 0 2p
 cloadn outn 0 2p
 
-* Nodes held only by leakage sit below the sparse solver's pivot threshold, and Newton
-* failed at tt and ss, so every node gets 1e14 ohm and the threshold is lowered. KLU breaks .noise.
+* Nodes held only by leakage sit below the sparse solver's pivot threshold, so every node gets
+* 1e14 ohm and the threshold is lowered. KLU breaks .noise.
 .option sparse rshunt=1e14 pivtol=1e-18
+
+* Newton from ground drives the outputs below ground and cuts stage 1 off, so the outputs start
+* at vcm and stage 1 near its own level (0.5 to 0.7 V at every corner).
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xop.o1p)=0.6 v(xop.o1n)=0.6
+
 .control
+* plain Newton only: a stepped or transient operating point must fail the row, not pass with a note
+optran 1 0 0 0 1 0
 op
+let points = 0
+let points = length(v(outp))
+if points = 0
+  echo "no Newton operating point"
+  echo "noise_nv = 1e6"
+  quit
+end
+
 let vocm = (v(outp) + v(outn)) / 2 - v(vcm)
 set vocm = "$&vocm"
 ac lin 1 1k 1k
