@@ -73,7 +73,7 @@ cell the same size. A new size also needs the schematic's, or LVS refuses the ce
 Phase margins from filter_loop on the extracted op-amp (`signoff sim signoff/mairo.toml
 filter_loop --corner tt,ss,ff -j 2`, worst of codes 0 and 63):
 
-| Loop | First layout, tt / ss / ff | Present layout, tt / ss / ff |
+| Loop | First layout, tt / ss / ff | Redrawn layout, tt / ss / ff |
 |---|---|---|
 | Differential | 86.7 / 97.8 / 76.2 deg | 85.8 / 97.0 / 75.3 deg |
 | Stage-1 common mode | 65.5 / 68.5 / 64.5 deg | 61.6 / 64.6 / 61.0 deg |
@@ -88,7 +88,7 @@ filter_loop decks by hand, not kept as a bench), the stage-1 margin was 69.4 deg
 
 ## Other rows
 
-On the present layout, opamp_noise gives 89.5, 86.2 and 95.9 nV/rtHz at tt, ss and ff (`signoff
+On the redrawn layout, opamp_noise gives 89.5, 86.2 and 95.9 nV/rtHz at tt, ss and ff (`signoff
 run signoff/filter_opamp.toml`, which ends SIGNOFF PASS), and opamp_rail gives 1.82 mV at tt.
 The channel bench at tt gives 31.79 dB, 7.598 kHz, -118.3 dB THD, 3.97 uVrms and 51.9 uA
 (`signoff sim signoff/mairo.toml channel --corner tt`), as with the first layout.
@@ -118,6 +118,15 @@ extracted couplings stayed symmetric. `signoff extract signoff/filter_opamp.toml
 
 The largest difference between twin couplings is 0.36 fF (largest_twin_difference_ff, o1p and
 o1n to vss). The twin names are the table TWINS at the top of mairo/couplings.py.
+
+On this layout opamp_noise gives 89.5, 86.2 and 95.9 nV/rtHz at tt, ss and ff (`signoff sim
+signoff/filter_opamp.toml opamp_noise --corner tt,ss,ff -j 2`), and opamp_rail gives 4.33, 4.20 and
+4.35 mV (`signoff sim signoff/mairo.toml opamp_rail --corner tt,ss,ff`). Both benches accept
+only an operating point that Newton's method reaches without gmin stepping, source stepping or the
+transient fallback. Before that, opamp_rail took the operating point of its starts from the upper
+rail and from split at ss from the transient fallback, which lets go of the .ic clamp: the outputs
+of both starts began near 0.32 V, so at ss the bench never tested recovery from the upper rail or
+from split.
 
 ## Simulation time of the extracted cell
 
