@@ -39,8 +39,9 @@ rrst reset rst_n 1k
 rsp inp 0 10k
 rsn inn 0 10k
 
-* spike setting
-vlfp lfp 0 0
+* setting: 0 spike, 1 lfp with the pin tied to the logic supply
+.param lfp=0
+vlfp lfp 0 pwl(0 0 {vddd_start} 0 {vddd_end} {lfp * vddd})
 
 xdut inp inn outp outn iref rext clk rst_n lfp vdd vddd 0 channel
 cloadp outp 0 2p
@@ -72,6 +73,7 @@ if t_ready > 1.15m
   let settle_us = 1.2e3
 end
 let done_us = t_done * 1e6
-print done_us settle_us
+let band_us = (t_out - t90) * 1e6
+print done_us band_us settle_us
 .endc
 .end

@@ -23,3 +23,30 @@ ports are unchanged.
 
 The trim and start-up benches take a parameter `order` (0 logic supply first, 1 analog supply
 first, 2 both together), and project rows run trim and start-up in each order at every corner.
+
+## Start-up in the LFP setting
+
+The start-up bench also takes a parameter `lfp` (0 by default). With lfp = 1 the lfp pin follows
+the logic supply from the start, as a pin tied to vddd would, so the channel powers up in the LFP
+setting. When the analog supply comes up first, the pin stays low until vddd rises, and the lfp
+level shifter's keeper holds the spike setting until then.
+
+The bench prints settle_us (from vdd at 90 % until the outputs are within their band and done is
+high), band_us (until the outputs alone are within their band) and done_us (from the start of
+the run). With the logic supply first:
+
+| Corner | Setting | settle_us | band_us | done_us |
+|---|---|---|---|---|
+| tt | spike | 427.01 | 12.13 | 455.01 |
+| ss | spike | 427.02 | 18.23 | 455.02 |
+| ff | spike | 427.01 | 6.31 | 455.01 |
+| tt | lfp | 427.01 | 9.69 | 455.01 |
+| ss | lfp | 427.02 | 15.88 | 455.02 |
+| ff | lfp | 427.02 | 5.25 | 455.02 |
+
+The spike rows come from `signoff sim signoff/mairo.toml startup --corner tt,ss,ff --at order=0`
+and the LFP rows from `signoff sim signoff/mairo.toml startup --corner tt,ss,ff --at lfp=1`. In
+both settings settle_us is set by the end of calibration, because the outputs reach their band
+within 20 us of vdd reaching 90 % while done rises 455 us after the start. The second command
+also runs the other orders in the LFP setting: settle_us is 437.01 to 437.02 us with the analog
+supply first and 427.01 to 427.02 us with both supplies together, at tt, ss and ff.
