@@ -1,11 +1,16 @@
 # Symmetry of the filter op-amp layout
 
 The first layout of the filter op-amp coupled its two halves to different neighbours. The
-capacitances below are summed over every coupling capacitor between two nets in
-build/extracted/filter_opamp.spice (`signoff extract signoff/filter_opamp.toml`), for the
-layout of commit f4d4ef7 and for the present one.
+capacitances below are summed by mairo/couplings.py over every coupling capacitor between two
+nets of the extracted cell, for the layout of commit f4d4ef7 and for the redrawn layout of
+commit 7812c28, before its output stage was resized. Each layout script was run from its commit,
+its GDS extracted by `signoff extract` through a copy of signoff/filter_opamp.toml that points at
+that GDS, and the netlist summed by `python3 -m mairo.couplings NETLIST --rows 300`. The script
+sums the inner nodes of a resistor chain under the chain's name (o1p~sense1), and leaves the
+nodes that no device touches (floating metal and the rhigh bodies, which Magic ties to ground
+through 1e15 ohm) out of the couplings. The totals count them.
 
-| Nets, p side / n side | First layout, p | First layout, n | Present, p | Present, n |
+| Nets, p side / n side | First layout, p | First layout, n | Redrawn, p | Redrawn, n |
 |---|---|---|---|---|
 | o1p, o1n to tail1 | 16.84 fF | 3.92 fF | 2.67 fF | 2.60 fF |
 | o1p, o1n to sense2 | 0.48 fF | 10.11 fF | 0.25 fF | 0.31 fF |
@@ -22,7 +27,7 @@ layout of commit f4d4ef7 and for the present one.
 | outp, outn, total | 64.22 fF | 69.73 fF | 134.63 fF | 134.31 fF |
 | inp, inn, total | 25.99 fF | 26.11 fF | 25.49 fF | 25.61 fF |
 
-In the present layout no coupling of a p net differs from its n twin's by more than 0.36 fF
+In the redrawn layout no coupling of a p net differs from its n twin's by more than 0.36 fF
 (o1p and o1n to vss). The twins' total capacitance has grown, mostly to the supply tracks that
 now flank them, and the differential coupling between o1p and o1n is 49.0 fF (1.45 fF before)
 and between outp and outn 31.2 fF (0.99 fF), against the 4 pF miller capacitors and the
@@ -68,7 +73,7 @@ cell the same size. A new size also needs the schematic's, or LVS refuses the ce
 Phase margins from filter_loop on the extracted op-amp (`signoff sim signoff/mairo.toml
 filter_loop --corner tt,ss,ff -j 2`, worst of codes 0 and 63):
 
-| Loop | First layout, tt / ss / ff | Present layout, tt / ss / ff |
+| Loop | First layout, tt / ss / ff | Redrawn layout, tt / ss / ff |
 |---|---|---|
 | Differential | 86.7 / 97.8 / 76.2 deg | 85.8 / 97.0 / 75.3 deg |
 | Stage-1 common mode | 65.5 / 68.5 / 64.5 deg | 61.6 / 64.6 / 61.0 deg |
@@ -83,7 +88,7 @@ filter_loop decks by hand, not kept as a bench), the stage-1 margin was 69.4 deg
 
 ## Other rows
 
-On the present layout, opamp_noise gives 89.5, 86.2 and 95.9 nV/rtHz at tt, ss and ff (`signoff
+On the redrawn layout, opamp_noise gives 89.5, 86.2 and 95.9 nV/rtHz at tt, ss and ff (`signoff
 run signoff/filter_opamp.toml`, which ends SIGNOFF PASS), and opamp_rail gives 1.82 mV at tt.
 The channel bench at tt gives 31.79 dB, 7.598 kHz, -118.3 dB THD, 3.97 uVrms and 51.9 uA
 (`signoff sim signoff/mairo.toml channel --corner tt`), as with the first layout.
@@ -97,9 +102,31 @@ input amplifier's pair (see the note on its CMRR), so the op-amp's symmetry does
 The output stage was then drawn at the sizes of the ADC-load repair (drivers 56u/1u in four
 fingers, loads 75u/1u in six) by changing the script's output-stage table alone. The cell kept its
 outline (123.1 by 298.2 um, 36,711 um², from signoff's area figure) and passed DRC and LVS, and the
-extracted couplings stayed symmetric: the largest difference between twins is still 0.36 fF (o1p
-and o1n to vss), outp and outn see 12.90 and 12.92 fF to vdd and 82.25 and 81.96 fF to vss
-(`signoff extract signoff/filter_opamp.toml`, the same summing script).
+extracted couplings stayed symmetric. `signoff extract signoff/filter_opamp.toml` followed by
+`python3 -m mairo.couplings` (which reads build/extracted/filter_opamp.spice) prints:
+
+| Coupling, p side / n side | p | n | Difference |
+|---|---|---|---|
+| o1p, o1n to vss | 72.98 fF | 72.62 fF | 0.36 fF |
+| inp, inn to vss | 2.16 fF | 2.47 fF | 0.31 fF |
+| outp, outn to vss | 82.25 fF | 81.96 fF | 0.30 fF |
+| inp, inn to sense1 | 0.18 fF | 0.00 fF | 0.18 fF |
+| nzp, nzn to vss | 23.49 fF | 23.36 fF | 0.13 fF |
+| outp, outn to vdd | 12.90 fF | 12.92 fF | 0.02 fF |
+| o1p, o1n, total | 158.26 fF | 157.82 fF | 0.44 fF |
+| outp, outn, total | 140.64 fF | 140.22 fF | 0.42 fF |
+
+The largest difference between twin couplings is 0.36 fF (largest_twin_difference_ff, o1p and
+o1n to vss). The twin names are the table TWINS at the top of mairo/couplings.py.
+
+On this layout opamp_noise gives 89.5, 86.2 and 95.9 nV/rtHz at tt, ss and ff (`signoff sim
+signoff/filter_opamp.toml opamp_noise --corner tt,ss,ff -j 2`), and opamp_rail gives 4.33, 4.20 and
+4.35 mV (`signoff sim signoff/mairo.toml opamp_rail --corner tt,ss,ff`). Both benches accept
+only an operating point that Newton's method reaches without gmin stepping, source stepping or the
+transient fallback. Before that, opamp_rail took the operating point of its starts from the upper
+rail and from split at ss from the transient fallback, which lets go of the .ic clamp: the outputs
+of both starts began near 0.32 V, so at ss the bench never tested recovery from the upper rail or
+from split.
 
 ## Simulation time of the extracted cell
 
