@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: build gds png typical corners model sweeps logic record datasheet check test signoff pending clean
+.PHONY: build gds png couplings typical corners model sweeps logic record datasheet check test signoff pending clean
 
 build: build/cal_ctrl.vvp
 
@@ -22,6 +22,11 @@ png: doc/filter_opamp_layout.png
 
 doc/filter_opamp_layout.png: layout/filter_opamp.py
 	$(KLAYOUT) -r layout/filter_opamp.py -rd gds=build/gds/filter_opamp.gds -rd png=$@
+
+# coupling of each twin net pair in the extracted op-amp, and the largest difference
+couplings: gds
+	$(SIGNOFF) extract signoff/filter_opamp.toml
+	$(PYTHON) -m mairo.couplings build/extracted/filter_opamp.spice
 
 typical: build gds
 	$(SIGNOFF) sim signoff/mairo.toml channel --corner tt

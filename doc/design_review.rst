@@ -281,9 +281,11 @@ that covers it. An item marked open has no repair yet, and names the test that w
    * - 33
      - opamp_noise took its operating point from ngspice's transient fallback.
      - A row taken from an unverified DC state
-     - The deck shunts every node with 1e14 ohm and lowers the sparse solver's pivot threshold to
-       1e-18, and solves by Newton at tt, ss and ff.
-     - Row ``opamp_noise`` of the op-amp's own configuration. Its runs carry no transient-fallback note.
+     - The deck shunts every node with 1e14 ohm, lowers the sparse solver's pivot threshold to
+       1e-18 and sets stage 1 and the outputs near their operating point. Gmin and source stepping
+       and the transient operating point are turned off (item 38).
+     - Row ``opamp_noise`` of the op-amp's own configuration at tt, ss and ff, whose deck prints a
+       failing figure when Newton finds no operating point.
    * - 34
      - Comments with false or stale figures in lna_ota.spice and filter_opamp.spice.
      - Misleads the next designer
@@ -297,7 +299,7 @@ that covers it. An item marked open has no repair yet, and names the test that w
      - Costs CMRR margin
      - Sense resistor halves interleaved segment by segment, twin trunks mirrored between vss trunks, and
        twin tracks side by side between supply tracks. No twin pair now differs by more than 0.36 fF.
-     - The extracted netlist's couplings (note on the op-amp layout's symmetry), ``filter_loop`` and
+     - ``make couplings`` on the extracted cell (0.36 fF, o1p and o1n to vss), ``filter_loop`` and
        ``cmrr`` on the extracted cell.
    * - 36
      - Row ``lfp_switch`` could not fail as stimulated. The bench changed the setting with the inputs at
@@ -323,7 +325,10 @@ that covers it. An item marked open has no repair yet, and names the test that w
      - Where no window follows the cube, the block's term is an upper bound, the largest HD3/A² over
        every step clear of the linear stand-in's floor up to full scale, flagged in the model's
        parameters and in ``make sweeps``. No lowest step is taken as a floor. The noise, gain and
-       dynamic-range figures are printed ahead of the distortion fits. MODEL_SOLVER
+       dynamic-range figures are printed ahead of the distortion fits. The filter's tones run on KLU
+       again, on a ladder cut to 28, 40, 56 and 100 mVpp, which took the bench at tt from 85 to
+       5 CPU-minutes. A window with a step more than 1 dB off its fitted cube is no fit, because at tt
+       three steps of KLU's residue once passed for a cube.
      - Bench ``model`` at tt, ss and ff (rows ``dynamic_range``, ``model_noise``, ``model_gain``), the
        fault ``lna_two_cin_units_left_out`` caught by ``model_gain``, and the bound rule's known-answer
        tests in ``tests/test_model.py``.
@@ -331,7 +336,12 @@ that covers it. An item marked open has no repair yet, and names the test that w
      - Checks that could not be rerun. Item 35's coupling sums came from a script outside the project,
        item 33 relied on the absence of a sign-off note, and items 26 and 28 to 34 named no test.
      - Checks that can't be rerun
-     - COUPLING_FIX
+     - ``mairo/couplings.py`` (``make couplings``) sums the extracted op-amp's couplings by twin nets
+       and prints the largest difference between twins. opamp_noise and opamp_rail turn off gmin
+       stepping, source stepping and the transient operating point, start from node sets that let
+       Newton converge at every start, and print a failing figure when the analysis has no result.
+       Before this, opamp_rail at ss lost its rail clamp in the transient fallback, so two of its three
+       starts did not test recovery.
      - ``mairo/couplings.py`` on the extracted op-amp (note on the op-amp layout's symmetry); benches
        ``opamp_noise`` and ``opamp_rail`` at every corner; this table.
    * - 39

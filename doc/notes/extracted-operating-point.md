@@ -16,11 +16,16 @@ not at another, so the layout was left as drawn.
 
 ## Fix
 
-The bench sets `optran 1 1 1 1u 2m 0`, which keeps the usual attempts and lengthens the
-transient fallback to 2 ms. All three corners then reach the right point (89.5, 86.2 and 95.9
-nV/rtHz at tt, ss, ff, extracted). Supply ramping inside the fallback (the last argument 1)
-ended far from vcm and is not used. The bench still fails when the output common mode ends
-more than 0.1 V from vcm.
+A lengthened fallback (`optran 1 1 1 1u 2m 0`) first reached the right point at all three corners,
+but it left the row resting on a state that Newton had not confirmed, and the runs also took gmin
+stepping at every corner. The bench now sets stage 1 and the outputs near their operating point
+(o1p and o1n at 0.6 V, the outputs at vdd/2) with the 1e14 ohm shunt and a pivot threshold of 1e-18,
+and turns gmin stepping, source stepping and the transient operating point off with
+`optran 1 0 0 0 1 0`. Plain Newton then converges at tt, ss and ff to the same figures (89.5, 86.2
+and 95.9 nV/rtHz, extracted), and a start that does not converge leaves no result, so the deck
+prints a failing figure. The guess holds from about 0.55 to 0.65 V, so a new corner that misses it
+fails loudly. opamp_rail uses the same check, with node sets that depend on its start and `optran`
+repeated after every `reset`, because `reset` brings the stepping back.
 
 ## The channel and cmrr
 
@@ -31,5 +36,5 @@ with the output common mode at 0.639 V. In cmrr (tt, mismatch sample 1) the fall
 needed a different step in each. The channel and cmrr decks instead solve their operating
 point directly with the DC aids described in the note on the channel's operating point, and
 converge at tt, ss and ff and in ten cmrr samples with the extracted op-amp, with no transient
-fallback. The op-amp's own noise bench keeps the lengthened fallback, because the same shunt
-did not bring Newton's iteration to the op-amp alone at tt and ss.
+fallback. The shunt alone did not bring Newton's iteration to the op-amp alone at tt and ss, which
+the node sets above cure.

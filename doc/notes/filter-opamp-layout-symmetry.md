@@ -147,15 +147,11 @@ transients' own floor (`signoff sim signoff/mairo.toml BENCH --corner tt` before
 filter_loop and opamp_rail gave the same margins and errors, the channel's THD moved from -118.46 to
 -118.68 dB and adc_load's sampled THD stayed at -78.9 dB.
 
-The model's filter distortion transient keeps the sparse solver. With KLU it left a residue near
--130 dB in the filter's third harmonic that a tighter tolerance (reltol 1e-7, vntol 1e-9) did not
-change, so at ss and ff no three steps of the filter's ladder followed the cube and the model bench
-failed (`make sweeps`). With the sparse solver the same decks at ss gave -133.2, -126.9 and
--120.6 dB at 28, 40 and 56 mVpp (41.9 dB a decade), against -136.8, -128.0 and -120.3 dB with KLU,
-at about 6 minutes a run on a loaded machine, so the model bench is allowed 60 minutes.
-
-Even on the sparse solver the filter's third harmonic does not follow the cube over the ladder at
-ff (-135.4, -128.5 and -122.4 dB at 28, 40 and 56 mVpp, 43.1 dB a decade against 40 within 3, and
--144 to -150 dB without a cubic trend below), because the repaired output stage leaves so little
-distortion that higher-order terms take over. The model bench therefore fails at ff, and its rows
-stand in signoff/pending.
+The model's filter distortion transient was first kept on the sparse solver, at about 6 minutes a
+run. With KLU its third harmonic showed a residue near -130 dB at the lower steps, and at ss and ff no
+three steps of the filter's ladder followed the cube. Even on the sparse solver the ladder at ff rose
+43.1 dB a decade (-135.4, -128.5 and -122.4 dB at 28, 40 and 56 mVpp) with no cubic trend below, so
+the model bench failed there. The cause was the filter's own fifth-order term at the top of the ladder
+and the transient's step-dependent residue at the bottom, not the solver. The model now takes an
+upper bound where no window follows the cube, and its filter tones run on KLU again on a shorter
+ladder (see the note on the model's fits).
