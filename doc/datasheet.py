@@ -34,42 +34,43 @@ class DatasheetError(RuntimeError):
     pass
 
 
-def records(name):
-    """Row name to [(where, value)] from a copy of a sign-off run's values, and the run it names."""
-    path = RECORDS / f"{name}_values.csv"
+def recorded(file_name):
+    """The entries of a file that make record wrote, and the sign-off run that its first line names."""
+    path = RECORDS / file_name
     try:
         lines = path.read_text().splitlines()
     except OSError as error:
         raise DatasheetError(f"no record of the sign-off run: {error}; run make signoff, then make record") from None
     origin = lines[0].lstrip("# ") if lines and lines[0].startswith("#") else "a run not named"
+    return list(csv.DictReader(line for line in lines if not line.startswith("#"))), origin
+
+
+def records(name):
+    """Row name to [(where, value)] from a copy of a sign-off run's values, and the run it names."""
+    entries, origin = recorded(f"{name}_values.csv")
     rows = {}
-    for entry in csv.DictReader(line for line in lines if not line.startswith("#")):
+    for entry in entries:
         try:
             rows.setdefault(entry["row"], []).append((entry["where"], float(entry["value"])))
         except (KeyError, TypeError, ValueError):
-            raise DatasheetError(f"{path.name}: garbled entry {entry}") from None
+            raise DatasheetError(f"{name}_values.csv: garbled entry {entry}") from None
     return rows, origin
 
 
 def drawn_checks(name):
     """The DRC, LVS and extraction verdicts of a sign-off run, as one sentence, and the run it names."""
-    path = RECORDS / f"{name}_checks.csv"
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise DatasheetError(f"no record of the drawn checks: {error}; run make signoff, then make record") from None
-    origin = lines[0].lstrip("# ") if lines and lines[0].startswith("#") else "a run not named"
+    entries, origin = recorded(f"{name}_checks.csv")
     found = {}
-    for entry in csv.DictReader(line for line in lines if not line.startswith("#")):
+    for entry in entries:
         if not entry.get("check") or not entry.get("status") or entry.get("text") is None:
-            raise DatasheetError(f"{path.name}: garbled entry {entry}")
+            raise DatasheetError(f"{name}_checks.csv: garbled entry {entry}")
         found[entry["check"]] = (entry["status"], entry["text"])
     missing = [check for check in ("drc", "lvs", "pex") if check not in found]
     if missing:
-        raise DatasheetError(f"{path.name} has no {', '.join(missing)}")
+        raise DatasheetError(f"{name}_checks.csv has no {', '.join(missing)}")
     failed = [check for check, (status, _) in found.items() if status != "pass"]
     if failed:
-        raise DatasheetError(f"{path.name}: {', '.join(failed)} did not pass")
+        raise DatasheetError(f"{name}_checks.csv: {', '.join(failed)} did not pass")
     return f"DRC {found['drc'][1]}, LVS {found['lvs'][1]}", origin
 
 
