@@ -158,8 +158,11 @@ def table(models, source, comparison):
               "|---|---|---|---|---|---|---|---|"]
     for corner, model in models.items():
         limit = level_at_limit(model)
-        reach = ("≥ " if model.bound() else "") + f"{limit * 1e3:.0f}"
-        reach += " (above full scale)" if limit > model.full_scale_vpp else ""
+        # the cubic is not extrapolated past full scale, where the model does not yet clip at the swing
+        if limit > model.full_scale_vpp:
+            reach = f"above {model.full_scale_vpp * 1e3:g}"
+        else:
+            reach = ("≥ " if model.bound() else "") + f"{limit * 1e3:.0f}"
         lines.append(f"| {corner} | {model.gain_db():.2f} | {model.cutoff_khz():.3f} | {model.noise_vrms() * 1e6:.3f} "
                      f"| {model.dr_db():.1f} | {reach} "
                      f"| {model.full_scale_vpp * 1e3:g} | {fit_note(model)} |")
