@@ -106,3 +106,21 @@ which solved by Newton with the DC pins carrying 9.1 pA and 3.4 pA.
 The bench takes about 5 minutes of CPU time at tt (3.0 minutes for the run into the sampler and 2.0
 for the run into the plain 2 pF). With the trtol of 1 that the controller's bridge imposes it took
 about 8.5 minutes.
+
+## With the C2 extension held at vcm
+
+The LFP setting's C2 extension, switched out in the spike setting, was later held at vcm instead of
+shorted to the output (note on the LFP setting). It then hangs 7.7 pF from each output to vcm, which
+takes part of the sampler's charge before the op-amp answers. On the extracted op-amp with the
+other blocks schematic (`signoff sim signoff/mairo.toml adc_load --corner tt`, then ss and ff):
+
+| Figure | tt, output short | tt, vcm hold | ss, vcm hold | ff, vcm hold |
+|---|---|---|---|---|
+| adc_load sampled_thd_db | -78.90 dB | -85.93 dB | -84.56 dB | -86.83 dB |
+| adc_load settle_error_mv | 0.302 mV | 0.125 mV | 0.148 mV | 0.097 mV |
+| adc_load kick_mv | 231.7 mV | 179.2 mV | | |
+
+The output stage keeps its 14 uA a side. Scaling the filter's own settling against its standing
+current, and assuming that the hold divides the error by the same 2.4 at every current, about
+6 uA a side would keep today's 0.30 mV and about 11 uA a side would stay below the 0.16 mV of
+output noise. This is an estimate, not a simulated design.
