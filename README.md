@@ -27,64 +27,70 @@ is an sg13_hv transistor, rhigh or cap_cmim at 3.3 V, and the controller runs at
 
 The filter op-amp is drawn (layout/filter_opamp.py), and every bench that contains it simulates
 the netlist that signoff extracts from its GDS. Every other block is simulated from its
-schematic. The transistor figures below come from one `signoff run signoff/mairo.toml` in a clean
-clone of 7dbcfe7 under `bash .ci/run`, in which every row of this table was met except the model's,
-whose bench ran out of time there (see the note on the op-amp layout's symmetry). With the
-repaired op-amp the filter's third harmonic no longer follows the cube over the model's ladder at
-ff, so the model bench fails there and its three rows stand in signoff/pending. The later commits
-changed only the solver of the decks without .noise and the model bench's time limit. The model's
-figures at tt come from `signoff sim signoff/mairo.toml model --corner tt` at 3bc4a47 (schematic
-blocks with the extracted op-amp). The channel bench calibrates with the controller acting,
-applies a 40 mVpp differential 1 kHz tone after done and then runs .ac and .noise with the code
-it found. Typical is tt, 3.3 V and 27 C, and the worst is taken over tt, ss (3.0 V, 0 C, wcs)
-and ff (3.6 V, 70 C, bcs).
+schematic. Unless its Run column says otherwise, a figure below comes from the one
+`signoff run signoff/mairo.toml` of `bash .ci/run` in a clean clone of 3c13114 with an empty
+HOME (run "CI 3c13114"), which ended SIGNOFF PASS for both configurations in 26.2 minutes on
+8 cores, and whose values `make record` copied to doc/records/. The channel bench calibrates with
+the controller acting, applies a 40 mVpp differential 1 kHz tone after done and then runs .ac and
+.noise with the code it found. Typical is tt, 3.3 V and 27 C, and the worst is taken over tt, ss
+(3.0 V, 0 C, wcs) and ff (3.6 V, 70 C, bcs).
 
-| Figure | Bench | Typical | Worst of tt, ss, ff | Limit |
-|---|---|---|---|---|
-| Gain at 1 kHz | channel | 31.79 dB | 31.76 dB | 31 to 33 dB |
-| Cutoff (-3 dB) | channel | 7.597 kHz | typical only | 7.125 to 7.875 kHz |
-| THD, 40 mVpp at 1 kHz | channel | -118.5 dB | -104.3 dB | -60 dB |
-| Input-referred noise, 300 Hz to 7.5 kHz | channel | 3.97 uVrms | 4.15 uVrms | 8 uVrms |
-| Supply current after calibration | channel | 68.9 uA | typical only | 90 uA |
-| Code found | channel | 22 | 3 at ss, 57 at ff | |
-| Sampled THD into the ADC's sampler, 40 mVpp at 1 kHz | adc_load | -78.9 dB | -78.9 dB | -70 dB |
-| Sample error against the plain 2 pF at the end of the track | adc_load | 0.30 mV | 0.30 mV | 0.5 mV |
-| LFP cutoff (-3 dB) | lfp | 2.018 kHz | typical only | 1.90 to 2.10 kHz |
-| LFP gain at 100 Hz | lfp | 31.78 dB | 31.75 dB | 31 to 33 dB |
-| LFP input-referred noise, 1 Hz to 2 kHz | lfp | 4.88 uVrms | 6.30 uVrms | 8 uVrms |
-| LFP THD, 40 mVpp at 100 Hz | lfp | -113.4 dB | -85.2 dB | -60 dB |
-| Settling after a setting change, worse direction | lfp | 0 us | 0 us | 1000 us |
-| Input amplifier's high-pass corner at ff, 70 C | lna_ac | | 0.168 Hz | 0.7 Hz |
-| Trim error under mismatch, 10 samples a corner | trim | | 0.81 % | 3 % |
-| Trim error, reference 0.97 or 1.03 Mohm | trim | | 0.59 % | 3 % |
-| Phase margin, input amplifier | lna_loop | 119 deg | 114 deg | 50 deg |
-| Phase margin, input amplifier CM loop | lna_loop | 80 deg | 70 deg | 50 deg |
-| Phase margin, filter op-amp, both settings (extracted) | filter_loop | 108 deg | 95 deg | 50 deg |
-| Phase margin, filter stage-1 CM loop, both settings (extracted) | filter_loop | 58.2 deg | 57.9 deg | 50 deg |
-| Phase margin, filter output CM loop, both settings (extracted) | filter_loop | 82 deg | 80 deg | 50 deg |
-| Start-up, supply at 90 % to settled, any supply order | startup | 427 us | 437 us | 1000 us |
-| CMRR at 1 kHz under mismatch, 10 samples (stretch) | cmrr | 70.3 to 91.8 dB | tt only | 70 dB |
-| Dynamic range, 14.1 mVrms over noise, 300 Hz to 7.5 kHz | model | 71.03 dB | no value at ff (pending) | 64 dB |
-| Model's integrated noise against the channel's .noise | model | 0.011 dB | no value at ff (pending) | 1 dB |
-| Model's gain at 1 kHz (project row) | model | 31.80 dB | no value at ff (pending) | 31 to 33 dB |
-| Controller: failed checks of testbench and reset test | logic | 0 | | 0 |
-| Controller: worst slack, slow and fast corners, 5 % derate | flow | 0.34 and 0.111 ns | | 0 ns |
-| Controller: detailed-route and DRC violations | flow | 0 | | 0 |
+| Figure | Bench | Typical | Worst of tt, ss, ff | Limit | Run |
+|---|---|---|---|---|---|
+| Gain at 1 kHz | channel | 31.79 dB | 31.76 dB | 31 to 33 dB | CI 3c13114 |
+| Cutoff (-3 dB) | channel | 7.598 kHz | typical only | 7.125 to 7.875 kHz | CI 3c13114 |
+| THD, 40 mVpp at 1 kHz | channel | -118.6 dB | -104.2 dB | -60 dB | CI 3c13114 |
+| Input-referred noise, 300 Hz to 7.5 kHz | channel | 3.97 uVrms | 4.15 uVrms | 8 uVrms | CI 3c13114 |
+| Supply current after calibration | channel | 68.9 uA | typical only | 90 uA | CI 3c13114 |
+| Sampled THD into the ADC's sampler, 40 mVpp at 1 kHz | adc_load | -85.9 dB | -84.6 dB | -70 dB | CI 3c13114 |
+| Sample error against the plain 2 pF at the end of the track | adc_load | 0.125 mV | 0.148 mV | 0.5 mV | CI 3c13114 |
+| LFP cutoff (-3 dB) | lfp | 2.018 kHz | typical only | 1.90 to 2.10 kHz | CI 3c13114 |
+| LFP gain at 100 Hz | lfp | 31.78 dB | 31.75 dB | 31 to 33 dB | CI 3c13114 |
+| LFP input-referred noise, 1 Hz to 2 kHz | lfp | 4.88 uVrms | 6.30 uVrms | 8 uVrms | CI 3c13114 |
+| LFP THD, 40 mVpp at 100 Hz | lfp | -113.5 dB | -85.2 dB | -60 dB | CI 3c13114 |
+| Settling after a setting change at an output peak under a 40 mVpp 100 Hz tone, worse direction | lfp | 0 us | 0 us | 1000 us | CI 3c13114 |
+| Input amplifier's high-pass corner at ff, 70 C | lna_ac | | 0.168 Hz | 0.7 Hz | CI 3c13114 |
+| Trim error under mismatch, 10 samples a corner | trim | | 0.81 % | 3 % | CI 3c13114 |
+| Trim error, reference 0.97 or 1.03 Mohm | trim | | 0.59 % | 3 % | CI 3c13114 |
+| Phase margin, input amplifier | lna_loop | 119 deg | 114 deg | 50 deg | CI 3c13114 |
+| Phase margin, input amplifier CM loop | lna_loop | 80 deg | 70 deg | 50 deg | CI 3c13114 |
+| Phase margin, filter op-amp, both settings (extracted) | filter_loop | 95.8 deg | 85.7 deg | 50 deg | CI 3c13114 |
+| Phase margin, filter stage-1 CM loop, both settings (extracted) | filter_loop | 58.2 deg | 57.9 deg | 50 deg | CI 3c13114 |
+| Phase margin, filter output CM loop, both settings (extracted) | filter_loop | 81.1 deg | 79.3 deg | 50 deg | CI 3c13114 |
+| Start-up, supply at 90 % to settled, any supply order, both settings | startup | 427 us | 437 us | 1000 us | CI 3c13114 |
+| CMRR at 1 kHz under mismatch, 10 samples (stretch) | cmrr | 70.3 to 91.8 dB | tt only | 70 dB | CI 3c13114 |
+| Dynamic range, 14.1 mVrms over the model's noise, 300 Hz to 7.5 kHz | model | 71.03 dB | 70.62 dB | 64 dB | CI 3c13114 |
+| Model's integrated noise against the channel's .noise | model | 0.011 dB | 0.011 dB | 1 dB | CI 3c13114 |
+| Model's gain at 1 kHz (project row) | model | 31.80 dB | 31.77 dB | 31 to 33 dB | CI 3c13114 |
+| Controller: failed checks of testbench and reset test | logic | 0 | | 0 | CI 3c13114 |
+| Controller: worst slack, slow and fast corners, 5 % derate | flow | 0.34 and 0.111 ns | | 0 ns | CI 3c13114 |
+| Controller: detailed-route and DRC violations | flow | 0 | | 0 | CI 3c13114 |
+
+The setting change's 0 us was read twice: the same run prints each direction's largest departure
+from the held run after the change, 0.76 to 1.19 mV into LFP and 1.06 to 1.39 mV back into the
+spike setting, all inside the 20 mV band, so the output never leaves it. With the C2 extension
+shorted to the output instead of held at vcm, the same bench at tt gave 427.7 us and a departure of
+555 mV (doc/notes/lfp-setting.md). Start-up in both settings ends 427 to 437 us after the supply,
+which is when calibration ends. The outputs alone reach their band 5 to 18 us after the supply.
 
 The project's own rows hold the blocks to their design targets. Their worst figures in the same
 run are: comparator kickback 0.36 mV (at most 1 mV), preamplifier gain 14.0 (at least 10),
 comparator offset 2.8 mV at three sigma of 30 samples at tt (at most 6 mV), the input
-amplifier's high-pass corner 0.47 Hz (at most 30 Hz), its loop gain at 1 kHz 29.2 (at least 28),
+amplifier's high-pass corner 0.168 Hz at ff, 70 C (at most 30 Hz; 0.36 mHz at tt, where the
+1e14 ohm shunt of the small-signal run sets it), its loop gain at 1 kHz 29.2 (at least 28),
 the input level where its THD crosses -60 dB 224 mVpp (at least 150 mVpp), its output
 common-mode shift at 40 mVpp 0.09 mV (at most 20 mV), and the filter op-amp's recovery from a
-rail 4.4 mV (at most 20 mV). The code found is the nearest code at every corner and at 150 kHz.
+rail 4.35 mV (at most 20 mV). The code found is the nearest code at every corner and at 150 kHz.
+The three planted circuit faults below were each caught at tt, ss and ff in the same run.
 
-The drawn op-amp passes `signoff run signoff/filter_opamp.toml` (SIGNOFF PASS in the same CI run): DRC, LVS, extraction, and its
-input noise at 1 kHz alone in a gain of -1, 89.5 nV/rtHz at tt and 95.9 nV/rtHz at ff (extracted,
-at most 100), now solved by Newton at every corner. Its cell measures 123.1 by 298.2 um
-(36,711 um², from its GDS). Its output stage carries 14 uA a side so that it settles the ADC's
-kick within the track (doc/notes/adc-load.md), and the halves of its sense resistors are
-interleaved (doc/notes/filter-opamp-layout-symmetry.md).
+The drawn op-amp passes `signoff run signoff/filter_opamp.toml` (SIGNOFF PASS in the same CI run):
+DRC with no violation, LVS with 41 devices and 13 ports matched, extraction, and its input noise at
+1 kHz alone in a gain of -1, 89.5 nV/rtHz at tt, 86.2 at ss and 95.9 nV/rtHz at ff (extracted, at
+most 100), each from a Newton operating point. Its cell measures 123.1 by 298.2 um (36,711 um²,
+from its GDS). Its output stage carries 14 uA a side so that it settles the ADC's kick within the
+track (doc/notes/adc-load.md), and the halves of its sense resistors are interleaved. `make
+couplings` sums the extracted cell's coupling capacitors by twin nets: no two twins differ by more
+than 0.36 fF (o1p and o1n to vss; doc/notes/filter-opamp-layout-symmetry.md).
 
 THD figures below about -90 dB are at the level of the transient's own accuracy (reltol of 1e-4,
 steps of at most 0.5 us), so they show only that the distortion is far below the limit. The
@@ -96,6 +102,13 @@ failed (doc/notes/channel-operating-point.md). The sampled THD is taken from eac
 capacitor at the instant its track gate starts to fall, so the ADC switches' own charge injection
 (2 to 2.5 mV, printed by the bench) is left out of the row.
 
+The sign-off run's benches took these CPU minutes over tt, ss and ff, each ngspice run on one
+thread, read from the start and end of each run's log in build/signoff/mairo (CI 3c13114, eight
+runs at a time): trim 20.5 (48 runs), startup 25.4 (12), cmrr 22.6 (10), comparator 20.8 (33),
+adc_load 16.1 (3), channel 10.5 (3), model 10.1 (3), lfp 6.0 (3), filter_loop 1.1, flow 1.1,
+opamp_rail 0.9, lna_swing 0.7, lna_loop 0.1, lna_ac and logic below 0.1; the faults' reruns took
+19.0 more (two-Cin 16.1, comparator 2.8).
+
 ### Model
 
 `mairo/model.py` is the error and noise model: the input amplifier as (Cin/Cf)·T/(1+T) with a
@@ -106,31 +119,33 @@ block. The model bench fits it at each corner from block runs in the same job: t
 channel's .ac with the summing nodes (which give Cin/Cf, Cp/Cin and the loop gain), .noise at the
 input amplifier's outputs, the filter alone at the code found, and 1 kHz tones of the loaded input
 amplifier and of the filter at reltol 1e-6 with 4000 steps a period and a linear stand-in for the
-floor. The same bench runs the whole channel's .noise for comparison.
+floor. The same bench runs the whole channel's .noise for comparison. The noise, gain and
+dynamic-range figures are printed before the distortion fits, and no fit can stop them. Where no
+three steps of a block's ladder follow the cube, its term is an upper bound (doc/notes/model-fits.md).
 
 | Figure (model bench) | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | Dynamic range, 14.1 mVrms over the model's noise, 300 Hz to 7.5 kHz | 71.03 dB | 71.23 dB | 70.62 dB | at least 64 dB |
-| Model's noise against the channel's .noise in the same run | 0.012 dB | 0.007 dB | 0.006 dB | at most 1 dB |
-| Model's noise / channel's .noise | 3.961 / 3.967 uVrms | 3.871 / 3.874 uVrms | 4.152 / 4.155 uVrms | |
+| Model's noise against the channel's .noise in the same run | 0.011 dB | 0.007 dB | 0.004 dB | at most 1 dB |
+| Model's noise / channel's .noise | 3.962 / 3.967 uVrms | 3.872 / 3.875 uVrms | 4.150 / 4.152 uVrms | |
 | Model's gain at 1 kHz | 31.80 dB | 31.82 dB | 31.77 dB | 31 to 33 dB (row model_gain) |
-| Model's cutoff | 7.592 kHz | 6.901 kHz | 8.447 kHz | |
-| Model's THD at 40 mVpp, 1 kHz / channel bench's | -115.2 / -118.2 dB | -113.3 / -114.5 dB | -96.8 / -99.9 dB | |
-| Fitted Cin/Cf, loop gain at DC, noise gain | 19.98, 35.4, 1.204 | 19.98, 37.7, 1.189 | 19.98, 31.6, 1.222 | |
+| Model's cutoff | 7.592 kHz | 6.901 kHz | 8.448 kHz | |
+| Model's THD at 40 mVpp, 1 kHz | ≤ -114.7 dB | ≤ -113.1 dB | -101.6 dB | |
+| Fitted Cin/Cf, loop gain at DC, noise gain | 19.98, 35.4, 1.205 | 19.98, 37.7, 1.190 | 19.98, 31.5, 1.224 | |
 
-These figures come from `make sweeps` on the previous release's circuits (`signoff sim
-signoff/mairo.toml model --corner tt,ss,ff`, schematic with the extracted op-amp), as do
-sweeps/linearity.md, sweeps/model/ and doc/plots/. On this release make sweeps was run once and
-stopped at ss and ff, while the model's filter transient still used KLU (see the note on the op-amp
-layout's symmetry), so these records have not been renewed and stand in signoff/pending. At tt the
-model bench of this release gave 71.03 dB, 0.011 dB and 31.80 dB.
+These figures come from `make sweeps` at ee49ee6 (`signoff sim signoff/mairo.toml model --corner
+tt,ss,ff`, schematic with the extracted op-amp), as do sweeps/linearity.md, sweeps/model/ and
+doc/plots/; the circuits have not changed since, and the first three rows agree with CI 3c13114.
+A THD marked ≤ is an upper bound, because the filter's term is a bound at tt and ss: its own
+fifth-order term steepens the top of its ladder and the transient's residue flattens the bottom,
+so no three steps follow the cube. At ff the input amplifier's third harmonic grows more slowly
+than the cube above about 15 mVpp, so the model's THD at large inputs is an upper bound there too.
+With two of the twenty Cin units left out of each half (the planted fault) the model's gain falls
+to 30.91, 30.92 and 30.88 dB at tt, ss and ff, so row model_gain refuses it.
 
 `make sweeps` records the model's THD and gain from 1 mVpp to full scale and from 1 Hz to 20 kHz
 at tt, ss and ff in sweeps/linearity.md and doc/plots/, and compares the model's THD at 40 mVpp
-and tt with the channel bench's. The cubic terms are fitted where each block's third harmonic
-follows the cube (doc/notes/model-fits.md). At ff the input amplifier's third harmonic grows more
-slowly than the cube above about 15 mVpp, so the model's THD at large inputs is an upper bound
-there.
+and tt with the channel bench's.
 
 ### Calibration controller
 
@@ -190,6 +205,7 @@ the Debian and Python packages and then calls `make check`.
 ```
 make gds         # draws the filter op-amp into build/gds/filter_opamp.gds
 make png         # its layout plot, doc/filter_opamp_layout.png
+make couplings   # extracts the op-amp and prints the largest difference between twin nets' couplings
 make typical     # the channel and lfp benches at tt: both settings' gain, cutoff, THD and noise
 make model       # the model bench at tt: block runs, fits, prints the dynamic range and the noise agreement
 make sweeps      # the model's linearity at tt, ss and ff into sweeps/linearity.md and doc/plots/
@@ -247,7 +263,7 @@ reset to vdd/2 for 2.3 us before each track.
 | rtl/ | the calibration controller, its one-vector wrapper for d_cosim, and its testbenches (rtl/tb/) |
 | flow/ | the controller's OpenROAD flow: configuration, constraints and the script of bench flow |
 | benches/ | ngspice decks; the command benches channel, lfp, adc_load, cmrr, model and logic, and the decks that they fill in (benches/channel/, benches/lfp/, benches/model/), with the ADC's sampler in benches/channel/sampler.inc; the post script of lna_swing; filter_ac and cal_dc are block decks for design work, which no row reads |
-| mairo/ | THD of records and of sampled data, noise integration, settling time and cutoff, the error and noise model, the deck runner of the command benches, and the device-area estimate |
+| mairo/ | THD of records and of sampled data, noise integration, settling time and cutoff, the error and noise model, the deck runner of the command benches, the device-area estimate, and the sum of the extracted op-amp's couplings by twin nets |
 | tests/ | known-answer tests of that code, test inputs (tests/cases/) and the planted faults (tests/faults/) |
 | sweeps/ | make corners and make sweeps, the generated corners configuration, and their recorded tables and model parameters |
 | signoff/ | the channel's configuration, the drawn op-amp's, the locked limits and the pending list |
