@@ -27,7 +27,7 @@ xn2a o1n cm1g vss vss sg13_hv_nmos w=3u l=8u as=1.8p ad=1.8p ps=7.2u pd=7.2u
 xn2b o1n cm1g vss vss sg13_hv_nmos w=3u l=8u as=1.8p ad=1.8p ps=7.2u pd=7.2u
 
 * stage-1 cm sense
-* 8 Mohm keeps the sense off the stage-1 output resistance
+* 8 Mohm a half, long because the sense loads the stage-1 output and so sets its gain
 * drawn as 50 straight segments of 49.41u, interleaved with the other half, same leff
 xrs1p o1p sense1 vss rhigh w=0.5u l=48.745u b=49
 xrs1n o1n sense1 vss rhigh w=0.5u l=48.745u b=49
@@ -59,7 +59,7 @@ xn6 outn vref1 vss vss sg13_hv_nmos w=4u l=1u as=2.4p ad=2.4p ps=9.2u pd=9.2u
 * rz well above 1/gm2 puts the zero in the left half plane, near the output pole
 xrzp o1p nzp vss rhigh w=0.5u l=5.46u b=0
 xrzn o1n nzn vss rhigh w=0.5u l=5.46u b=0
-* 4 pF: gbw near 1.4 MHz
+* 4 pF with gm1 sets the gbw, and splits the poles with gm2
 xccp nzp outp cap_cmim w=51.6u l=51.6u
 xccn nzn outn cap_cmim w=51.6u l=51.6u
 

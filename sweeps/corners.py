@@ -32,7 +32,7 @@ CROSSINGS = [
 ]
 BLOCK_BENCHES = ["comparator", "trim", "lna_ac", "lna_loop", "lna_swing", "filter_loop", "opamp_rail"]
 
-MISMATCH = [("trim", "tt", 100), ("trim", "ss", 30), ("trim", "ff", 30), ("cmrr", "tt", 30)]
+MISMATCH = [("trim", "tt", 100), ("trim", "ss", 30), ("trim", "ff", 30), ("cmrr", "tt", 30), ("comparator", "tt", 30)]
 
 CHANNEL_FIGURES = ["code", "gain_db", "cutoff_khz", "thd_db", "noise_uvrms", "idd_ua"]
 
