@@ -57,6 +57,12 @@ if abs((v(corep) + v(coren))/2 - half) < 0.1
 end
 print v(corep) v(coren) v(sump) v(sumn) i(vdd)
 
+* static output common-mode error against vcm
+let cm_offset_mv = 1000*((v(corep) + v(coren))/2 - v(vcm))
+let cm_error_mv = abs(cm_offset_mv)
+set cmoff = $&cm_offset_mv
+set cmerr = $&cm_error_mv
+
 * differential: voltage, then current
 alter @vprobep[acmag] = 1
 alter @vproben[acmag] = -1
@@ -102,15 +108,21 @@ meas ac fcm when tdb=0 fall=last
 meas ac phcm find tph at=fcm
 let pm_cm_deg = 180 + phcm
 meas ac tcm1k find tdb at=1k
+let cm_loop_gain_1k = 10^(tcm1k/20)
 set pmcm = $&pm_cm_deg
+set tcm = $&cm_loop_gain_1k
 
 if $opok = 0
   echo "operating point out of range"
   set pmdm = -999
   set pmcm = -999
   set tdm = 0
+  set cmerr = 1000
 end
 echo "pm_dm_deg = $pmdm"
 echo "pm_cm_deg = $pmcm"
 echo "loop_gain_1k = $tdm"
+echo "cm_loop_gain_1k = $tcm"
+echo "cm_offset_mv = $cmoff"
+echo "cm_error_mv = $cmerr"
 .endc
