@@ -73,20 +73,5 @@ xnd dump dump vss vss sg13_hv_nmos w=1u l=6u as=0.6p ad=0.6p ps=3.2u pd=3.2u
 xns cm dump vss vss sg13_hv_nmos w=1u l=6u as=0.6p ad=0.6p ps=3.2u pd=3.2u
 xnf cm cm vss vss sg13_hv_nmos w=1u l=4u as=0.6p ad=0.6p ps=3.2u pd=3.2u
 
-* wire loads
-cw_tail tail vss 10f
-cw_foldp foldp vss 10f
-cw_foldn foldn vss 10f
-cw_outp outp vss 10f
-cw_outn outn vss 10f
-cw_nref nref vss 5f
-cw_vbnc vbnc vss 5f
-cw_vbpc vbpc vss 5f
-cw_cm cm vss 5f
-cw_dump dump vss 5f
-cw_sa1 sa1 vss 5f
-cw_sa2 sa2 vss 5f
-cw_sb1 sb1 vss 5f
-cw_sb2 sb2 vss 5f
 .ends lna_ota
 
