@@ -34,6 +34,11 @@ xcmp inp inn strobe en ibias out vdd 0 comparator
 xmpl outl out vddd vddd sg13_hv_pmos w=1u l=0.4u as=0.6p ad=0.6p ps=3.2u pd=3.2u
 xmnl outl out 0 0 sg13_hv_nmos w=0.5u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 
+* margins=1 adds the cascodes' saturation margin at the trip point. Device names exist in the
+* schematic only, so it needs --schematic once the cell has its layout.
+.param margins=0
+.csparam margins={margins}
+
 .tran 20n 850u
 .save v(inp) v(inn) v(out) v(strobe) v(vdd) i(vdd) v(xcmp.pa) v(xcmp.pb)
 
@@ -153,5 +158,17 @@ echo "decision_ns = $&decision_ns"
 echo "decision_errors = $&errors"
 echo "idd_ua = $&idd_ua"
 echo "preamp_gain = $&gain"
+
+* cascode margin, vsd less vdsat, inputs balanced and latch in reset
+if margins > 0
+  alter vref 1.020
+  op
+  let margin1 = abs(@n.xcmp.xmc1.nsg13_hv_pmos[vds]) - abs(@n.xcmp.xmc1.nsg13_hv_pmos[vdss])
+  let margin2 = abs(@n.xcmp.xmc2.nsg13_hv_pmos[vds]) - abs(@n.xcmp.xmc2.nsg13_hv_pmos[vdss])
+  let balance_mv = 1000 * (v(inp) - v(inn))
+  echo "cascode_balance_mv = $&balance_mv"
+  echo "cascode_margin1_v = $&margin1"
+  echo "cascode_margin2_v = $&margin2"
+end
 .endc
 .end

@@ -21,13 +21,15 @@ xmp1 da inp tail vdd sg13_hv_pmos w=32u l=2u as=19.2p ad=19.2p ps=65.2u pd=65.2u
 xmp2 db inn tail vdd sg13_hv_pmos w=32u l=2u as=19.2p ad=19.2p ps=65.2u pd=65.2u
 
 * cascodes with grounded gates, to keep the latch kickback off the inputs
-* 2u/2u holds their sources near 1.5 V, so they stay saturated with 1.33 V on the loads at ss
-xmc1 pa vss da vdd sg13_hv_pmos w=2u l=2u as=1.2p ad=1.2p ps=5.2u pd=5.2u
-xmc2 pb vss db vdd sg13_hv_pmos w=2u l=2u as=1.2p ad=1.2p ps=5.2u pd=5.2u
+* Their margin is set mostly by threshold less load voltage, so length helps little. 1u/4u
+* lifts the sources to about 1.65 V and the lower loads below give the 0.1 V at ss.
+xmc1 pa vss da vdd sg13_hv_pmos w=1u l=4u as=0.6p ad=0.6p ps=3.2u pd=3.2u
+xmc2 pb vss db vdd sg13_hv_pmos w=1u l=4u as=0.6p ad=0.6p ps=3.2u pd=3.2u
 
-* loads, 2 Mohm: the gain is gm/id times the 1 V across each, 14 at ff where the sheet is lowest
-xrla pa vss vss rhigh w=0.5u l=617.55u b=0
-xrlb pb vss vss rhigh w=0.5u l=617.55u b=0
+* loads, 1.83 Mohm: the gain is gm/id times the voltage across each, lowest at ff where the
+* sheet is lowest, and the cascodes' margin is thinnest at ss where it is highest
+xrla pa vss vss rhigh w=0.5u l=565u b=0
+xrlb pb vss vss rhigh w=0.5u l=565u b=0
 
 * the latch edges kick its inputs by hundreds of mV, and with the preamp driven hard the
 * cascode on the high side leaves saturation and passes the kick on. 200 fF on each
