@@ -13,15 +13,21 @@ build/cal_ctrl.vvp: rtl/cal_ctrl.sv rtl/cal_ctrl_cosim.sv
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-gds: build/gds/filter_opamp.gds
+gds: build/gds/filter_opamp.gds build/gds/comparator.gds
 
 build/gds/filter_opamp.gds: layout/filter_opamp.py
 	$(KLAYOUT) -r layout/filter_opamp.py -rd gds=$@
 
-png: doc/filter_opamp_layout.png
+build/gds/comparator.gds: layout/comparator.py
+	$(KLAYOUT) -r layout/comparator.py -rd gds=$@
+
+png: doc/filter_opamp_layout.png doc/comparator_layout.png
 
 doc/filter_opamp_layout.png: layout/filter_opamp.py
 	$(KLAYOUT) -r layout/filter_opamp.py -rd gds=build/gds/filter_opamp.gds -rd png=$@
+
+doc/comparator_layout.png: layout/comparator.py
+	$(KLAYOUT) -r layout/comparator.py -rd gds=build/gds/comparator.gds -rd png=$@
 
 # coupling of each twin net pair in the extracted op-amp, and the largest difference
 couplings: gds

@@ -71,12 +71,4 @@ xmq8 qb q vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 xmpo out qb vdd vdd sg13_hv_pmos w=2u l=0.4u as=1.2p ad=1.2p ps=5.2u pd=5.2u
 xmno out qb vss vss sg13_hv_nmos w=1u l=0.45u as=0.6p ad=0.6p ps=3.2u pd=3.2u
 
-cw_ibias ibias vss 10f
-cw_tail tail vss 10f
-cw_pa pa vss 10f
-cw_pb pb vss 10f
-cw_lt lt vss 5f
-cw_o1 o1 vss 5f
-cw_o2 o2 vss 5f
-
 .ends comparator
