@@ -20,6 +20,7 @@ TRACK = 0.8
 TWINS = {"inp": "inn", "da": "db", "pa": "pb", "a1": "a2", "o1": "o2", "ob1": "ob2"}
 TWINS.update({n: p for p, n in TWINS.items()})
 SUPPLIES = ("vss", "vdd")
+QUIET = {"tail", "da", "db", "inp", "inn", "pa", "pb", "ibias", "nt"}
 
 
 def twin(net):
@@ -177,21 +178,29 @@ def nets_of(rows_items):
     return strips, gates
 
 
-def ordered(nets):
-    """Singles first, then each twin pair side by side between two vss tracks, vdd on top."""
+def shielded(nets, pairs, quiet):
+    """Nets between vss tracks: a preamplifier net has one on each side, logic twins share one."""
+    order = ["vss"]
+    for net in nets:
+        order += [net, "vss"] if quiet else [net]
+    if order[-1] != "vss":
+        order.append("vss")
+    for p, n in pairs:
+        order += [p, "vss", n, "vss"] if quiet else [p, n, "vss"]
+    return order
+
+
+def ordered(nets, quiet_low):
+    """The preamplifier's nets at the side of the channel where their stubs come from, so that
+    no logic stub crosses them, and vdd on top."""
     rest = sorted(n for n in nets if n not in SUPPLIES)
-    pairs, singles = [], []
-    for net in rest:
-        if net in TWINS and twin(net) in nets:
-            if net < twin(net):
-                pairs.append((net, twin(net)) if net.endswith(("p", "1", "a")) else (twin(net), net))
-        else:
-            singles.append(net)
-    order = ["vss"] + singles
-    for pair in pairs:
-        if order[-1] not in SUPPLIES:
-            order.append("vss")
-        order += [*pair, "vss"]
+    pairs = [(n, twin(n)) if n.endswith(("p", "1", "a")) else (twin(n), n)
+             for n in rest if n in TWINS and twin(n) in nets and n < twin(n)]
+    singles = [n for n in rest if n not in TWINS or twin(n) not in nets]
+    # 2.6 fF from strobeb to tail kicked the inputs by 13 mV in a first layout
+    quiet = shielded([n for n in singles if n in QUIET], [p for p in pairs if p[0] in QUIET], True)
+    logic = shielded([n for n in singles if n not in QUIET], [p for p in pairs if p[0] not in QUIET], False)
+    order = quiet + logic[1:] if quiet_low else logic + quiet[1:]
     return order + ["vdd"] if "vdd" in nets else order
 
 
@@ -322,7 +331,8 @@ for k in range(len(ROWS) + 1):
         nets |= nets_of(ROWS[k - 1].values())[1]
     if k == len(ROWS):
         nets |= PASSIVE_NETS
-    channel_nets.append(ordered(nets))
+    quiet_low = k > 0 and bool(nets_of(ROWS[k - 1].values())[1] & QUIET)
+    channel_nets.append(ordered(nets, quiet_low))
 
 tracks.append(lanes(channel_nets[0], -1.6 - (len(channel_nets[0]) - 1) * TRACK))
 rows = []
@@ -406,7 +416,8 @@ capacitor(-24.0, passive_y + 4.0, 11.55, -22.8, -13.45, (("pa", "vss"), ("pb", "
 
 # channel wiring
 # Every net found in more than one channel gets a Metal2 trunk outside the rows. A twin's
-# trunk mirrors its partner's, p on the left, and the supplies have one on each side.
+# trunk mirrors its partner's, and the supplies have one on each side. A vss trunk follows
+# every twin, since inn beside pa took 1.3 fF and 2 mV of the latch's kick.
 reach = max(max(abs(b.left), abs(b.right)) for row in rows for b in row.boxes)
 reach = max(reach, max(abs(x) for x, _, _ in passives)) + 2.5
 shared = sorted({net for channel in tracks for net, _ in channel
@@ -415,21 +426,30 @@ stubs_x = {}
 for x, _, net in [s for row in rows for s in row.down + row.up] + passives:
     stubs_x.setdefault(net, []).append(x)
 left_trunks, right_trunks = ["vss", "vdd"], ["vss", "vdd"]
-for net in shared:
+
+
+
+def level_sides():
+    for trunk_list in (left_trunks, right_trunks):
+        trunk_list.extend([None] * (max(len(left_trunks), len(right_trunks)) - len(trunk_list)))
+
+
+for net in sorted(shared, key=lambda n: (n not in QUIET, n not in TWINS)):
+    if net not in QUIET and "vss" not in left_trunks[2:]:
+        level_sides()
+        left_trunks.append("vss")
+        right_trunks.append("vss")
     if net in SUPPLIES or (net in TWINS and net > twin(net)):
         continue
     if net in TWINS:
+        level_sides()
         low, high = sorted((net, twin(net)), key=lambda n: sum(stubs_x[n]) / len(stubs_x[n]))
-        left_trunks.append(low)
-        right_trunks.append(high)
-    elif sum(stubs_x[net]) < 0:
-        left_trunks.append(net)
+        left_trunks += [low, "vss"]
+        right_trunks += [high, "vss"]
     else:
-        right_trunks.append(net)
-while len(left_trunks) < len(right_trunks):
-    left_trunks.append(None)
-while len(right_trunks) < len(left_trunks):
-    right_trunks.append(None)
+        side = left_trunks if sum(stubs_x[net]) < 0 else right_trunks
+        side += [net, "vss"] if net in QUIET else [net]
+level_sides()
 trunks = [(side * (reach + n * TRACK), net) for side, nets in ((-1, left_trunks), (1, right_trunks))
           for n, net in enumerate(nets) if net]
 levels = [y for channel in tracks for _, y in channel]
