@@ -21,8 +21,8 @@ xmp1 da inp tail vdd sg13_hv_pmos w=32u l=2u as=19.2p ad=19.2p ps=65.2u pd=65.2u
 xmp2 db inn tail vdd sg13_hv_pmos w=32u l=2u as=19.2p ad=19.2p ps=65.2u pd=65.2u
 
 * cascodes with grounded gates, to keep the latch kickback off the inputs
-* Their margin is set mostly by threshold less load voltage, so length helps little. 1u/4u
-* lifts the sources to about 1.65 V and the lower loads below give the 0.1 V at ss.
+* Their margin is mostly threshold less load voltage, so length helps little. 1u/4u lifts
+* the sources a little and the lower loads below give the 0.1 V at ss.
 xmc1 pa vss da vdd sg13_hv_pmos w=1u l=4u as=0.6p ad=0.6p ps=3.2u pd=3.2u
 xmc2 pb vss db vdd sg13_hv_pmos w=1u l=4u as=0.6p ad=0.6p ps=3.2u pd=3.2u
 

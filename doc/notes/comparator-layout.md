@@ -55,7 +55,7 @@ extracted cell in benches/comparator.sp (`signoff sim signoff/comparator.toml co
 |---|---|---|---|---|
 | tt | 20.59 | 0.18 mV | -0.17 mV | 10.0 ns |
 | ss | 28.74 | 0.16 mV | -0.17 mV | 5.6 ns |
-| ff | | | | |
+| ff | 12.83 | 0.21 mV | -0.17 mV | 38 ns |
 
 The decision is slower than in the schematic (1.3 ns at tt) because of the wiring on the latch
 nodes, which the 5 us strobe phase covers many times over.
