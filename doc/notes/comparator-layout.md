@@ -47,9 +47,11 @@ the wiring add, and 12 leaves 6 % below the lowest corner.
 
 ## Results
 
-`signoff run signoff/comparator.toml -j 3` gives zero DRC errors and an LVS match. The
-extracted cell in benches/comparator.sp (`signoff sim signoff/comparator.toml comparator
---corner tt,ss,ff -j 3`):
+`signoff run signoff/comparator.toml -j 1` ends in SIGNOFF PASS, with zero DRC errors, an
+LVS match, row cell_preamp_gain met at tt, ss and ff (least 12.834 at ff) and the planted
+fault caught by LVS. The cell measures 105.6 um by 161.8 um (17,094 um²), most of it in the
+loads and in the vss tracks that shield the preamplifier's nets. The extracted cell in
+benches/comparator.sp (`signoff sim signoff/comparator.toml comparator --corner tt,ss,ff -j 3`):
 
 | Corner | Preamplifier gain | Kickback | Trip point | Decision delay |
 |---|---|---|---|---|
