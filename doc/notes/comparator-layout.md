@@ -59,6 +59,10 @@ benches/comparator.sp (`signoff sim signoff/comparator.toml comparator --corner 
 | ss | 28.74 | 0.16 mV | -0.17 mV | 5.6 ns |
 | ff | 12.83 | 0.21 mV | -0.17 mV | 38 ns |
 
+In 30 mismatch samples of the extracted cell at tt the trip point stays within -2.64 to
+2.25 mV at three standard deviations (row comparator_offset,
+`signoff sim signoff/mairo.toml comparator --corner tt --samples 30 -j 1`).
+
 The decision is slower than in the schematic (1.3 ns at tt) because of the wiring on the latch
 nodes, which the 5 us strobe phase covers many times over.
 
