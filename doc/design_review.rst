@@ -8,7 +8,8 @@ cut was then run outside CI at other clocks, references, supply orders, crossing
 its netlists, layout, model and flow were read, and the plan for the LFP setting and the next drawn
 blocks was reviewed (items 23 to 35). The LFP setting and the sampling-load repair were then run
 under signal, with other source impedances and under mismatch, and the model bench's failure at ff
-was reproduced from its own decks (items 36 to 39). Each fault is kept below with the test or run
+was reproduced from its own decks (items 36 to 39). Items 26, 28, 29 and 34 were repaired before
+the input amplifier's OTA and the comparator were drawn. Each fault is kept below with the test or run
 that covers it. An item marked open has no repair yet, and names the test that will come with it.
 
 .. list-table::
@@ -235,10 +236,14 @@ that covers it. An item marked open has no repair yet, and names the test that w
      - The comparator's and the two-Cin planted faults edit schematics that will stop being simulated
        once those blocks are drawn.
      - Breaks the fault checks once drawn
-     - Open. Each fault moves to a block that stays schematic before the block's layout key lands.
-     - The ``[[fault]]`` entries of the channel's configuration, which signoff reruns at every corner
-       in each CI run. Before the comparator's layout key lands its fault moves to the comparator's
-       instance in cal (rep and refs swapped), still to be caught by ``trim_rounding``.
+     - The comparator's fault moved, before its layout key landed, to the comparator's instance in cal,
+       which stays schematic: rep and refs swapped. The two-Cin fault stays in lna.spice, because the
+       capacitor arrays are not drawn; it moves to the R2 banks at scale 7 before their layout key.
+       Each drawn cell carries an electrical layout fault of its own that LVS refuses.
+     - The ``[[fault]]`` entries of the channel's configuration, which signoff reruns at tt, ss and ff
+       in each CI run: the swapped rep and refs fail ``trim_rounding`` (codes 63, 63 and 0 against
+       22, 3 and 57 in a patched copy). The layout faults of ``signoff/filter_opamp.toml``,
+       ``signoff/lna_ota.toml`` and ``signoff/comparator.toml``, each refused by LVS.
    * - 27
      - At six 0 C corners of the grid the small-signal solve ended in NaN. The 1e16 ohm shunt left
        leakage-held nodes near 1e-16 S, below the sparse solver's pivot threshold. Node iref was only
@@ -264,8 +269,12 @@ that covers it. An item marked open has no repair yet, and names the test that w
    * - 29
      - The comparator's cascode xmc1 sits 35 mV inside triode at the trip point at ss.
      - Thins preamplifier gain and kickback isolation at ss
-     - Open.
-     - Rows ``preamp_gain`` and ``kickback`` at ss, to be rerun with the repair.
+     - Cascodes of 1u/4u, which lift their sources, and loads of 1.83 Mohm instead of 2 Mohm. The
+       margin at the trip point is 0.120 V at ss, 0.418 V at tt and 0.695 V at ff (note on the
+       comparator's cascodes); a longer cascode alone reached only 5 mV at ss.
+     - Bench ``comparator`` with ``--at margins=1`` and ``--schematic`` prints each cascode's margin at
+       the trip point. Rows ``preamp_gain``, ``kickback`` and ``comparator_offset`` at every corner, on
+       the extracted cell.
    * - 30
      - The model's noise agreement is partly circular: the input amplifier is fitted from probes inside
        the channel's deck, the noise gain cancels in the fit, and the filter's noise is its deck's raw
@@ -296,9 +305,12 @@ that covers it. An item marked open has no repair yet, and names the test that w
    * - 34
      - Comments with false or stale figures in lna_ota.spice and filter_opamp.spice.
      - Misleads the next designer
-     - Open, except the output stage's and the sense resistors' comments in filter_opamp.spice, which
-       were rewritten when those devices changed.
-     - A reading of both files' comments against the records, to come with the repair.
+     - Every comment of lna_ota.spice and filter_opamp.spice was read against the records. The figures
+       that were false or move with the corner (4.3 Mohm, 73 dB, 45 mV, the sinks' noise shares, the
+       gbw, the sense against stage 1's output resistance) were removed or rewritten as reasons, and
+       the figures went to the notes. The comparator's cascode comment was corrected with item 29.
+     - A reading of the comments of spice/lna_ota.spice, spice/filter_opamp.spice and
+       spice/comparator.spice against the sign-off records of this release.
    * - 35
      - The drawn op-amp coupled its halves to different neighbours (o1p to tail1 16.8 fF against 3.9 fF,
        o1n to sense2 10.1 fF against 0.5 fF, outn to vdd 9.6 fF against 1.9 fF), and the halves of each

@@ -16,7 +16,7 @@ xmpt nt ibias vdd vdd sg13_hv_pmos w=2u l=4u as=1.2p ad=1.2p ps=5.2u pd=5.2u
 xmst tail enb nt vdd sg13_hv_pmos w=1u l=0.4u as=0.6p ad=0.6p ps=3.2u pd=3.2u
 
 * preamp input pair
-* 32u/2u: weak inversion at 0.5 uA for gm/id near 22, 0.56 mV threshold sigma a device
+* 32u/2u: weak inversion at 0.5 uA for a high gm/id, and area for matching
 xmp1 da inp tail vdd sg13_hv_pmos w=32u l=2u as=19.2p ad=19.2p ps=65.2u pd=65.2u
 xmp2 db inn tail vdd sg13_hv_pmos w=32u l=2u as=19.2p ad=19.2p ps=65.2u pd=65.2u
 
@@ -33,7 +33,7 @@ xrlb pb vss vss rhigh w=0.5u l=565u b=0
 
 * the latch edges kick its inputs by hundreds of mV, and with the preamp driven hard the
 * cascode on the high side leaves saturation and passes the kick on. 200 fF on each
-* output keeps it under 0.4 mV at the inputs at ss
+* output takes most of that kick's charge before it reaches the inputs
 xcpa pa vss cap_cmim w=11.55u l=11.55u
 xcpb pb vss cap_cmim w=11.55u l=11.55u
 

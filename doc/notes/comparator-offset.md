@@ -49,3 +49,7 @@ The comparator bench sinks the bias through an nMOS mirror, as cal does. With an
 source into the pMOS diode, one of the first 16 mismatch samples stopped at a strobe edge with
 'timestep too small' at ibias, and 2 of 30 did with 100 fF added on that node. The same three
 samples ran through with the mirror and without the added capacitor.
+
+The loads and cascodes above were changed later to give the cascodes 0.1 V of saturation
+margin at ss: loads of 1.83 Mohm and cascodes of 1u/4u (note on the comparator's cascodes).
+The gains in the table above are those of the earlier sizes.
