@@ -273,8 +273,8 @@ that covers it. An item marked open has no repair yet, and names the test that w
        margin at the trip point is 0.120 V at ss, 0.418 V at tt and 0.695 V at ff (note on the
        comparator's cascodes); a longer cascode alone reached only 5 mV at ss.
      - Bench ``comparator`` with ``--at margins=1`` and ``--schematic`` prints each cascode's margin at
-       the trip point. Rows ``preamp_gain``, ``kickback`` and ``comparator_offset`` at every corner, on
-       the extracted cell.
+       the trip point. Rows ``preamp_gain``, ``kickback`` and ``comparator_offset`` at every corner on
+       the schematic, and row ``cell_preamp_gain`` of ``signoff/comparator.toml`` on the extracted cell.
    * - 30
      - The model's noise agreement is partly circular: the input amplifier is fitted from probes inside
        the channel's deck, the noise gain cancels in the fit, and the filter's noise is its deck's raw

@@ -1,0 +1,49 @@
+# Layout keys of the OTA and the comparator
+
+The input amplifier's OTA and the comparator are drawn (layout/lna_ota.py, layout/comparator.py)
+and pass their own sign-off: DRC, LVS, extraction, one row on the cell alone and an electrical
+layout fault that LVS refuses. Their layout keys in the channel's configuration, which make every
+bench simulate the extracted netlists, were tried once and withdrawn.
+
+## What failed
+
+In the clean-clone CI run of dd617b6, with the keys of filter_opamp, lna_ota and comparator, the
+channel's benches took 264.6 CPU-minutes against 135.8 in the run of 3c13114 with the op-amp's key
+alone, and the run passed 30 minutes of wall time on 8 cores before its faults had finished. Two
+runs stopped with a time step too small: adc_load at tt (the plain-load transient, at 55.7 us)
+and startup_supplies_together at tt (at 19.5 us of the ramp, at node iref). Every other row was
+met, CMRR among them (74.1 to 82.4 dB over the 10 samples).
+
+| Bench | CPU-minutes, op-amp extracted (3c13114) | with lna_ota and comparator extracted (dd617b6) |
+|---|---|---|
+| startup (12 runs) | 25.4 | 58.5 |
+| comparator (33 runs) | 20.8 | 44.9 |
+| cmrr (10 runs) | 22.6 | 44.0 |
+| adc_load (3 runs) | 16.1 | 29.7 |
+| trim (48 runs) | 20.5 | 29.6 |
+| channel (3 runs) | 10.5 | 18.2 |
+| model (3 runs) | 10.1 | 18.6 |
+| lfp (3 runs) | 6.0 | 12.6 |
+| lna_swing (6 runs) | 0.7 | 4.1 |
+
+The times are the spans from each run's command file to its last log line in build/signoff/mairo,
+with eight single-thread runs at a time.
+
+## Cause
+
+The extraction writes every finger as a device of its own. The OTA's schematic has 34 instances,
+its extracted netlist 169 devices (the pair's 80 fingers and their dummies among them) and 335
+coupling capacitors, and the comparator's 81 devices and 390 capacitors. Device evaluation
+dominates the transients, so every bench that holds the OTA slowed by 70 to 100 %. The two
+failed steps were not traced further.
+
+KLU in place of the sparse solver was tried on trim, startup and cmrr at tt. Trim took no less
+time, and the CMRR deck's operating point failed Newton and fell back to a transient, which the
+bench refuses, so the decks were left on the sparse solver.
+
+## Next
+
+The keys come back when the benches fit the time with them: fewer steps in the start-up and
+trim transients where their rows allow, and the two failed runs traced to the node that stalls.
+Until then the channel's benches simulate the two schematics, which carry no wire loads, because
+LVS compares the schematics with the drawn cells.
