@@ -43,7 +43,3 @@ at 0.49 V), and 9 of 10 cmrr samples at tt failed their operating point.
 
 A resistive sense must not load R1. With 40 Mohm of rhigh a side, about 0.015 mm² of resistor
 body, the loop gain at 1 kHz at ff still fell from 29.4 to 26.3, below the budget of 28.
-
-The sizes above were changed again when the common-mode loop gain was raised (note on the
-input amplifier's common-mode loop): the sense now runs at 1 uA a tail across 1.17 Mohm with
-32u/1u pairs, over the same linear range.
