@@ -9,16 +9,14 @@ xpt tail ibias vdd vdd sg13_hv_pmos w=36u l=4u ng=4 as=21.6p ad=21.6p ps=73.2u p
 * input pair
 * 400u/0.9u: weak inversion at 9 uA, and area for flicker noise
 * wells on vdd: the reverse body bias steepens the subthreshold slope
-* Mismatch of this pair sets the CMRR. At 600u/0.6u, the same area, the worst of ten
-* samples was 67 dB against 73 dB here.
+* Mismatch of this pair sets the CMRR, which came out better at l=0.9u than at 600u/0.6u
+* of the same area.
 xp1 foldn inp tail vdd sg13_hv_pmos w=400u l=0.9u ng=40 as=240p ad=240p ps=801.2u pd=801.2u
 xp2 foldp inn tail vdd sg13_hv_pmos w=400u l=0.9u ng=40 as=240p ad=240p ps=801.2u pd=801.2u
 
 * fixed sinks, 7.5 uA
-* Sink noise is flicker and scales with I/L^2, so the sinks are long. In the channel's
-* noise run at tt each fixed sink gives 0.32 and each common-mode sink 0.23 of an input
-* device's noise voltage, 16 % of the pair's power together, with 200 mV of Vds - Vdsat
-* at ss, 0 C. Fingers of 1u match the reference diode, whose narrow width skews the ratio.
+* Sink noise is flicker and scales with I/L^2, so the sinks are long. Fingers of 1u match
+* the reference diode, whose narrow width skews the ratio.
 xn1 foldn nref vss vss sg13_hv_nmos w=14u l=16u ng=14 as=8.4p ad=8.4p ps=29.2u pd=29.2u
 xn2 foldp nref vss vss sg13_hv_nmos w=14u l=16u ng=14 as=8.4p ad=8.4p ps=29.2u pd=29.2u
 
@@ -42,7 +40,7 @@ xp7 nref ibias vdd vdd sg13_hv_pmos w=1u l=4u as=0.6p ad=0.6p ps=3.2u pd=3.2u
 xn7 nref nref vss vss sg13_hv_nmos w=1u l=16u as=0.6p ad=0.6p ps=3.2u pd=3.2u
 
 * cascode bias, 0.25 uA each
-* xn8 sets about 0.55 V across the sinks at ss, 0 C
+* xn8 is long so that the sinks keep their saturation margin at ss, 0 C
 xp8 vbnc ibias vdd vdd sg13_hv_pmos w=0.5u l=4u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 xn8 vbnc vbnc vss vss sg13_hv_nmos w=0.5u l=40u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 xn9 vbpc nref vss vss sg13_hv_nmos w=0.5u l=16u as=0.3p ad=0.3p ps=2.2u pd=2.2u
@@ -50,9 +48,9 @@ xp9 vbpc vbpc vdd vdd sg13_hv_pmos w=0.5u l=20u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 
 * common-mode sense, 0.25 uA a tail
 * Each output is compared with vcm by a pMOS pair whose sources are split by rhigh.
-* The pair stays linear while its current in the resistor is below its tail, which at
-* about 4.3 Mohm is about 1 V a side, so the sense covers the whole output swing.
-* l=8.4u trims the tails so the static common-mode error stays within 45 mV.
+* The pair stays linear while its current in the resistor is below its tail, so tail
+* current times resistance sets the sensed range, about 1 V a side here.
+* l=8.4u trims the tails against the current that the sinks need at tt.
 xta1 sa1 ibias vdd vdd sg13_hv_pmos w=1u l=8.4u as=0.6p ad=0.6p ps=3.2u pd=3.2u
 xta2 sa2 ibias vdd vdd sg13_hv_pmos w=1u l=8.4u as=0.6p ad=0.6p ps=3.2u pd=3.2u
 xtb1 sb1 ibias vdd vdd sg13_hv_pmos w=1u l=8.4u as=0.6p ad=0.6p ps=3.2u pd=3.2u

@@ -1,9 +1,11 @@
 # Layout keys of the OTA and the comparator
 
-The input amplifier's OTA and the comparator are drawn (layout/lna_ota.py, layout/comparator.py)
-and pass their own sign-off: DRC, LVS, extraction, one row on the cell alone and an electrical
-layout fault that LVS refuses. Their layout keys in the channel's configuration, which make every
-bench simulate the extracted netlists, were tried once and withdrawn.
+The comparator is drawn (layout/comparator.py) and passes its own sign-off: DRC, LVS,
+extraction, one row on the cell alone and an electrical layout fault that LVS refuses. The
+input amplifier's OTA was drawn for the sizes of its common-mode repair and passed the same
+checks, and left this release with that repair (note on the input amplifier's common-mode
+loop). The layout keys of both cells in the channel's configuration, which make every bench
+simulate the extracted netlists, were tried once and withdrawn.
 
 ## What failed
 
@@ -29,9 +31,12 @@ met, CMRR among them (74.1 to 82.4 dB over the 10 samples).
 The times are the spans from each run's command file to its last log line in build/signoff/mairo,
 with eight single-thread runs at a time.
 
+Part of the CMRR bench's time came from the common-mode repair, not from the extraction: two of
+its samples took about 25 minutes for their operating point with the repaired schematic too.
+
 ## Cause
 
-The extraction writes every finger as a device of its own. The OTA's schematic has 34 instances,
+The extraction writes every finger as a device of its own. The repaired OTA's schematic has 34 instances,
 its extracted netlist 169 devices (the pair's 80 fingers and their dummies among them) and 335
 coupling capacitors, and the comparator's 81 devices and 390 capacitors. Device evaluation
 dominates the transients, so every bench that holds the OTA slowed by 70 to 100 %. The two
@@ -45,5 +50,5 @@ bench refuses, so the decks were left on the sparse solver.
 
 The keys come back when the benches fit the time with them: fewer steps in the start-up and
 trim transients where their rows allow, and the two failed runs traced to the node that stalls.
-Until then the channel's benches simulate the two schematics, which carry no wire loads, because
-LVS compares the schematics with the drawn cells.
+Until then the channel's benches simulate the comparator's schematic, which carries no wire
+loads, because LVS compares it with the drawn cell, and the OTA's schematic with its wire loads.

@@ -57,3 +57,16 @@ sense tails and xpc add 4 uA of supply current.
 
 Row lna_cm_error holds the magnitude of the first line to 10 mV at every corner. On the sizes
 before the fix the same command reports it missed, 45.92 mV at ss and 39.87 mV at ff.
+
+## Withdrawn
+
+The repair above is not in this release. With it, two of the ten CMRR mismatch samples at tt
+(samples 1 and 3) took about 25 minutes each for their small-signal operating point, against
+2 to 4 minutes for the others and for every sample on the previous sizes, and the clean-clone
+CI run passed 30 minutes. With the previous sizes and the same comparator, the same two
+samples at tt took 149 s together (`signoff sim signoff/mairo.toml cmrr --corner tt --samples 2
+-j 2`). The higher common-mode loop gain, with both sides of each sense pair acting through a
+mirror, leaves the held channel's Newton iteration in a long gmin stepping at those samples.
+This is the first of the three attempts that row lna_cm_error allows. A second attempt must
+keep the CMRR deck's operating point quick under mismatch, for example with node sets on the
+sense nodes, before it lands.
