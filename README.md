@@ -26,10 +26,12 @@ is an sg13_hv transistor, rhigh or cap_cmim at 3.3 V, and the controller runs at
 ## Results
 
 The filter op-amp is drawn (layout/filter_opamp.py), and every bench that contains it simulates
-the netlist that signoff extracts from its GDS. Every other block is simulated from its
-schematic. Unless its Run column says otherwise, a figure below comes from the one
-`signoff run signoff/mairo.toml` of `bash .ci/run` in a clean clone of 3c13114 with an empty
-HOME (run "CI 3c13114"), which ended SIGNOFF PASS for both configurations in 26.2 minutes on
+the netlist that signoff extracts from its GDS. The comparator is drawn too (layout/comparator.py)
+and signed off alone, but its layout key is not yet in the channel's configuration
+(doc/notes/extracted-cells-ci-time.md), so the channel's benches simulate its schematic, as they do
+every other block. Unless its Run column says otherwise, a figure below comes from the one
+`signoff run signoff/mairo.toml` of `bash .ci/run` in a clean clone of 5fb10a2 with an empty
+HOME (run "CI 5fb10a2"), which ended SIGNOFF PASS for all three configurations in 28.6 minutes on
 8 cores, and whose values `make record` copied to doc/records/. The channel bench calibrates with
 the controller acting, applies a 40 mVpp differential 1 kHz tone after done and then runs .ac and
 .noise with the code it found. Typical is tt, 3.3 V and 27 C, and the worst is taken over tt, ss
@@ -37,34 +39,34 @@ the controller acting, applies a 40 mVpp differential 1 kHz tone after done and 
 
 | Figure | Bench | Typical | Worst of tt, ss, ff | Limit | Run |
 |---|---|---|---|---|---|
-| Gain at 1 kHz | channel | 31.79 dB | 31.76 dB | 31 to 33 dB | CI 3c13114 |
-| Cutoff (-3 dB) | channel | 7.598 kHz | typical only | 7.125 to 7.875 kHz | CI 3c13114 |
-| THD, 40 mVpp at 1 kHz | channel | -118.6 dB | -104.2 dB | -60 dB | CI 3c13114 |
-| Input-referred noise, 300 Hz to 7.5 kHz | channel | 3.97 uVrms | 4.15 uVrms | 8 uVrms | CI 3c13114 |
-| Supply current after calibration | channel | 68.9 uA | typical only | 90 uA | CI 3c13114 |
-| Sampled THD into the ADC's sampler, 40 mVpp at 1 kHz | adc_load | -85.9 dB | -84.6 dB | -70 dB | CI 3c13114 |
-| Sample error against the plain 2 pF at the end of the track | adc_load | 0.125 mV | 0.148 mV | 0.5 mV | CI 3c13114 |
-| LFP cutoff (-3 dB) | lfp | 2.018 kHz | typical only | 1.90 to 2.10 kHz | CI 3c13114 |
-| LFP gain at 100 Hz | lfp | 31.78 dB | 31.75 dB | 31 to 33 dB | CI 3c13114 |
-| LFP input-referred noise, 1 Hz to 2 kHz | lfp | 4.88 uVrms | 6.30 uVrms | 8 uVrms | CI 3c13114 |
-| LFP THD, 40 mVpp at 100 Hz | lfp | -113.5 dB | -85.2 dB | -60 dB | CI 3c13114 |
-| Settling after a setting change at an output peak under a 40 mVpp 100 Hz tone, worse direction | lfp | 0 us | 0 us | 1000 us | CI 3c13114 |
-| Input amplifier's high-pass corner at ff, 70 C | lna_ac | | 0.168 Hz | 0.7 Hz | CI 3c13114 |
-| Trim error under mismatch, 10 samples a corner | trim | | 0.81 % | 3 % | CI 3c13114 |
-| Trim error, reference 0.97 or 1.03 Mohm | trim | | 0.59 % | 3 % | CI 3c13114 |
-| Phase margin, input amplifier | lna_loop | 119 deg | 114 deg | 50 deg | CI 3c13114 |
-| Phase margin, input amplifier CM loop | lna_loop | 80 deg | 70 deg | 50 deg | CI 3c13114 |
-| Phase margin, filter op-amp, both settings (extracted) | filter_loop | 95.8 deg | 85.7 deg | 50 deg | CI 3c13114 |
-| Phase margin, filter stage-1 CM loop, both settings (extracted) | filter_loop | 58.2 deg | 57.9 deg | 50 deg | CI 3c13114 |
-| Phase margin, filter output CM loop, both settings (extracted) | filter_loop | 81.1 deg | 79.3 deg | 50 deg | CI 3c13114 |
-| Start-up, supply at 90 % to settled, any supply order, both settings | startup | 427 us | 437 us | 1000 us | CI 3c13114 |
-| CMRR at 1 kHz under mismatch, 10 samples (stretch) | cmrr | 70.3 to 91.8 dB | tt only | 70 dB | CI 3c13114 |
-| Dynamic range, 14.1 mVrms over the model's noise, 300 Hz to 7.5 kHz | model | 71.03 dB | 70.62 dB | 64 dB | CI 3c13114 |
-| Model's integrated noise against the channel's .noise | model | 0.011 dB | 0.011 dB | 1 dB | CI 3c13114 |
-| Model's gain at 1 kHz (project row) | model | 31.80 dB | 31.77 dB | 31 to 33 dB | CI 3c13114 |
-| Controller: failed checks of testbench and reset test | logic | 0 | | 0 | CI 3c13114 |
-| Controller: worst slack, slow and fast corners, 5 % derate | flow | 0.34 and 0.111 ns | | 0 ns | CI 3c13114 |
-| Controller: detailed-route and DRC violations | flow | 0 | | 0 | CI 3c13114 |
+| Gain at 1 kHz | channel | 31.79 dB | 31.76 dB | 31 to 33 dB | CI 5fb10a2 |
+| Cutoff (-3 dB) | channel | 7.598 kHz | typical only | 7.125 to 7.875 kHz | CI 5fb10a2 |
+| THD, 40 mVpp at 1 kHz | channel | -118.6 dB | -104.3 dB | -60 dB | CI 5fb10a2 |
+| Input-referred noise, 300 Hz to 7.5 kHz | channel | 3.97 uVrms | 4.15 uVrms | 8 uVrms | CI 5fb10a2 |
+| Supply current after calibration | channel | 68.9 uA | typical only | 90 uA | CI 5fb10a2 |
+| Sampled THD into the ADC's sampler, 40 mVpp at 1 kHz | adc_load | -85.9 dB | -84.6 dB | -70 dB | CI 5fb10a2 |
+| Sample error against the plain 2 pF at the end of the track | adc_load | 0.125 mV | 0.148 mV | 0.5 mV | CI 5fb10a2 |
+| LFP cutoff (-3 dB) | lfp | 2.018 kHz | typical only | 1.90 to 2.10 kHz | CI 5fb10a2 |
+| LFP gain at 100 Hz | lfp | 31.78 dB | 31.75 dB | 31 to 33 dB | CI 5fb10a2 |
+| LFP input-referred noise, 1 Hz to 2 kHz | lfp | 4.88 uVrms | 6.30 uVrms | 8 uVrms | CI 5fb10a2 |
+| LFP THD, 40 mVpp at 100 Hz | lfp | -113.6 dB | -85.2 dB | -60 dB | CI 5fb10a2 |
+| Settling after a setting change at an output peak under a 40 mVpp 100 Hz tone, worse direction | lfp | 0 us | 0 us | 1000 us | CI 5fb10a2 |
+| Input amplifier's high-pass corner at ff, 70 C | lna_ac | | 0.168 Hz | 0.7 Hz | CI 5fb10a2 |
+| Trim error under mismatch, 10 samples a corner | trim | | 0.81 % | 3 % | CI 5fb10a2 |
+| Trim error, reference 0.97 or 1.03 Mohm | trim | | 0.59 % | 3 % | CI 5fb10a2 |
+| Phase margin, input amplifier | lna_loop | 119 deg | 114 deg | 50 deg | CI 5fb10a2 |
+| Phase margin, input amplifier CM loop | lna_loop | 80 deg | 70 deg | 50 deg | CI 5fb10a2 |
+| Phase margin, filter op-amp, both settings (extracted) | filter_loop | 95.8 deg | 85.7 deg | 50 deg | CI 5fb10a2 |
+| Phase margin, filter stage-1 CM loop, both settings (extracted) | filter_loop | 58.2 deg | 57.9 deg | 50 deg | CI 5fb10a2 |
+| Phase margin, filter output CM loop, both settings (extracted) | filter_loop | 81.1 deg | 79.3 deg | 50 deg | CI 5fb10a2 |
+| Start-up, supply at 90 % to settled, any supply order, both settings | startup | 427 us | 437 us | 1000 us | CI 5fb10a2 |
+| CMRR at 1 kHz under mismatch, 10 samples (stretch) | cmrr | 70.3 to 91.8 dB | tt only | 70 dB | CI 5fb10a2 |
+| Dynamic range, 14.1 mVrms over the model's noise, 300 Hz to 7.5 kHz | model | 71.03 dB | 70.62 dB | 64 dB | CI 5fb10a2 |
+| Model's integrated noise against the channel's .noise | model | 0.011 dB | 0.011 dB | 1 dB | CI 5fb10a2 |
+| Model's gain at 1 kHz (project row) | model | 31.80 dB | 31.77 dB | 31 to 33 dB | CI 5fb10a2 |
+| Controller: failed checks of testbench and reset test | logic | 0 | | 0 | CI 5fb10a2 |
+| Controller: worst slack, slow and fast corners, 5 % derate | flow | 0.34 and 0.111 ns | | 0 ns | CI 5fb10a2 |
+| Controller: detailed-route and DRC violations | flow | 0 | | 0 | CI 5fb10a2 |
 
 The setting change's 0 us was read twice: the same run prints each direction's largest departure
 from the held run after the change, 0.76 to 1.19 mV into LFP and 1.06 to 1.39 mV back into the
@@ -74,8 +76,8 @@ shorted to the output instead of held at vcm, the same bench at tt gave 427.7 us
 which is when calibration ends. The outputs alone reach their band 5 to 18 us after the supply.
 
 The project's own rows hold the blocks to their design targets. Their worst figures in the same
-run are: comparator kickback 0.36 mV (at most 1 mV), preamplifier gain 14.0 (at least 10),
-comparator offset 2.8 mV at three sigma of 30 samples at tt (at most 6 mV), the input
+run are: comparator kickback 0.15 mV (at most 1 mV), preamplifier gain 12.8 (at least 10),
+comparator offset 2.9 mV at three sigma of 30 samples at tt (at most 6 mV), the input
 amplifier's high-pass corner 0.168 Hz at ff, 70 C (at most 30 Hz; 0.36 mHz at tt, where the
 1e14 ohm shunt of the small-signal run sets it), its loop gain at 1 kHz 29.2 (at least 28),
 the input level where its THD crosses -60 dB 224 mVpp (at least 150 mVpp), its output
@@ -103,11 +105,17 @@ capacitor at the instant its track gate starts to fall, so the ADC switches' own
 (2 to 2.5 mV, printed by the bench) is left out of the row.
 
 The sign-off run's benches took these CPU minutes over tt, ss and ff, each ngspice run on one
-thread, read from the start and end of each run's log in build/signoff/mairo (CI 3c13114, eight
-runs at a time): trim 20.5 (48 runs), startup 25.4 (12), cmrr 22.6 (10), comparator 20.8 (33),
-adc_load 16.1 (3), channel 10.5 (3), model 10.1 (3), lfp 6.0 (3), filter_loop 1.1, flow 1.1,
-opamp_rail 0.9, lna_swing 0.7, lna_loop 0.1, lna_ac and logic below 0.1; the faults' reruns took
-19.0 more (two-Cin 16.1, comparator 2.8).
+thread, read from the start and end of each run's log in build/signoff/mairo (CI 5fb10a2, eight
+runs at a time): startup 28.8 (12 runs), trim 25.1 (48), cmrr 24.3 (10), comparator 22.7 (33),
+adc_load 20.0 (3), channel 13.6 (3), model 10.7 (3), lfp 7.1 (3), flow 1.5, filter_loop 1.2,
+opamp_rail 1.0, lna_swing 0.7, lna_loop 0.1, lna_ac and logic below 0.1, 156.9 in all; the faults'
+reruns took 304 s of wall time.
+
+The drawn comparator passes `signoff run signoff/comparator.toml` in the same CI run: DRC, LVS,
+extraction, its preamplifier gain alone (at least 12, fixed from the schematic before drawing) and
+a layout fault that LVS refuses. Its cell measures 105.6 by 161.8 um (17,094 um², from its GDS).
+Its cascodes keep at least 0.12 V of saturation margin at the trip point at every corner
+(doc/notes/comparator-cascodes.md, schematic).
 
 ### Model
 
@@ -135,7 +143,7 @@ three steps of a block's ladder follow the cube, its term is an upper bound (doc
 
 These figures come from `make sweeps` at ee49ee6 (`signoff sim signoff/mairo.toml model --corner
 tt,ss,ff`, schematic with the extracted op-amp), as do sweeps/linearity.md, sweeps/model/ and
-doc/plots/; the circuits have not changed since, and the first three rows agree with CI 3c13114.
+doc/plots/; the circuits have not changed since, and the first three rows agree with CI 5fb10a2.
 A THD marked ≤ is an upper bound, because the filter's term is a bound at tt and ss: its own
 fifth-order term steepens the top of its ladder and the transient's residue flattens the bottom,
 so no three steps follow the cube. At ff the input amplifier's third harmonic grows more slowly

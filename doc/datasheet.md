@@ -48,7 +48,7 @@ At the 100 kHz bench clock the sequence takes 420 us. The search finds the neare
 
 ## Electrical characteristics
 
-Typical is tt, 3.3 V, 27 C. The worst figure is taken over tt, ss (3.0 V, 0 C, wcs passives) and ff (3.6 V, 70 C, bcs passives) and every mismatch sample of the run. The source column names the bench and the netlist: the filter op-amp is simulated from its extracted layout wherever it is used, and every other block from its schematic. The transistor figures come from signoff run signoff/mairo.toml at commit 3c13114, copied by make record. The model's figures come from the fitted parameters that make sweeps recorded in sweeps/model.
+Typical is tt, 3.3 V, 27 C. The worst figure is taken over tt, ss (3.0 V, 0 C, wcs passives) and ff (3.6 V, 70 C, bcs passives) and every mismatch sample of the run. The source column names the bench and the netlist: the filter op-amp is simulated from its extracted layout wherever it is used, and every other block from its schematic. The transistor figures come from signoff run signoff/mairo.toml at commit 5fb10a2, copied by make record. The model's figures come from the fitted parameters that make sweeps recorded in sweeps/model.
 
 | Parameter | Conditions | Typical | Over tt, ss and ff | Limit | Source |
 |---|---|---|---|---|---|
@@ -111,7 +111,7 @@ The controller is constrained at 1 MHz in its flow and runs at up to 150 kHz.
 
 ## Area
 
-The drawn filter op-amp measures 123.1 by 298.23 um (36,711 um²), from its GDS, and passes DRC, LVS and extraction in its own sign-off (DRC no violation, LVS 41 devices and 13 ports match; signoff run signoff/filter_opamp.toml at commit 3c13114, copied by make record). The rest of the channel is not drawn. Its devices alone (gate, resistor and capacitor areas with their contacts and heads) add up to 0.098 mm², estimated from the schematics by mairo/area.py. The drawn op-amp takes 4.7 times its own device footprint (7,806 um²), and the same factor gives about 0.46 mm² for the whole channel. Both channel figures are estimates from the devices, not from a layout.
+The drawn filter op-amp measures 123.1 by 298.23 um (36,711 um²), from its GDS, and passes DRC, LVS and extraction in its own sign-off (DRC no violation, LVS 41 devices and 13 ports match; signoff run signoff/filter_opamp.toml at commit 5fb10a2, copied by make record). The rest of the channel is not drawn. Its devices alone (gate, resistor and capacitor areas with their contacts and heads) add up to 0.098 mm², estimated from the schematics by mairo/area.py. The drawn op-amp takes 4.7 times its own device footprint (7,806 um²), and the same factor gives about 0.46 mm² for the whole channel. Both channel figures are estimates from the devices, not from a layout.
 
 ![Layout of the filter op-amp](filter_opamp_layout.png)
 
