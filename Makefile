@@ -75,10 +75,23 @@ datasheet: gds
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The channel's configuration runs in the foreground; the drawn cells' own configurations run
+# beside it, each into its own log, which is printed when it ends. The summary comes last, so
+# that the end of the output names every failed item.
+CELL_RUNS := $(filter-out signoff/mairo.toml,$(RUNS))
+
 signoff: build gds
-	@status=0; for config in $(RUNS); do \
-	  $(SIGNOFF) run $$config | tee build/signoff-$$(basename $$config .toml).txt; \
-	  tail -n 1 build/signoff-$$(basename $$config .toml).txt | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
+	@mkdir -p build; pids=""; for config in $(CELL_RUNS); do \
+	  $(SIGNOFF) run $$config > build/signoff-$$(basename $$config .toml).txt 2>&1 & pids="$$pids $$!"; \
+	done; \
+	$(SIGNOFF) run signoff/mairo.toml 2>&1 | tee build/signoff-mairo.txt; \
+	for pid in $$pids; do wait $$pid || true; done; \
+	for config in $(CELL_RUNS); do cat build/signoff-$$(basename $$config .toml).txt; done; \
+	status=0; echo "sign-off summary:"; for config in $(RUNS); do \
+	  log=build/signoff-$$(basename $$config .toml).txt; \
+	  grep -E '^ +fail |^(FAIL|ERROR) ' $$log || true; \
+	  tail -n 1 $$log; \
+	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
 	done; exit $$status
 
 pending:
