@@ -79,12 +79,14 @@ test:
 # beside it, each into its own log, which is printed when it ends. The summary comes last, so
 # that the end of the output names every failed item.
 CELL_RUNS := $(filter-out signoff/mairo.toml,$(RUNS))
+JOBS ?= 8
+CELL_JOBS ?= 3
 
 signoff: build gds
 	@mkdir -p build; pids=""; for config in $(CELL_RUNS); do \
-	  $(SIGNOFF) run $$config > build/signoff-$$(basename $$config .toml).txt 2>&1 & pids="$$pids $$!"; \
+	  $(SIGNOFF) run $$config -j $(CELL_JOBS) > build/signoff-$$(basename $$config .toml).txt 2>&1 & pids="$$pids $$!"; \
 	done; \
-	$(SIGNOFF) run signoff/mairo.toml 2>&1 | tee build/signoff-mairo.txt; \
+	$(SIGNOFF) run signoff/mairo.toml -j $(JOBS) 2>&1 | tee build/signoff-mairo.txt; \
 	for pid in $$pids; do wait $$pid || true; done; \
 	for config in $(CELL_RUNS); do cat build/signoff-$$(basename $$config .toml).txt; done; \
 	status=0; echo "sign-off summary:"; for config in $(RUNS); do \

@@ -11,7 +11,6 @@ TESTBENCHES = {
     "sequence": ROOT / "rtl" / "tb" / "cal_ctrl_tb.sv",
     "reset": ROOT / "rtl" / "tb" / "cal_ctrl_reset_tb.sv",
 }
-TIMEOUT_S = 300
 
 
 class BenchError(RuntimeError):
@@ -44,11 +43,9 @@ def failures(output):
 
 def tool(command, folder, log):
     try:
-        done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=TIMEOUT_S)
+        done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     except FileNotFoundError:
         raise BenchError(f"{command[0]} is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{command[0]} ran past {TIMEOUT_S} s; see {log}") from None
     output = done.stdout + done.stderr
     log.write_text(output)
     if done.returncode != 0:

@@ -60,10 +60,11 @@ def includes(env, folder, blocks=BLOCKS, channel=True):
     return "\n".join(lines)
 
 
-def run(folder, name, deck, timeout=1500):
-    """Run a deck. An operating point that only ngspice's transient continuation found fails it."""
+def run(folder, name, deck):
+    """Run a deck. An operating point that only ngspice's transient continuation found fails it.
+    The bench's own time limit in its configuration stops a run that hangs."""
     (folder / f"{name}.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=timeout)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     problems = [line for line in log.splitlines()
@@ -176,6 +177,6 @@ def bench_main(main, name):
     """Run a bench's main, turning a failed simulation into a message and exit code 1."""
     try:
         main()
-    except (BenchError, RecordError, subprocess.TimeoutExpired) as error:
+    except (BenchError, RecordError) as error:
         print(f"{name} bench failed: {error}", file=sys.stderr)
         sys.exit(1)
