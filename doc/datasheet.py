@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """make datasheet: doc/datasheet.md from the recorded sign-off values (doc/records), the model's
-fitted parameters (sweeps/model), the tables of make corners and make sweeps, and the drawn op-amp."""
+fitted parameters (sweeps/model), the tables of make corners and make sweeps, and the drawn cells."""
 
 import csv
 import re
@@ -15,7 +15,7 @@ from mairo.model import Model  # noqa: E402
 
 RECORDS = ROOT / "doc" / "records"
 OUTPUT = ROOT / "doc" / "datasheet.md"
-GDS = ROOT / "build" / "gds" / "filter_opamp.gds"
+GDS = ROOT / "build" / "gds"
 CORNERS = ("tt", "ss", "ff")
 
 # benches whose netlist holds the extracted op-amp; the others simulate schematics only
@@ -114,15 +114,25 @@ def models():
     return found
 
 
-def opamp_area():
+def layout_keys():
+    """The cells that the channel's configuration simulates from their extracted layout."""
+    import tomllib
+    with (ROOT / "signoff" / "mairo.toml").open("rb") as stream:
+        config = tomllib.load(stream)
+    return {cell["name"] for cell in config.get("cell", []) if cell.get("layout")}
+
+
+def drawn_area(cell):
+    """Width and height in um of a drawn cell's top-cell box in build/gds."""
+    gds = GDS / f"{cell}.gds"
     try:
         import klayout.db as db
     except ImportError:
         raise DatasheetError("the klayout Python module is needed for the drawn area") from None
-    if not GDS.exists():
-        raise DatasheetError(f"{GDS} is missing: run make gds")
+    if not gds.exists():
+        raise DatasheetError(f"{gds} is missing: run make gds")
     layout = db.Layout()
-    layout.read(str(GDS))
+    layout.read(str(gds))
     box = layout.top_cell().dbbox()
     return box.width(), box.height()
 
@@ -161,7 +171,9 @@ def main():
     opamp, opamp_origin = records("filter_opamp")
     opamp_checks, opamp_checks_origin = drawn_checks("filter_opamp")
     fitted = models()
-    width, height = opamp_area()
+    width, height = drawn_area("filter_opamp")
+    comparator_checks, comparator_checks_origin = drawn_checks("comparator")
+    comparator_width, comparator_height = drawn_area("comparator")
     circuits = read(sorted((ROOT / "spice").glob("*.spice")))
     opamp_devices = sum(footprint(circuits, "filter_opamp").values())
     channel_devices = sum(footprint(circuits, "channel_core").values())
@@ -354,12 +366,19 @@ def main():
         "## Area", "",
         f"The drawn filter op-amp measures {width:.1f} by {height:.2f} um ({width * height:,.0f} um²), from its GDS, "
         f"and passes DRC, LVS and extraction in its own sign-off ({opamp_checks}; {opamp_checks_origin}). "
-        f"The rest of the channel is not drawn. Its devices alone (gate, resistor and capacitor areas with "
+        f"The drawn comparator measures {comparator_width:.1f} by {comparator_height:.1f} um "
+        f"({comparator_width * comparator_height:,.0f} um²), from its GDS, and passes DRC, LVS and extraction in its "
+        f"own sign-off ({comparator_checks}; {comparator_checks_origin}). "
+        + ("The channel's benches simulate its extracted netlist. " if "comparator" in layout_keys() else
+           "The channel's benches still simulate its schematic, because its layout key is not yet in the "
+           "channel's configuration. ") +
+        f"The other blocks are not drawn. The channel's devices alone (gate, resistor and capacitor areas with "
         f"their contacts and heads) add up to {channel_devices / 1e6:.3f} mm², estimated from the schematics by "
         f"mairo/area.py. The drawn op-amp takes {factor:.1f} times its own device footprint "
         f"({opamp_devices:,.0f} um²), and the same factor gives about {channel_devices * factor / 1e6:.2f} mm² "
         "for the whole channel. Both channel figures are estimates from the devices, not from a layout.", "",
         "![Layout of the filter op-amp](filter_opamp_layout.png)", "",
+        "![Layout of the comparator](comparator_layout.png)", "",
         "## Typical curves", "",
         "The curves are the model's, at tt, ss and ff (make sweeps, sweeps/linearity.md).", "",
         "![Frequency response and THD against frequency](plots/frequency.png)", "",

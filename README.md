@@ -222,7 +222,7 @@ make logic       # the controller's testbench and reset test in Icarus
 make corners     # corners, crossings and mismatch outside CI, recorded in sweeps/ (hours on 8 cores)
 make check       # measurement tests, signoff run on every configuration (the drawn cells beside the channel), a summary of failed items, signoff/pending
 make record      # after make check: the sign-off values into doc/records/ for the datasheet
-make datasheet   # doc/datasheet.md from doc/records/, sweeps/ and the drawn op-amp
+make datasheet   # doc/datasheet.md from doc/records/, sweeps/ and the drawn cells
 ```
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. While rows or parts of the

@@ -111,9 +111,11 @@ The controller is constrained at 1 MHz in its flow and runs at up to 150 kHz.
 
 ## Area
 
-The drawn filter op-amp measures 123.1 by 298.23 um (36,711 um²), from its GDS, and passes DRC, LVS and extraction in its own sign-off (DRC no violation, LVS 41 devices and 13 ports match; signoff run signoff/filter_opamp.toml at commit 5fb10a2, copied by make record). The rest of the channel is not drawn. Its devices alone (gate, resistor and capacitor areas with their contacts and heads) add up to 0.098 mm², estimated from the schematics by mairo/area.py. The drawn op-amp takes 4.7 times its own device footprint (7,806 um²), and the same factor gives about 0.46 mm² for the whole channel. Both channel figures are estimates from the devices, not from a layout.
+The drawn filter op-amp measures 123.1 by 298.23 um (36,711 um²), from its GDS, and passes DRC, LVS and extraction in its own sign-off (DRC no violation, LVS 41 devices and 13 ports match; signoff run signoff/filter_opamp.toml at commit 5fb10a2, copied by make record). The drawn comparator measures 105.6 by 161.8 um (17,094 um²), from its GDS, and passes DRC, LVS and extraction in its own sign-off (DRC no violation, LVS 42 devices and 8 ports match; signoff run signoff/comparator.toml at commit 5fb10a2, copied by make record). The channel's benches still simulate its schematic, because its layout key is not yet in the channel's configuration. The other blocks are not drawn. The channel's devices alone (gate, resistor and capacitor areas with their contacts and heads) add up to 0.098 mm², estimated from the schematics by mairo/area.py. The drawn op-amp takes 4.7 times its own device footprint (7,806 um²), and the same factor gives about 0.46 mm² for the whole channel. Both channel figures are estimates from the devices, not from a layout.
 
 ![Layout of the filter op-amp](filter_opamp_layout.png)
+
+![Layout of the comparator](comparator_layout.png)
 
 ## Typical curves
 
