@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: build gds png couplings typical corners model sweeps logic record datasheet check test signoff pending clean
+.PHONY: build gds reduced png couplings typical corners model sweeps logic record datasheet check test signoff pending clean
 
 build: build/cal_ctrl.vvp
 
@@ -21,6 +21,18 @@ build/gds/filter_opamp.gds: layout/filter_opamp.py
 build/gds/comparator.gds: layout/comparator.py
 	$(KLAYOUT) -r layout/comparator.py -rd gds=$@
 
+# the drawn cells as Magic extracts them, then with their parallel fingers merged, which is the
+# netlist that the channel's benches simulate
+REDUCED := build/reduced/filter_opamp.spice
+
+reduced: $(REDUCED)
+
+build/extracted/%.spice: build/gds/%.gds spice/%.spice signoff/%.toml
+	$(SIGNOFF) extract signoff/$*.toml $* --to build/extracted
+
+build/reduced/%.spice: build/extracted/%.spice mairo/reduce.py
+	$(PYTHON) -m mairo.reduce $< $@
+
 png: doc/filter_opamp_layout.png doc/comparator_layout.png
 
 doc/filter_opamp_layout.png: layout/filter_opamp.py
@@ -34,21 +46,21 @@ couplings: gds
 	$(SIGNOFF) extract signoff/filter_opamp.toml
 	$(PYTHON) -m mairo.couplings build/extracted/filter_opamp.spice
 
-typical: build gds
+typical: build gds reduced
 	$(SIGNOFF) sim signoff/mairo.toml channel --corner tt
 	$(SIGNOFF) sim signoff/mairo.toml lfp --corner tt
 
-corners: build gds
+corners: build gds reduced
 	$(PYTHON) sweeps/corners.py
 
-model: build gds
+model: build gds reduced
 	$(SIGNOFF) sim signoff/mairo.toml model --corner tt
 
 logic:
 	$(PYTHON) benches/logic.py
 
 # a missed row must not stop the record, so the sims may fail and sweeps.py judges what they left
-sweeps: build gds
+sweeps: build gds reduced
 	rm -rf build/sweeps build/sweeps-channel
 	-$(SIGNOFF) sim signoff/mairo.toml model --corner tt,ss,ff -j 3 --out build/sweeps
 	-$(SIGNOFF) sim signoff/mairo.toml channel --corner tt --out build/sweeps-channel
@@ -82,7 +94,7 @@ CELL_RUNS := $(filter-out signoff/mairo.toml,$(RUNS))
 JOBS ?= 8
 CELL_JOBS ?= 3
 
-signoff: build gds
+signoff: build gds reduced
 	@mkdir -p build; pids=""; for config in $(CELL_RUNS); do \
 	  $(SIGNOFF) run $$config -j $(CELL_JOBS) > build/signoff-$$(basename $$config .toml).txt 2>&1 & pids="$$pids $$!"; \
 	done; \

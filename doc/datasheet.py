@@ -295,8 +295,8 @@ def main():
         "## Electrical characteristics", "",
         "Typical is tt, 3.3 V, 27 C. The worst figure is taken over tt, ss (3.0 V, 0 C, wcs passives) "
         "and ff (3.6 V, 70 C, bcs passives) and every mismatch sample of the run. The source column names "
-        "the bench and the netlist: the filter op-amp is simulated from its extracted layout wherever "
-        "it is used, and every other block from its schematic. The transistor figures come from "
+        "the bench and the netlist: the filter op-amp is simulated from its extracted layout, with its "
+        "parallel fingers merged, wherever it is used, and every other block from its schematic. The transistor figures come from "
         f"{mairo_origin}. The model's figures come from the fitted parameters that make sweeps recorded in "
         "sweeps/model.", "",
         "| Parameter | Conditions | Typical | Over tt, ss and ff | Limit | Source |",

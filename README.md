@@ -26,7 +26,8 @@ is an sg13_hv transistor, rhigh or cap_cmim at 3.3 V, and the controller runs at
 ## Results
 
 The filter op-amp is drawn (layout/filter_opamp.py), and every bench that contains it simulates
-the netlist that signoff extracts from its GDS. The comparator is drawn too (layout/comparator.py)
+the netlist that signoff extracts from its GDS, with its parallel fingers merged and its shorted
+dummies dropped (`make reduced`, doc/notes/merged-fingers.md). The comparator is drawn too (layout/comparator.py)
 and signed off alone, but its layout key is not yet in the channel's configuration
 (doc/notes/extracted-cells-ci-time.md), so the channel's benches simulate its schematic, as they do
 every other block. Unless its Run column says otherwise, a figure below comes from the one
@@ -213,6 +214,7 @@ the Debian and Python packages and then calls `make check`.
 
 ```
 make gds         # draws the filter op-amp and the comparator into build/gds/
+make reduced     # the op-amp as Magic extracts it, with parallel fingers merged, into build/reduced/
 make png         # their layout plots, doc/*_layout.png
 make couplings   # extracts the op-amp and prints the largest difference between twin nets' couplings
 make typical     # the channel and lfp benches at tt: both settings' gain, cutoff, THD and noise
