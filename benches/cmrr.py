@@ -16,12 +16,32 @@ from mairo.decks import (BenchError, bench_main, check_common_mode, code_bits, e
 CODE = 22
 
 
+def node_sets(folder):
+    """sets.spice: the first pass's operating point as node sets."""
+    try:
+        lines = (folder / "state.txt").read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"the first pass wrote no state: {error}") from None
+    sets = [".nodeset " + line[4:] for line in lines if line.startswith(".ic v(")]
+    if len(sets) < 100:
+        raise BenchError(f"state.txt holds {len(sets)} nodes")
+    (folder / "sets.spice").write_text("\n".join(sets) + "\n")
+    return folder / "sets.spice"
+
+
 def main():
     env = environment()
     folder = Path(env["dir"])
-    deck = fill("channel/rejection.sp", includes=includes(env, folder), root=ROOT, vdd=env["vdd"], vddd=env["vddd"],
-                **code_bits(env, CODE))
-    log = run(folder, "rejection", deck)
+    values = dict(includes=includes(env, folder), root=ROOT, vdd=env["vdd"], vddd=env["vddd"], **code_bits(env, CODE))
+    solved = run(folder, "rejection_op", fill("channel/rejection.sp", node_sets="", first=1, **values))
+    sets = node_sets(folder)
+    log = run(folder, "rejection", fill("channel/rejection.sp", node_sets=f".include {sets}", first=0, **values))
+
+    # the second pass must keep the first pass's state
+    start, end = output_levels(solved), output_levels(log)
+    if abs(start[0] - end[0]) > 1e-3 or abs(start[1] - end[1]) > 1e-3:
+        raise BenchError(f"the outputs moved from {start[0]:.4f} V, {start[1]:.4f} V in the first pass "
+                         f"to {end[0]:.4f} V, {end[1]:.4f} V with its node sets")
     check_common_mode(env, log)
     differential, converted = measured(log, "differential"), measured(log, "converted")
     if not (differential > 0 and converted > 0):

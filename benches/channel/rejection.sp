@@ -14,9 +14,18 @@ vsn sourcen 0 dc 0 ac 0.5 {180 * (1 - common)}
 rsp sourcep inp 10k
 rsn sourcen inn 10k
 
+{node_sets}
+
+* The first pass solves the operating point alone and writes it out. The second starts every
+* operating point from those node sets, so its three solves converge by Newton without gmin
+* stepping.
 .control
 op
 print v(outp) v(outn)
+if {first}
+  wrnodev state.txt
+  quit
+end
 ac lin 1 1k 1k
 let differential = mag(v(outp) - v(outn))
 print differential
