@@ -15,9 +15,17 @@ from mairo.decks import (BenchError, bench_main, check_common_mode, code_bits, e
 
 CODE = 22
 
+# ties of the first pass, 1e24 H so that they short at DC only
+TIES = """
+vtie tie 0 {supply/2}
+ltiep xdut.lna_outp tie 1e24
+ltien xdut.lna_outn tie 1e24
+ltievcm xdut.vcm tie 1e24
+"""
+
 
 def node_sets(folder):
-    """sets.spice: the first pass's operating point as node sets."""
+    """sets.spice: the tied operating point of the first pass as node sets."""
     try:
         lines = (folder / "state.txt").read_text().splitlines()
     except OSError as error:
@@ -33,15 +41,9 @@ def main():
     env = environment()
     folder = Path(env["dir"])
     values = dict(includes=includes(env, folder), root=ROOT, vdd=env["vdd"], vddd=env["vddd"], **code_bits(env, CODE))
-    solved = run(folder, "rejection_op", fill("channel/rejection.sp", node_sets="", first=1, **values))
+    run(folder, "rejection_op", fill("channel/rejection.sp", dc_start=TIES, first=1, **values))
     sets = node_sets(folder)
-    log = run(folder, "rejection", fill("channel/rejection.sp", node_sets=f".include {sets}", first=0, **values))
-
-    # the second pass must keep the first pass's state
-    start, end = output_levels(solved), output_levels(log)
-    if abs(start[0] - end[0]) > 1e-3 or abs(start[1] - end[1]) > 1e-3:
-        raise BenchError(f"the outputs moved from {start[0]:.4f} V, {start[1]:.4f} V in the first pass "
-                         f"to {end[0]:.4f} V, {end[1]:.4f} V with its node sets")
+    log = run(folder, "rejection", fill("channel/rejection.sp", dc_start=f".include {sets}", first=0, **values))
     check_common_mode(env, log)
     differential, converted = measured(log, "differential"), measured(log, "converted")
     if not (differential > 0 and converted > 0):

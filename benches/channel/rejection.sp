@@ -14,11 +14,12 @@ vsn sourcen 0 dc 0 ac 0.5 {180 * (1 - common)}
 rsp sourcep inp 10k
 rsn sourcen inn 10k
 
-{node_sets}
+{dc_start}
 
-* The first pass solves the operating point alone and writes it out. The second starts every
-* operating point from those node sets, so its three solves converge by Newton without gmin
-* stepping.
+* The first pass ties the input amplifier's outputs and vcm to half the supply at DC, solves the
+* operating point alone and writes it out, because from its own start the free channel took up to
+* 25 minutes of gmin stepping at some mismatch samples. The second pass is free and starts every
+* solve from those node sets, so its three operating points converge by Newton.
 .control
 op
 print v(outp) v(outn)
