@@ -257,14 +257,17 @@ that covers it. An item marked open has no repair yet, and names the test that w
      - The input amplifier's common-mode loop gain is about 6, so its static output common-mode error
        reaches -52 mV at ss and +42 mV at ff.
      - Thins the swing and artifact margin
-     - Open. A first repair (the sense at 1 uA a tail across 1.17 Mohm, the output-side currents
-       mirrored and taken from the vcm side) raised the loop gain to 46 to 84 and held the error to
-       3.1 mV, but two of ten CMRR mismatch samples at tt then took 25 minutes for their operating
-       point and CI passed 30 minutes, so it was withdrawn (note on the input amplifier's
-       common-mode loop).
-     - Bench ``lna_loop`` prints the static output common-mode error (``cm_error_mv``, 45.9 mV at ss and
-       39.9 mV at ff). Row ``lna_cm_error`` (at most 10 mV at every corner) comes with the repair and
-       stands in the pending list with its first attempt.
+     - Both sides of each sense pair act: the output-side currents are mirrored and taken from the
+       vcm side, so only a fixed 2 uA reaches the diode that the common-mode sinks copy 5:2. The
+       sense runs at 2 uA a tail, and the sinks stay 12 um long for their noise, with about 120 fF
+       across each sense resistor for phase. The loop gain is 44 to 79 and the error at most 2.5 mV.
+       A first repair at 1 uA a tail was withdrawn because two CMRR mismatch samples then took 25
+       minutes for their operating point. The CMRR bench now solves its operating point with the
+       amplifier's outputs and vcm tied to half the supply and starts its free solves from that
+       state (note on the input amplifier's common-mode loop).
+     - Row ``lna_cm_error`` (bench ``lna_loop``, ``cm_error_mv``, at most 10 mV at tt, ss and ff).
+       Rows ``pm_lna_cm``, ``lna_full_scale`` and ``lna_cm_shift`` on the same sizes, and bench
+       ``cmrr`` at ten samples at tt in 52 CPU-seconds a sample on average.
    * - 29
      - The comparator's cascode xmc1 sits 35 mV inside triode at the trip point at ss.
      - Thins preamplifier gain and kickback isolation at ss
