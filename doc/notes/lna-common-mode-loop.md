@@ -82,6 +82,17 @@ now add 24.0 uV each to the output noise at tt in the bench's list of contributi
 | THD at 40 mVpp (dB) | -118.6 | -114.6 | -104.3 | | | | -118.1 | -115.4 | -104.1 |
 | supply current (uA) | 68.9 | | | 73.0 | | | 78.1 | 76.6 | 80.0 |
 
+The other benches that hold the amplifier met every row at tt, ss and ff on the same sizes,
+each run as `signoff sim signoff/mairo.toml BENCH -j 3`. Their CPU minutes over the corners are
+the user time of each run, on a machine shared with other runs.
+
+| Bench | Figure | tt | ss | ff | Before tt | ss | ff | CPU minutes |
+|---|---|---|---|---|---|---|---|---|
+| startup | settle_us | 427.02 | 427.02 | 427.02 | 427.02 | 427.02 | 427.01 | 31.4 (12 runs) |
+| adc_load | sampled_thd_db | -85.85 | -84.60 | -86.83 | -85.94 | -84.55 | -86.83 | 19.9 |
+| lfp | lfp_noise_uvrms | 4.93 | 4.76 | 6.34 | 4.88 | 4.72 | 6.30 | 8.1 |
+| model | dr_db | 70.97 | 71.17 | 70.57 | 71.03 | 71.23 | 70.62 | 17.9 |
+
 The repair does not win back the headroom at ss. Because the output-side currents count, an
 output-side tail that runs out of headroom at the top of a large swing reads as a common-mode
 rise. In the swing bench's deck at ss, 3.0 V, 0 C and 190 mVpp the output reaches 2.26 V and the
