@@ -83,8 +83,9 @@ now add 24.0 uV each to the output noise at tt in the bench's list of contributi
 | supply current (uA) | 68.9 | | | 73.0 | | | 78.1 | 76.6 | 80.0 |
 
 The other benches that hold the amplifier met every row at tt, ss and ff on the same sizes,
-each run as `signoff sim signoff/mairo.toml BENCH -j 3`. Their CPU minutes over the corners are
-the user time of each run, on a machine shared with other runs.
+each run as `signoff sim signoff/mairo.toml BENCH -j 3`, and before is the record of commit
+5fb10a2. Their CPU minutes over the corners are the user time of each run, on a machine shared
+with other runs.
 
 | Bench | Figure | tt | ss | ff | Before tt | ss | ff | CPU minutes |
 |---|---|---|---|---|---|---|---|---|
