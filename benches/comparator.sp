@@ -19,8 +19,10 @@ cpad pad 0 20p
 xrhalf pad inp 0 rhigh w=0.5u l=1.9857u b=0
 
 * replica side: the bank itself at code 21 plus 0.3 pF, driven from its far end
-* 20 mV either side for two strobes each, then a ramp through the trip point
-vrep rep 0 pwl(0 1.020 20.5u 1.020 20.51u 0.980 45u 0.980 45.01u 1.012 845u 0.988)
+* 20 mV either side for two strobes each, then a ramp through the trip point. The ramp moves
+* 0.3 mV a strobe within 4.8 mV of balance and 1.2 mV a strobe beyond, out to 10.8 mV either
+* side, so a far trip is still found and the fine steps cost 32 strobes.
+vrep rep 0 pwl(0 1.020 20.5u 1.020 20.51u 0.980 45u 0.980 45.01u 1.012 105u 1.0048 425u 0.9952 485u 0.988)
 xbank inn rep 0 vdd 0 vdd 0 vdd vdd 0 vdd 0 vdd 0 vdd 0 rbank
 crep inn 0 0.3p
 
@@ -39,7 +41,11 @@ xmnl outl out 0 0 sg13_hv_nmos w=0.5u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 .param margins=0
 .csparam margins={margins}
 
-.tran 20n 850u
+* Without a maximum step ngspice caps every step at the 20 ns print step. The strobe edges
+* set their own steps, so the ramp between them is allowed 0.2 us. Steps of 0.5 and 1 us, or
+* KLU, stopped some mismatch samples of the extracted cell at a strobe edge with 'timestep
+* too small' at nbias.
+.tran 20n 490u 0 0.2u
 .save v(inp) v(inn) v(out) v(strobe) v(vdd) i(vdd) v(xcmp.pa) v(xcmp.pb)
 
 .control
@@ -82,7 +88,9 @@ let d1 = -1e9
 meas tran d0 find v(out) at=19.9u
 meas tran d1 find v(out) at=39.9u
 let delay = 1
-meas tran delay trig v(strobe) val=$&half rise=3 targ v(out) val=$&half rise=1
+* the first strobe resolves the latch from its operating point, which can sit between the
+* rails, so the output's rise is counted only after the inputs swap at 20.5 us
+meas tran delay trig v(strobe) val=$&half rise=3 targ v(out) val=$&half rise=1 td=20.5u
 if (d0 < -1e8) | (d1 < -1e8)
   let bad = bad + 1
 end
@@ -93,13 +101,13 @@ if d1 < half
   let errors = errors + 1
 end
 
-* trip point from the slow ramp, one strobe every 10 us, 0.3 mV apart
+* trip point from the ramp, one strobe every 10 us
 * near the trip the decisions can dither by the simulator's tolerance, so the
 * trip is the middle of the band between the highest 0 and the lowest 1
 let k = 5
 let high0 = -1
 let low1 = 1
-while k < 84
+while k < 48
   let ts = (10 * k + 5) * 1e-6
   let te = (10 * k + 9.9) * 1e-6
   let dk = -1e9
@@ -135,10 +143,10 @@ let in1 = -1e9
 let in2 = -1e9
 let out1 = -1e9
 let out2 = -1e9
-meas tran in1 find diff at=364.9u
-meas tran in2 find diff at=524.9u
-meas tran out1 find preamp at=364.9u
-meas tran out2 find preamp at=524.9u
+meas tran in1 find diff at=184.9u
+meas tran in2 find diff at=344.9u
+meas tran out1 find preamp at=184.9u
+meas tran out2 find preamp at=344.9u
 let gain = 0
 if (in1 > -1e8) & (in2 > -1e8) & (out1 > -1e8) & (out2 > -1e8)
   let gain = (out2 - out1) / (in2 - in1)
