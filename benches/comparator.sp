@@ -41,11 +41,10 @@ xmnl outl out 0 0 sg13_hv_nmos w=0.5u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 .param margins=0
 .csparam margins={margins}
 
-* Without a maximum step ngspice caps every step at the 20 ns print step. The strobe edges
-* set their own steps, so the ramp between them is allowed 0.2 us. Steps of 0.5 and 1 us, or
-* KLU, stopped some mismatch samples of the extracted cell at a strobe edge with 'timestep
-* too small' at nbias.
-.tran 20n 490u 0 0.2u
+* The maximum step stays at the 20 ns print step. ngspice gives up below 1e-11 of the maximum
+* step, and some strobe edges converge only at steps near 2.5e-19 s, so a maximum of 0.2 us
+* stopped most of the schematic's mismatch samples with 'timestep too small' at nbias.
+.tran 20n 490u
 .save v(inp) v(inn) v(out) v(strobe) v(vdd) i(vdd) v(xcmp.pa) v(xcmp.pb)
 
 .control
