@@ -87,7 +87,7 @@ folders (`ngspice -b run.sp` under `/usr/bin/time`, user time):
 | Bench at tt | Schematic, former bench | Schematic, present bench | Extracted, present bench |
 |---|---|---|---|
 | comparator | 38.2 s | 23.0 s | 37.2 s |
-| trim | 26.2 s | 26.2 s | 29.9 s |
+| trim | 26.2 s | 26.2 s (bench unchanged) | 29.9 s |
 
 Scaled by their run counts (33 and 48), the two benches take about 42 CPU-minutes as they were,
 34 with the present comparator bench, and 44 with the key.
