@@ -13,7 +13,7 @@ build/cal_ctrl.vvp: rtl/cal_ctrl.sv rtl/cal_ctrl_cosim.sv
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-gds: build/gds/filter_opamp.gds build/gds/comparator.gds
+gds: build/gds/filter_opamp.gds build/gds/comparator.gds build/gds/lna_ota.gds
 
 build/gds/filter_opamp.gds: layout/filter_opamp.py
 	$(KLAYOUT) -r layout/filter_opamp.py -rd gds=$@
@@ -21,9 +21,12 @@ build/gds/filter_opamp.gds: layout/filter_opamp.py
 build/gds/comparator.gds: layout/comparator.py
 	$(KLAYOUT) -r layout/comparator.py -rd gds=$@
 
+build/gds/lna_ota.gds: layout/lna_ota.py
+	$(KLAYOUT) -r layout/lna_ota.py -rd gds=$@
+
 # the drawn cells as Magic extracts them, then with their parallel fingers merged, which is the
 # netlist that the channel's benches simulate
-REDUCED := build/reduced/filter_opamp.spice
+REDUCED := build/reduced/filter_opamp.spice build/reduced/lna_ota.spice
 
 reduced: $(REDUCED)
 
@@ -33,13 +36,16 @@ build/extracted/%.spice: build/gds/%.gds spice/%.spice signoff/%.toml
 build/reduced/%.spice: build/extracted/%.spice mairo/reduce.py
 	$(PYTHON) -m mairo.reduce $< $@
 
-png: doc/filter_opamp_layout.png doc/comparator_layout.png
+png: doc/filter_opamp_layout.png doc/comparator_layout.png doc/lna_ota_layout.png
 
 doc/filter_opamp_layout.png: layout/filter_opamp.py
 	$(KLAYOUT) -r layout/filter_opamp.py -rd gds=build/gds/filter_opamp.gds -rd png=$@
 
 doc/comparator_layout.png: layout/comparator.py
 	$(KLAYOUT) -r layout/comparator.py -rd gds=build/gds/comparator.gds -rd png=$@
+
+doc/lna_ota_layout.png: layout/lna_ota.py
+	$(KLAYOUT) -r layout/lna_ota.py -rd gds=build/gds/lna_ota.gds -rd png=$@
 
 # coupling of each twin net pair in the extracted op-amp, and the largest difference
 couplings: gds

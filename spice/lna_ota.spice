@@ -14,16 +14,17 @@ xpt tail ibias vdd vdd sg13_hv_pmos w=36u l=4u ng=4 as=21.6p ad=21.6p ps=73.2u p
 xp1 foldn inp tail vdd sg13_hv_pmos w=400u l=0.9u ng=40 as=240p ad=240p ps=801.2u pd=801.2u
 xp2 foldp inn tail vdd sg13_hv_pmos w=400u l=0.9u ng=40 as=240p ad=240p ps=801.2u pd=801.2u
 
-* fixed sinks, 7.5 uA
+* fixed sinks, 5 uA
 * Sink noise is flicker and scales with I/L^2, so the sinks are long. Fingers of 1u match
 * the reference diode, whose narrow width skews the ratio.
-xn1 foldn nref vss vss sg13_hv_nmos w=14u l=16u ng=14 as=8.4p ad=8.4p ps=29.2u pd=29.2u
-xn2 foldp nref vss vss sg13_hv_nmos w=14u l=16u ng=14 as=8.4p ad=8.4p ps=29.2u pd=29.2u
+xn1 foldn nref vss vss sg13_hv_nmos w=9u l=16u ng=9 as=5.4p ad=5.4p ps=19.2u pd=19.2u
+xn2 foldp nref vss vss sg13_hv_nmos w=9u l=16u ng=9 as=5.4p ad=5.4p ps=19.2u pd=19.2u
 
-* common-mode controlled sinks, 2.5 uA
-* l=12u keeps their gate load, and so the mirror pole, well above the common-mode crossover
-xn3 foldn cmg vss vss sg13_hv_nmos w=5u l=12u ng=5 as=3p ad=3p ps=11.2u pd=11.2u
-xn4 foldp cmg vss vss sg13_hv_nmos w=5u l=12u ng=5 as=3p ad=3p ps=11.2u pd=11.2u
+* common-mode controlled sinks, 5 uA
+* l=4u keeps the gate load of cmg, and so the mirror pole, above the common-mode crossover,
+* which the loop gain of the sense has raised. It costs some flicker noise.
+xn3 foldn cmg vss vss sg13_hv_nmos w=5u l=4u ng=5 as=3p ad=3p ps=11.2u pd=11.2u
+xn4 foldp cmg vss vss sg13_hv_nmos w=5u l=4u ng=5 as=3p ad=3p ps=11.2u pd=11.2u
 
 * cascodes
 xn5 outn vbnc foldn vss sg13_hv_nmos w=4u l=1u as=2.4p ad=2.4p ps=9.2u pd=9.2u
@@ -46,44 +47,31 @@ xn8 vbnc vbnc vss vss sg13_hv_nmos w=0.5u l=40u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 xn9 vbpc nref vss vss sg13_hv_nmos w=0.5u l=16u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 xp9 vbpc vbpc vdd vdd sg13_hv_pmos w=0.5u l=20u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 
-* common-mode sense, 0.25 uA a tail
-* Each output is compared with vcm by a pMOS pair whose sources are split by rhigh.
-* The pair stays linear while its current in the resistor is below its tail, so tail
-* current times resistance sets the sensed range, about 1 V a side here.
-* l=8.4u trims the tails against the current that the sinks need at tt.
-xta1 sa1 ibias vdd vdd sg13_hv_pmos w=1u l=8.4u as=0.6p ad=0.6p ps=3.2u pd=3.2u
-xta2 sa2 ibias vdd vdd sg13_hv_pmos w=1u l=8.4u as=0.6p ad=0.6p ps=3.2u pd=3.2u
-xtb1 sb1 ibias vdd vdd sg13_hv_pmos w=1u l=8.4u as=0.6p ad=0.6p ps=3.2u pd=3.2u
-xtb2 sb2 ibias vdd vdd sg13_hv_pmos w=1u l=8.4u as=0.6p ad=0.6p ps=3.2u pd=3.2u
+* common-mode sense, 1 uA a tail
+* Each output is compared with vcm by a pMOS pair whose sources are split by rhigh. The pair
+* stays linear while the current in the resistor is below its tail, so tail current times
+* resistance sets the sensed range and the resistance alone sets the sense gain.
+xta1 sa1 ibias vdd vdd sg13_hv_pmos w=2u l=4u as=1.2p ad=1.2p ps=5.2u pd=5.2u
+xta2 sa2 ibias vdd vdd sg13_hv_pmos w=2u l=4u as=1.2p ad=1.2p ps=5.2u pd=5.2u
+xtb1 sb1 ibias vdd vdd sg13_hv_pmos w=2u l=4u as=1.2p ad=1.2p ps=5.2u pd=5.2u
+xtb2 sb2 ibias vdd vdd sg13_hv_pmos w=2u l=4u as=1.2p ad=1.2p ps=5.2u pd=5.2u
 
-* 8u/2u with wells on the sources: weak inversion keeps the gate-source drop low, which
-* sets the top of the sensed range at ss, 3.0 V, 0 C
-xa1 dump outp sa1 sa1 sg13_hv_pmos w=8u l=2u as=4.8p ad=4.8p ps=17.2u pd=17.2u
-xa2 cm vcm sa2 sa2 sg13_hv_pmos w=8u l=2u as=4.8p ad=4.8p ps=17.2u pd=17.2u
-xb1 dump outn sb1 sb1 sg13_hv_pmos w=8u l=2u as=4.8p ad=4.8p ps=17.2u pd=17.2u
-xb2 cm vcm sb2 sb2 sg13_hv_pmos w=8u l=2u as=4.8p ad=4.8p ps=17.2u pd=17.2u
-xra sa1 sa2 vss rhigh w=0.5u l=146.4u b=9
-xrb sb1 sb2 vss rhigh w=0.5u l=146.4u b=9
+* wells on the sources, wide and short for a low gate-source drop, which sets the top of
+* the sensed range at ss, 3.0 V, 0 C
+xa1 dump outp sa1 sa1 sg13_hv_pmos w=32u l=1u ng=4 as=19.2p ad=19.2p ps=65.2u pd=65.2u
+xa2 cm vcm sa2 sa2 sg13_hv_pmos w=32u l=1u ng=4 as=19.2p ad=19.2p ps=65.2u pd=65.2u
+xb1 dump outn sb1 sb1 sg13_hv_pmos w=32u l=1u ng=4 as=19.2p ad=19.2p ps=65.2u pd=65.2u
+xb2 cm vcm sb2 sb2 sg13_hv_pmos w=32u l=1u ng=4 as=19.2p ad=19.2p ps=65.2u pd=65.2u
+xra sa1 sa2 vss rhigh w=0.5u l=45u b=7
+xrb sb1 sb2 vss rhigh w=0.5u l=45u b=7
 
-* mirror into the sinks, 1:5 through cm and cmg
-* xnd only copies the drain voltage of xnf, so both sides of each pair see alike
-xnf cm cm vss vss sg13_hv_nmos w=1u l=12u as=0.6p ad=0.6p ps=3.2u pd=3.2u
-xnd dump dump vss vss sg13_hv_nmos w=1u l=12u as=0.6p ad=0.6p ps=3.2u pd=3.2u
+* sense difference into the sinks
+* xns takes the output-side current that xnd mirrors from cm, so both sides of each pair act
+* and only xpc's current reaches xnf at balance. The sinks copy xnf 1:5.
+xpc cm ibias vdd vdd sg13_hv_pmos w=2u l=4u as=1.2p ad=1.2p ps=5.2u pd=5.2u
+xnd dump dump vss vss sg13_hv_nmos w=1u l=6u as=0.6p ad=0.6p ps=3.2u pd=3.2u
+xns cm dump vss vss sg13_hv_nmos w=1u l=6u as=0.6p ad=0.6p ps=3.2u pd=3.2u
+xnf cm cm vss vss sg13_hv_nmos w=1u l=4u as=0.6p ad=0.6p ps=3.2u pd=3.2u
 
-* wire loads
-cw_tail tail vss 10f
-cw_foldp foldp vss 10f
-cw_foldn foldn vss 10f
-cw_outp outp vss 10f
-cw_outn outn vss 10f
-cw_nref nref vss 5f
-cw_vbnc vbnc vss 5f
-cw_vbpc vbpc vss 5f
-cw_cm cm vss 5f
-cw_dump dump vss 5f
-cw_sa1 sa1 vss 5f
-cw_sa2 sa2 vss 5f
-cw_sb1 sb1 vss 5f
-cw_sb2 sb2 vss 5f
 .ends lna_ota
 
