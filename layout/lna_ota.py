@@ -6,8 +6,9 @@ gds_path = globals().get("gds", "build/gds/lna_ota.gds")
 png_path = globals().get("png", "")
 
 # schematic sizes: total w and l in um, and fingers
-# The sinks and the pair are drawn finger by finger, so a change here moves the rows and
-# channels with it. Every other device is one PCell of its fingers.
+# The sinks are drawn finger by finger and the pair in units of half its fingers, every other
+# device as one PCell. Rows, channels and trunks are placed from these, so a new length or
+# finger count is one edit here.
 SIZES = {
     "xpb": (4, 4, 1), "xpt": (36, 4, 4),
     "xp1": (400, 0.9, 40), "xp2": (400, 0.9, 40),
