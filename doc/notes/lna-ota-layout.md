@@ -112,10 +112,12 @@ different devices, so they compare in distribution only. All six are above 70 dB
 
 ## Start-up with both supplies together
 
-With the key, the start-up run with both supplies ramped together in the LFP setting (lfp=1,
-order=2, row startup_lfp) stopped at 19.428 us with a time step too small at node iref. vdd was
-1.556 V and vddd 0.566 V. The same run in the spike setting passed, as did both runs without
-the key. startup_supplies_together had stopped at 19.5 us at the same node in the CI run of
+The configuration runs startup_lfp with the logic supply first and startup_supplies_together
+in the spike setting, so the LFP setting with both supplies together (lfp=1, order=2) is run
+only when `--at order=2` overrides startup_lfp's order. With the key, that run stopped at
+19.428 us with a time step too small at node iref. vdd was 1.556 V and vddd 0.566 V. The
+same run in the spike setting passed, as did both runs without the key.
+startup_supplies_together had stopped at 19.5 us at the same node in the CI run of
 dd617b6, with Magic's unmerged netlists of the OTA and the comparator. The run was repeated
 with every node saved (`save all`, the same deck otherwise):
 
@@ -135,6 +137,23 @@ So the stop is the step control meeting the level shifters' flip during the comm
 the extracted OTA only changes the step history that leads to it. adc_load, which stopped at
 55.7 us of its plain-load run in the CI run of dd617b6 (keys of the OTA and the comparator,
 Magic's netlists unmerged), completed with the key.
+
+## Start-up, CMRR and ADC load as configured
+
+With the key, the start-up bench's four rows as the configuration runs them (12 runs,
+`signoff sim signoff/mairo.toml startup --corner tt,ss,ff -j 3`) were all met, from 427.01 to
+437.02 us, in 1,626 s of user CPU. adc_load at ss and ff (`--corner ss,ff -j 2`) gave a
+sampled THD of -84.58 and -86.59 dB and a settling error of 0.150 and 0.098 mV.
+
+CMRR over the ten samples that the row asks for (`cmrr --corner tt --samples 10`):
+
+| | Samples 1 to 10 (dB) | Lowest | User CPU (s) |
+|---|---|---|---|
+| without the key | 80.58, 87.45, 77.52, 75.05, 70.36, 79.54, 81.48, 74.07, 91.31, 75.11 | 70.36 | 471.4 |
+| with the key | 71.86, 73.01, 83.28, 78.59, 70.02, 68.63, 92.70, 74.17, 85.83, 77.63 | 68.63 | 485.4 |
+
+With the key sample 6 misses the stretch row's 70 dB, which gates nothing. The OTA's devices
+take other draws in the two netlists, so the samples compare in distribution only.
 
 ## Run time
 
