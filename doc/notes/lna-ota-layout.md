@@ -58,6 +58,12 @@ From `signoff run signoff/lna_ota.toml -j 2`, which ended SIGNOFF PASS.
 
 The area is set by the sink rows, whose 16 um gates make each row about 190 um long.
 
+The merged netlist's coupling capacitance, summed for each pair of nets, is least symmetric
+at the fold nodes and the outputs: foldn to vss 60.1 fF against foldp to vss 26.1 fF, foldp to
+nref 16.9 fF against foldn to nref 2.0 fF, and outn to vdd 8.0 fF against outp to vdd 2.3 fF.
+The sums were taken by a one-off script, because mairo/couplings.py knows only the op-amp's
+twin nets.
+
 ## Merged netlist
 
 The channel's benches simulate build/reduced/lna_ota.spice, which `make reduced` writes from
@@ -105,8 +111,9 @@ diffusion areas assume no shared diffusion (240 pm² at each side of a pair devi
 76 and 82 pm² as drawn). In a scratch copy of the schematic with every device's diffusion
 areas and perimeters taken from the merged netlist, lna_loop gave a common-mode margin of
 72.45, 79.33 and 60.42 degrees at tt, ss and ff and the schematic's loop gain (32.38, 34.78,
-28.97), so the diffusion accounts for about a third of the margin's rise and none of the loop
-gain's. The rest was not traced. The THD figures lie near the transient's own residue. The
+28.97), so the diffusion accounts for a quarter to a half of the margin's rise and none of the
+loop gain's. Nor did writing the schematic's pair as 40 copies of one finger (m=40) move the
+loop gain. The rest was not traced. The THD figures lie near the transient's own residue. The
 CMRR samples are not the same draws with and without the key, because the two netlists hold
 different devices, so they compare in distribution only. All six are above 70 dB.
 
