@@ -109,7 +109,7 @@ signoff: build gds reduced
 	for config in $(CELL_RUNS); do cat build/signoff-$$(basename $$config .toml).txt; done; \
 	status=0; echo "sign-off summary:"; for config in $(RUNS); do \
 	  log=build/signoff-$$(basename $$config .toml).txt; \
-	  grep -E '^ +fail |^(FAIL|ERROR) ' $$log || true; \
+	  grep -E '^ +(fail|error) |^(FAIL|ERROR) ' $$log || true; \
 	  tail -n 1 $$log; \
 	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
 	done; exit $$status

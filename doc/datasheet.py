@@ -18,8 +18,13 @@ OUTPUT = ROOT / "doc" / "datasheet.md"
 GDS = ROOT / "build" / "gds"
 CORNERS = ("tt", "ss", "ff")
 
-# benches whose netlist holds the extracted op-amp; the others simulate schematics only
-EXTRACTED = {"channel", "cmrr", "filter_loop", "opamp_rail", "model"}
+# the drawn cells that each bench holds; a cell with a layout key in the channel's
+# configuration is simulated from its extracted netlist, every other block from its schematic
+CHANNEL = ("lna_ota", "filter_opamp", "comparator")
+HELD = {"channel": CHANNEL, "cmrr": CHANNEL, "model": CHANNEL, "startup": CHANNEL, "lfp": CHANNEL,
+        "adc_load": CHANNEL, "trim": ("comparator",), "comparator": ("comparator",),
+        "lna_loop": ("lna_ota",), "lna_ac": ("lna_ota",), "lna_swing": ("lna_ota",),
+        "filter_loop": ("filter_opamp",), "opamp_rail": ("filter_opamp",)}
 BENCH = {"gain": "channel", "cutoff_typical": "channel", "thd": "channel", "noise": "channel",
          "supply_current": "channel", "trim": "trim", "trim_low_reference": "trim", "trim_high_reference": "trim",
          "trim_fast_clock": "trim", "pm_lna": "lna_loop", "pm_lna_cm": "lna_loop", "pm_filter": "filter_loop",
@@ -93,7 +98,8 @@ def source(row):
         return "logic, RTL in Icarus"
     if bench == "flow":
         return "flow, routed layout"
-    netlist = "schematic, op-amp extracted" if bench in EXTRACTED else "schematic"
+    extracted = [cell for cell in HELD.get(bench, ()) if cell in layout_keys()]
+    netlist = f"{', '.join(extracted)} extracted" if extracted else "schematic"
     if bench == "model":
         return f"model, fitted to block runs ({netlist})"
     return f"{bench}, {netlist}"
@@ -112,6 +118,17 @@ def models():
             raise DatasheetError(f"{path} is missing: run make sweeps")
         found[corner] = Model.read(path)
     return found
+
+
+DRAWN = (("filter_opamp", "filter op-amp"), ("lna_ota", "input amplifier's OTA"), ("comparator", "comparator"))
+
+
+def drawn_sentence(cell, title):
+    """A drawn cell's size from its GDS and its DRC and LVS from its own sign-off record."""
+    checks, origin = drawn_checks(cell)
+    width, height = drawn_area(cell)
+    return (f"The drawn {title} measures {width:.1f} by {height:.1f} um ({width * height:,.0f} um²), from its GDS, "
+            f"and passes DRC, LVS and extraction in its own sign-off ({checks}; {origin}).")
 
 
 def layout_keys():
@@ -169,11 +186,8 @@ def mismatch():
 def main():
     mairo, mairo_origin = records("mairo")
     opamp, opamp_origin = records("filter_opamp")
-    opamp_checks, opamp_checks_origin = drawn_checks("filter_opamp")
     fitted = models()
     width, height = drawn_area("filter_opamp")
-    comparator_checks, comparator_checks_origin = drawn_checks("comparator")
-    comparator_width, comparator_height = drawn_area("comparator")
     circuits = read(sorted((ROOT / "spice").glob("*.spice")))
     opamp_devices = sum(footprint(circuits, "filter_opamp").values())
     channel_devices = sum(footprint(circuits, "channel_core").values())
@@ -295,8 +309,8 @@ def main():
         "## Electrical characteristics", "",
         "Typical is tt, 3.3 V, 27 C. The worst figure is taken over tt, ss (3.0 V, 0 C, wcs passives) "
         "and ff (3.6 V, 70 C, bcs passives) and every mismatch sample of the run. The source column names "
-        "the bench and the netlist: the filter op-amp is simulated from its extracted layout, with its "
-        "parallel fingers merged, wherever it is used, and every other block from its schematic. The transistor figures come from "
+        "the bench and the netlist: a drawn cell with a layout key is simulated from its extracted layout, "
+        "with its parallel fingers merged, and every other block from its schematic. The transistor figures come from "
         f"{mairo_origin}. The model's figures come from the fitted parameters that make sweeps recorded in "
         "sweeps/model.", "",
         "| Parameter | Conditions | Typical | Over tt, ss and ff | Limit | Source |",
@@ -364,20 +378,18 @@ def main():
         f"| Detailed-route and DRC violations | {pick(mairo, 'route', max):.0f} | 0 | {source('route')} |", "",
         "The controller is constrained at 1 MHz in its flow and runs at up to 150 kHz.", "",
         "## Area", "",
-        f"The drawn filter op-amp measures {width:.1f} by {height:.2f} um ({width * height:,.0f} um²), from its GDS, "
-        f"and passes DRC, LVS and extraction in its own sign-off ({opamp_checks}; {opamp_checks_origin}). "
-        f"The drawn comparator measures {comparator_width:.1f} by {comparator_height:.1f} um "
-        f"({comparator_width * comparator_height:,.0f} um²), from its GDS, and passes DRC, LVS and extraction in its "
-        f"own sign-off ({comparator_checks}; {comparator_checks_origin}). "
-        + ("The channel's benches simulate its extracted netlist. " if "comparator" in layout_keys() else
-           "The channel's benches still simulate its schematic, because its layout key is not yet in the "
-           "channel's configuration. ") +
+        " ".join(drawn_sentence(cell, title) for cell, title in DRAWN) + " "
+        + ("The channel's benches simulate the extracted netlists of the drawn cells with their parallel "
+           "fingers merged (make reduced). " if set(cell for cell, _ in DRAWN) <= layout_keys() else
+           "Only the drawn cells with a layout key in the channel's configuration are simulated from their "
+           "extracted netlists in the channel's benches. ") +
         f"The other blocks are not drawn. The channel's devices alone (gate, resistor and capacitor areas with "
         f"their contacts and heads) add up to {channel_devices / 1e6:.3f} mm², estimated from the schematics by "
         f"mairo/area.py. The drawn op-amp takes {factor:.1f} times its own device footprint "
         f"({opamp_devices:,.0f} um²), and the same factor gives about {channel_devices * factor / 1e6:.2f} mm² "
         "for the whole channel. Both channel figures are estimates from the devices, not from a layout.", "",
         "![Layout of the filter op-amp](filter_opamp_layout.png)", "",
+        "![Layout of the input amplifier's OTA](lna_ota_layout.png)", "",
         "![Layout of the comparator](comparator_layout.png)", "",
         "## Typical curves", "",
         "The curves are the model's, at tt, ss and ff (make sweeps, sweeps/linearity.md).", "",

@@ -8,8 +8,9 @@ cut was then run outside CI at other clocks, references, supply orders, crossing
 its netlists, layout, model and flow were read, and the plan for the LFP setting and the next drawn
 blocks was reviewed (items 23 to 35). The LFP setting and the sampling-load repair were then run
 under signal, with other source impedances and under mismatch, and the model bench's failure at ff
-was reproduced from its own decks (items 36 to 39). Items 26, 29 and 34 were repaired before the
-comparator was drawn, and item 28's first repair was withdrawn. Each fault is kept below with the test or run
+was reproduced from its own decks (items 36 to 39). The drawn OTA's couplings were read from its
+merged netlist (item 40). Items 26, 29 and 34 were repaired before the
+comparator was drawn. Item 28's first repair was withdrawn, and its second landed before the OTA was redrawn. Each fault is kept below with the test or run
 that covers it. An item marked open has no repair yet, and names the test that will come with it.
 
 .. list-table::
@@ -275,8 +276,9 @@ that covers it. An item marked open has no repair yet, and names the test that w
        margin at the trip point is 0.120 V at ss, 0.418 V at tt and 0.695 V at ff (note on the
        comparator's cascodes); a longer cascode alone reached only 5 mV at ss.
      - Bench ``comparator`` with ``--at margins=1`` and ``--schematic`` prints each cascode's margin at
-       the trip point. Rows ``preamp_gain``, ``kickback`` and ``comparator_offset`` at every corner on
-       the schematic, and row ``cell_preamp_gain`` of ``signoff/comparator.toml`` on the extracted cell.
+       the trip point. Rows ``preamp_gain``, ``kickback`` and ``comparator_offset`` on the extracted cell
+       with its fingers merged (its layout key in the channel's configuration), and row
+       ``cell_preamp_gain`` of ``signoff/comparator.toml`` on Magic's own extraction.
    * - 30
      - The model's noise agreement is partly circular: the input amplifier is fitted from probes inside
        the channel's deck, the noise gain cancels in the fit, and the filter's noise is its deck's raw
@@ -372,3 +374,14 @@ that covers it. An item marked open has no repair yet, and names the test that w
      - The figure is dropped until item 31's repair, and ``make record`` copies the op-amp's DRC, LVS
        and extraction verdicts from the same sign-off run as its values, which the datasheet cites.
      - ``make record`` and ``make datasheet`` after the release's sign-off run.
+   * - 40
+     - The drawn input amplifier OTA couples its fold nodes and outputs unequally: on its first
+       drawing foldn to vss 60.1 fF against foldp to vss 26.1 fF, foldp to nref 16.9 fF against
+       foldn to nref 2.0 fF, outn to vdd 8.0 fF against outp to vdd 2.3 fF, summed from the merged
+       netlist by a one-off script.
+     - May cost CMRR margin
+     - Open. The fold nodes' tracks are to be mirrored like the op-amp's twin tracks (item 35), and
+       mairo/couplings.py is to learn the OTA's twin nets.
+     - Bench ``cmrr`` on the extracted cell, ten samples at tt (stretch row ``cmrr``, at least 70 dB).
+       On the first drawing its lowest sample was 68.63 dB against 70.36 dB on the schematic. The two
+       netlists draw different samples, so they compare in distribution only.

@@ -13,9 +13,10 @@ rsp sourcep inp 10k
 rsn sourcen inn 10k
 
 .control
-* The controller's xspice bridge lowers trtol to 1 for the whole circuit. The default of 7
-* nearly halves this run, and moved sampled_thd_db by 0.03 dB and settle_error_mv by 0.001 mV at tt.
-set xtrtol=7
+* The controller's xspice bridge lowers trtol to 1 for the whole circuit. A trtol of 3 shortens
+* this run. At 7 the step grew to tens of ns ahead of the level shifters' flip during the supply
+* ramp, and with the extracted cells the run at tt stopped there with a time step too small.
+set xtrtol=3
 save v(outp) v(outn) {held} v(sourcep) v(sourcen) i(vdd) v(xdut.done) v(xdut.code_lv5) v(xdut.code_lv4) v(xdut.code_lv3) v(xdut.code_lv2) v(xdut.code_lv1) v(xdut.code_lv0)
 tran {step} {stop} 0 {step} uic
 meas tran tdone when v(xdut.done)={half} rise=1

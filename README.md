@@ -187,6 +187,7 @@ leaves them out of violations. The kit's larger deck found no other marker on th
 | Two of the twenty Cin units left out of each half of the input amplifier | tests/faults/lna_two_cin_units_left_out.patch | row model_gain (the model's gain) |
 | Cross-quad row of the op-amp's input pair on the other row's drains | tests/faults/layout_pair_drain_swapped.patch | LVS of filter_opamp |
 | One unit of the comparator's preamplifier pair (xmp1, row 4) draining into db | tests/faults/comparator_pair_drain_swapped.patch | LVS of comparator |
+| One unit of the OTA's input pair (xp2, row 7) draining into foldn | tests/faults/lna_ota_pair_finger_swapped.patch | LVS of lna_ota |
 | Controller's wait shortened from 24 to 16 cycles | tests/faults/cal_ctrl_wait_short.patch | row logic |
 
 ### Corners and mismatch
@@ -213,8 +214,8 @@ when it is not set), GNU make and Python 3 with NumPy, Matplotlib and pytest. `.
 the Debian and Python packages and then calls `make check`.
 
 ```
-make gds         # draws the filter op-amp and the comparator into build/gds/
-make reduced     # the op-amp as Magic extracts it, with parallel fingers merged, into build/reduced/
+make gds         # draws the filter op-amp, the input amplifier's OTA and the comparator into build/gds/
+make reduced     # the drawn cells as Magic extracts them, with parallel fingers merged, into build/reduced/
 make png         # their layout plots, doc/*_layout.png
 make couplings   # extracts the op-amp and prints the largest difference between twin nets' couplings
 make typical     # the channel and lfp benches at tt: both settings' gain, cutoff, THD and noise
@@ -270,11 +271,11 @@ reset to vdd/2 for 2.3 us before each track.
 | Path | Contents |
 |---|---|
 | spice/ | one subcircuit a block: bias, lna_ota, lna, filter_opamp, rbank, filter, comparator, level_shift, cal, cal_ctrl (d_cosim wrapper), channel |
-| layout/ | the klayout.db scripts that draw the filter op-amp and the comparator |
+| layout/ | the klayout.db scripts that draw the filter op-amp, the input amplifier's OTA and the comparator |
 | rtl/ | the calibration controller, its one-vector wrapper for d_cosim, and its testbenches (rtl/tb/) |
 | flow/ | the controller's OpenROAD flow: configuration, constraints and the script of bench flow |
 | benches/ | ngspice decks; the command benches channel, lfp, adc_load, cmrr, model and logic, and the decks that they fill in (benches/channel/, benches/lfp/, benches/model/), with the ADC's sampler in benches/channel/sampler.inc; the post script of lna_swing; filter_ac and cal_dc are block decks for design work, which no row reads |
-| mairo/ | THD of records and of sampled data, noise integration, settling time and cutoff, the error and noise model, the deck runner of the command benches, the device-area estimate, and the sum of the extracted op-amp's couplings by twin nets |
+| mairo/ | THD of records and of sampled data, noise integration, settling time and cutoff, the error and noise model, the deck runner of the command benches, the device-area estimate, the sum of the extracted op-amp's couplings by twin nets, and the merge of parallel fingers in the extracted netlists |
 | tests/ | known-answer tests of that code, test inputs (tests/cases/) and the planted faults (tests/faults/) |
 | sweeps/ | make corners and make sweeps, the generated corners configuration, and their recorded tables and model parameters |
 | signoff/ | the channel's configuration, one for each drawn cell, the locked limits and the pending list |

@@ -63,8 +63,9 @@ In 30 mismatch samples of the extracted cell at tt the trip point stays within -
 2.25 mV at three standard deviations (row comparator_offset,
 `signoff sim signoff/mairo.toml comparator --corner tt --samples 30 -j 1`).
 
-The decision is slower than in the schematic (1.3 ns at tt) because of the wiring on the latch
-nodes, which the 5 us strobe phase covers many times over.
+The extracted decision at ff (38 ns) is slower than the schematic's at ff (4.9 ns) because of
+the wiring on the latch nodes (note on the comparator's layout key). The strobe stays high for
+at least 6.7 us, which covers it many times over.
 
 ## Planted fault
 

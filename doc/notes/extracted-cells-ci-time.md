@@ -52,3 +52,18 @@ The keys come back when the benches fit the time with them: fewer steps in the s
 trim transients where their rows allow, and the two failed runs traced to the node that stalls.
 Until then the channel's benches simulate the comparator's schematic, which carries no wire
 loads, because LVS compares it with the drawn cell, and the OTA's schematic with its wire loads.
+
+## Keys back with merged fingers
+
+The keys of both cells are back in signoff/mairo.toml. Each points at its extraction with the
+parallel fingers merged and the shorted dummies dropped (`make reduced`, note on merged
+fingers): the OTA goes from 153 to 32 MOS devices and the comparator from 55 to 38, and every
+capacitor and resistor stays. With its fingers merged the extracted OTA costs about as much
+time as its schematic (channel at tt 250.4 against 252.1 s of user CPU, note on the OTA's
+layout). The comparator still costs more than its schematic, and the CMRR bench's two-pass
+operating point (note on the input amplifier's common-mode loop) saves more than that. The
+start-up stop at 19.5 us was traced to the calibration block's level shifters flipping during
+the common supply ramp, where the step control had let the step grow (note on the OTA's
+layout). In the configured rows it did not recur, and the LFP setting with both supplies
+together, which no row runs, still stops there with the OTA's key. The CPU minutes of each
+bench with both keys are in the README, from the CI run that it names.

@@ -24,9 +24,11 @@ segment, which stands for its share of the bends, as in the filter op-amp.
 Every device's total width, length and finger count is read from the table SIZES at the top
 of the script, and the sense resistors' segment length and bends from SENSE_RESISTOR. Rows,
 channels and trunks are placed from them, so a new length or finger count is one edit in
-the table. With xn3 and xn4 at 12 um instead of 4 um (that one edit, and
-the same change in a copy of the schematic) DRC, LVS and extraction passed in a scratch
-configuration, and the cell grew to 45,580 um², because row 3 is then the longest.
+the table. The cell was first drawn for the first common-mode repair's sizes and then
+redrawn for the second (doc/notes/lna-common-mode-loop.md) by four edits of the table (the
+common-mode sinks at 12 um, wider sense tails, xpc, xnd, xns and xnf) and the two 120 fF
+capacitors across the sense resistors, which sit beside the resistors with nothing under
+them.
 
 ## Noise row
 
@@ -36,29 +38,32 @@ filter as load), with cm joined to cmg. benches/lna_ota_noise.sp closes the loop
 inductors in place of the pseudo-resistors, so that their noise stays out of the figure, and
 takes its operating point by plain Newton from node sets.
 
-The limit of 70 nV/√Hz was fixed before the cell was drawn, about 13 % above the schematic's
-worst corner (62.2 nV/√Hz at ff with its wire loads). That leaves room for the wiring
-capacitance of the drawn cell, and a pair that lost a quarter of its transconductance or a
-sink that doubled its noise would exceed it. The schematic without wire loads gives 57.59,
-54.99 and 62.15 nV/√Hz at tt, ss and ff (`signoff sim signoff/lna_ota.toml lna_ota_noise
---schematic --corner tt,ss,ff -j 1`).
+The limit is 52 nV/√Hz, about 13 % above the schematic's worst corner, so that it leaves room
+for the wiring capacitance of the drawn cell while a pair that lost a quarter of its
+transconductance or a sink that doubled its noise would exceed it. The second repair's
+schematic without wire loads gives 43.73, 42.25 and 46.52 nV/√Hz at tt, ss and ff (`signoff sim
+signoff/lna_ota.toml lna_ota_noise --schematic --corner tt,ss,ff -j 3`). For the first
+drawing the limit had been fixed at 70 nV/√Hz before drawing, 13 % above that schematic's
+62.2 nV/√Hz. The lower limit was set after the redrawn cell's extracted figures had been
+seen in a scratch run, and it is only tighter.
 
 ## Sign-off of the cell
 
-From `signoff run signoff/lna_ota.toml -j 2`, which ended SIGNOFF PASS.
+From `signoff run signoff/lna_ota.toml -j 3` on the redrawn cell, which ended SIGNOFF PASS.
+The first drawing's figures are in the second column.
 
-| Check or figure | Result |
-|---|---|
-| DRC | no violation |
-| LVS | 34 devices and 10 ports match |
-| extracted wiring capacitance | 1,120 fF |
-| area of the GDS | 32,619 um² |
-| noise at 1 kHz, extracted (tt, ss, ff) | 57.07, 54.56, 61.52 nV/√Hz |
-| fault lna_ota_pair_finger_swapped | caught by LVS |
+| Check or figure | Redrawn cell | First drawing |
+|---|---|---|
+| DRC | no violation | no violation |
+| LVS | 36 devices and 10 ports match | 34 devices and 10 ports match |
+| extracted wiring capacitance | 1,284 fF | 1,120 fF |
+| area of the GDS | 46,876 um² | 32,619 um² |
+| noise at 1 kHz, extracted (tt, ss, ff) | 43.30, 41.89, 46.00 nV/√Hz | 57.07, 54.56, 61.52 nV/√Hz |
+| fault lna_ota_pair_finger_swapped | caught by LVS | caught by LVS |
 
-The area is set by the sink rows, whose 16 um gates make each row about 190 um long.
+The area is set by the sink rows. The common-mode sinks' 12 um gates make row 3 the longest.
 
-The merged netlist's coupling capacitance, summed for each pair of nets, is least symmetric
+On the first drawing the merged netlist's coupling capacitance, summed for each pair of nets, was least symmetric
 at the fold nodes and the outputs: foldn to vss 60.1 fF against foldp to vss 26.1 fF, foldp to
 nref 16.9 fF against foldn to nref 2.0 fF, and outn to vdd 8.0 fF against outp to vdd 2.3 fF.
 The sums were taken by a one-off script, because mairo/couplings.py knows only the op-amp's
@@ -69,14 +74,18 @@ twin nets.
 The channel's benches simulate build/reduced/lna_ota.spice, which `make reduced` writes from
 Magic's extraction (doc/notes/merged-fingers.md). Magic's netlist holds 153 MOS devices (the
 pair's 80 fingers and 4 dummies among them), the merged one 32, as many as the schematic, with
-the 4 dummies dropped. Its 16 rhigh segments and 335 capacitors are kept.
+the 4 dummies dropped. Every rhigh segment and capacitor is kept. The counts are the same for
+both drawings.
 
-In a scratch copy of signoff/lna_ota.toml with `extracted = "build/reduced/lna_ota.spice"` in a
+For the first drawing, in a scratch copy of signoff/lna_ota.toml with `extracted = "build/reduced/lna_ota.spice"` in a
 [[cell]] key, `signoff run --only lvs,pex` passed (34 devices and 10 ports match, 1,120 fF), and
 the noise row gave 57.0742, 54.5558 and 61.5177 nV/√Hz at tt, ss and ff, the figures of
 Magic's netlist to every printed digit.
 
 ## Channel rows on the extracted cell
+
+The tables below are from the first drawing, with the first repair's sizes. The redrawn cell's
+figures in the channel come from the sign-off run that the README names.
 
 With the layout key in signoff/mairo.toml every bench below simulated the merged netlist of
 the OTA and of the filter op-amp, the other blocks as schematics. Without the key the OTA was
