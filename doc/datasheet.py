@@ -227,7 +227,9 @@ def main():
         ("Input amplifier alone at THD -60 dB", "1 kHz, loaded by the filter's R1",
          f"{typical('lna_full_scale'):.0f} mVpp", f"{lowest('lna_full_scale'):.0f} mVpp", "", source("lna_full_scale")),
         ("CMRR at 1 kHz", f"{len(mairo['cmrr'])} mismatch samples at tt", "",
-         f"{lowest('cmrr'):.1f} dB", "70 dB (stretch)", source("cmrr")),
+         f"{lowest('cmrr'):.1f} dB" + (f", {sum(value < 70 for _, value in mairo['cmrr'])} of "
+                                       f"{len(mairo['cmrr'])} samples below the limit" if lowest('cmrr') < 70 else ""),
+         "70 dB (stretch)", source("cmrr")),
         ("Supply current", "after calibration, vdd", f"{typical('supply_current'):.1f} uA", "tt only", "90 uA",
          source("supply_current")),
         ("Start-up", "supply at 90 % to a calibrated, settled output, any supply order", f"{typical('startup'):.0f} us",

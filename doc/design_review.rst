@@ -383,5 +383,7 @@ that covers it. An item marked open has no repair yet, and names the test that w
      - Open. The fold nodes' tracks are to be mirrored like the op-amp's twin tracks (item 35), and
        mairo/couplings.py is to learn the OTA's twin nets.
      - Bench ``cmrr`` on the extracted cell, ten samples at tt (stretch row ``cmrr``, at least 70 dB).
-       On the first drawing its lowest sample was 68.63 dB against 70.36 dB on the schematic. The two
-       netlists draw different samples, so they compare in distribution only.
+       On the first drawing its lowest sample was 68.63 dB against 70.36 dB on the schematic, and in
+       CI f98c36e, with the redrawn OTA and the drawn comparator, 69.85 dB. The netlists draw
+       different samples, so they compare in distribution only (note on CMRR with the drawn cells
+       extracted, which also records a longer input pair that did worse).

@@ -25,49 +25,47 @@ is an sg13_hv transistor, rhigh or cap_cmim at 3.3 V, and the controller runs at
 
 ## Results
 
-The filter op-amp is drawn (layout/filter_opamp.py), and every bench that contains it simulates
-the netlist that signoff extracts from its GDS, with its parallel fingers merged and its shorted
-dummies dropped (`make reduced`, doc/notes/merged-fingers.md). The comparator is drawn too (layout/comparator.py)
-and signed off alone, but its layout key is not yet in the channel's configuration
-(doc/notes/extracted-cells-ci-time.md), so the channel's benches simulate its schematic, as they do
-every other block. Unless its Run column says otherwise, a figure below comes from the one
-`signoff run signoff/mairo.toml` of `bash .ci/run` in a clean clone of 5fb10a2 with an empty
-HOME (run "CI 5fb10a2"), which ended SIGNOFF PASS for all three configurations in 28.6 minutes on
-8 cores, and whose values `make record` copied to doc/records/. The channel bench calibrates with
-the controller acting, applies a 40 mVpp differential 1 kHz tone after done and then runs .ac and
-.noise with the code it found. Typical is tt, 3.3 V and 27 C, and the worst is taken over tt, ss
-(3.0 V, 0 C, wcs) and ff (3.6 V, 70 C, bcs).
+Three cells are drawn: the filter op-amp (layout/filter_opamp.py), the input amplifier's OTA
+(layout/lna_ota.py) and the comparator (layout/comparator.py). Every bench that contains one of
+them simulates the netlist that signoff extracts from its GDS, with its parallel fingers merged
+and its shorted dummies dropped (`make reduced`, doc/notes/merged-fingers.md). Every other block
+is simulated from its schematic. Unless its Run column says otherwise, a figure below comes from
+the one `signoff run signoff/mairo.toml` of `bash .ci/run` in a clean clone of f98c36e with an
+empty HOME (run "CI f98c36e"), whose values `make record` copied to doc/records/. The channel
+bench calibrates with the controller acting, applies a 40 mVpp differential 1 kHz tone after
+done and then runs .ac and .noise with the code it found. Typical is tt, 3.3 V and 27 C, and the
+worst is taken over tt, ss (3.0 V, 0 C, wcs) and ff (3.6 V, 70 C, bcs).
 
 | Figure | Bench | Typical | Worst of tt, ss, ff | Limit | Run |
 |---|---|---|---|---|---|
-| Gain at 1 kHz | channel | 31.79 dB | 31.76 dB | 31 to 33 dB | CI 5fb10a2 |
-| Cutoff (-3 dB) | channel | 7.598 kHz | typical only | 7.125 to 7.875 kHz | CI 5fb10a2 |
-| THD, 40 mVpp at 1 kHz | channel | -118.6 dB | -104.3 dB | -60 dB | CI 5fb10a2 |
-| Input-referred noise, 300 Hz to 7.5 kHz | channel | 3.97 uVrms | 4.15 uVrms | 8 uVrms | CI 5fb10a2 |
-| Supply current after calibration | channel | 68.9 uA | typical only | 90 uA | CI 5fb10a2 |
-| Sampled THD into the ADC's sampler, 40 mVpp at 1 kHz | adc_load | -85.9 dB | -84.6 dB | -70 dB | CI 5fb10a2 |
-| Sample error against the plain 2 pF at the end of the track | adc_load | 0.125 mV | 0.148 mV | 0.5 mV | CI 5fb10a2 |
-| LFP cutoff (-3 dB) | lfp | 2.018 kHz | typical only | 1.90 to 2.10 kHz | CI 5fb10a2 |
-| LFP gain at 100 Hz | lfp | 31.78 dB | 31.75 dB | 31 to 33 dB | CI 5fb10a2 |
-| LFP input-referred noise, 1 Hz to 2 kHz | lfp | 4.88 uVrms | 6.30 uVrms | 8 uVrms | CI 5fb10a2 |
-| LFP THD, 40 mVpp at 100 Hz | lfp | -113.6 dB | -85.2 dB | -60 dB | CI 5fb10a2 |
-| Settling after a setting change at an output peak under a 40 mVpp 100 Hz tone, worse direction | lfp | 0 us | 0 us | 1000 us | CI 5fb10a2 |
-| Input amplifier's high-pass corner at ff, 70 C | lna_ac | | 0.168 Hz | 0.7 Hz | CI 5fb10a2 |
-| Trim error under mismatch, 10 samples a corner | trim | | 0.81 % | 3 % | CI 5fb10a2 |
-| Trim error, reference 0.97 or 1.03 Mohm | trim | | 0.59 % | 3 % | CI 5fb10a2 |
-| Phase margin, input amplifier | lna_loop | 119 deg | 114 deg | 50 deg | CI 5fb10a2 |
-| Phase margin, input amplifier CM loop | lna_loop | 80 deg | 70 deg | 50 deg | CI 5fb10a2 |
-| Phase margin, filter op-amp, both settings (extracted) | filter_loop | 95.8 deg | 85.7 deg | 50 deg | CI 5fb10a2 |
-| Phase margin, filter stage-1 CM loop, both settings (extracted) | filter_loop | 58.2 deg | 57.9 deg | 50 deg | CI 5fb10a2 |
-| Phase margin, filter output CM loop, both settings (extracted) | filter_loop | 81.1 deg | 79.3 deg | 50 deg | CI 5fb10a2 |
-| Start-up, supply at 90 % to settled, any supply order, both settings | startup | 427 us | 437 us | 1000 us | CI 5fb10a2 |
-| CMRR at 1 kHz under mismatch, 10 samples (stretch) | cmrr | 70.3 to 91.8 dB | tt only | 70 dB | CI 5fb10a2 |
-| Dynamic range, 14.1 mVrms over the model's noise, 300 Hz to 7.5 kHz | model | 71.03 dB | 70.62 dB | 64 dB | CI 5fb10a2 |
-| Model's integrated noise against the channel's .noise | model | 0.011 dB | 0.011 dB | 1 dB | CI 5fb10a2 |
-| Model's gain at 1 kHz (project row) | model | 31.80 dB | 31.77 dB | 31 to 33 dB | CI 5fb10a2 |
-| Controller: failed checks of testbench and reset test | logic | 0 | | 0 | CI 5fb10a2 |
-| Controller: worst slack, slow and fast corners, 5 % derate | flow | 0.34 and 0.111 ns | | 0 ns | CI 5fb10a2 |
-| Controller: detailed-route and DRC violations | flow | 0 | | 0 | CI 5fb10a2 |
+| Gain at 1 kHz | channel | 31.85 dB | 31.82 dB | 31 to 33 dB | CI f98c36e |
+| Cutoff (-3 dB) | channel | 7.597 kHz | typical only | 7.125 to 7.875 kHz | CI f98c36e |
+| THD, 40 mVpp at 1 kHz | channel | -108.1 dB | -99.2 dB | -60 dB | CI f98c36e |
+| Input-referred noise, 300 Hz to 7.5 kHz | channel | 3.96 uVrms | 4.14 uVrms | 8 uVrms | CI f98c36e |
+| Supply current after calibration | channel | 78.1 uA | typical only | 90 uA | CI f98c36e |
+| Sampled THD into the ADC's sampler, 40 mVpp at 1 kHz | adc_load | -85.8 dB | -84.5 dB | -70 dB | CI f98c36e |
+| Sample error against the plain 2 pF at the end of the track | adc_load | 0.126 mV | 0.150 mV | 0.5 mV | CI f98c36e |
+| LFP cutoff (-3 dB) | lfp | 2.018 kHz | typical only | 1.90 to 2.10 kHz | CI f98c36e |
+| LFP gain at 100 Hz | lfp | 31.84 dB | 31.81 dB | 31 to 33 dB | CI f98c36e |
+| LFP input-referred noise, 1 Hz to 2 kHz | lfp | 4.89 uVrms | 6.30 uVrms | 8 uVrms | CI f98c36e |
+| LFP THD, 40 mVpp at 100 Hz | lfp | -108.4 dB | -84.5 dB | -60 dB | CI f98c36e |
+| Settling after a setting change at an output peak under a 40 mVpp 100 Hz tone, worse direction | lfp | 0 us | 0 us | 1000 us | CI f98c36e |
+| Input amplifier's high-pass corner at ff, 70 C | lna_ac | | 0.177 Hz | 0.7 Hz | CI f98c36e |
+| Trim error under mismatch, 10 samples a corner | trim | | 0.81 % | 3 % | CI f98c36e |
+| Trim error, reference 0.97 or 1.03 Mohm | trim | | 0.59 % | 3 % | CI f98c36e |
+| Phase margin, input amplifier | lna_loop | 119 deg | 114 deg | 50 deg | CI f98c36e |
+| Phase margin, input amplifier CM loop | lna_loop | 84 deg | 65 deg | 50 deg | CI f98c36e |
+| Phase margin, filter op-amp, both settings | filter_loop | 95.8 deg | 85.7 deg | 50 deg | CI f98c36e |
+| Phase margin, filter stage-1 CM loop, both settings | filter_loop | 58.2 deg | 57.9 deg | 50 deg | CI f98c36e |
+| Phase margin, filter output CM loop, both settings | filter_loop | 81.1 deg | 79.3 deg | 50 deg | CI f98c36e |
+| Start-up, supply at 90 % to settled, any supply order, both settings | startup | 427 us | 437 us | 1000 us | CI f98c36e |
+| CMRR at 1 kHz under mismatch, 10 samples (stretch) | cmrr | 69.9 to 103.7 dB, one sample below 70 dB | tt only | 70 dB | CI f98c36e |
+| Dynamic range, 14.1 mVrms over the model's noise, 300 Hz to 7.5 kHz | model | 71.04 dB | 70.65 dB | 64 dB | CI f98c36e |
+| Model's integrated noise against the channel's .noise | model | 0.013 dB | 0.013 dB | 1 dB | CI f98c36e |
+| Model's gain at 1 kHz (project row) | model | 31.86 dB | 31.83 dB | 31 to 33 dB | CI f98c36e |
+| Controller: failed checks of testbench and reset test | logic | 0 | | 0 | CI f98c36e |
+| Controller: worst slack, slow and fast corners, 5 % derate | flow | 0.34 and 0.111 ns | | 0 ns | CI f98c36e |
+| Controller: detailed-route and DRC violations | flow | 0 | | 0 | CI f98c36e |
 
 The setting change's 0 us was read twice: the same run prints each direction's largest departure
 from the held run after the change, 0.76 to 1.19 mV into LFP and 1.06 to 1.39 mV back into the
@@ -77,23 +75,44 @@ shorted to the output instead of held at vcm, the same bench at tt gave 427.7 us
 which is when calibration ends. The outputs alone reach their band 5 to 18 us after the supply.
 
 The project's own rows hold the blocks to their design targets. Their worst figures in the same
-run are: comparator kickback 0.15 mV (at most 1 mV), preamplifier gain 12.8 (at least 10),
-comparator offset 2.9 mV at three sigma of 30 samples at tt (at most 6 mV), the input
-amplifier's high-pass corner 0.168 Hz at ff, 70 C (at most 30 Hz; 0.36 mHz at tt, where the
-1e14 ohm shunt of the small-signal run sets it), its loop gain at 1 kHz 29.2 (at least 28),
-the input level where its THD crosses -60 dB 224 mVpp (at least 150 mVpp), its output
-common-mode shift at 40 mVpp 0.09 mV (at most 20 mV), and the filter op-amp's recovery from a
-rail 4.35 mV (at most 20 mV). The code found is the nearest code at every corner and at 150 kHz.
+run are: comparator kickback 0.21 mV (at most 1 mV), preamplifier gain 12.8 (at least 10),
+comparator offset 3.2 mV at three sigma of 30 samples at tt (at most 6 mV), the input
+amplifier's high-pass corner 0.177 Hz at ff, 70 C (at most 30 Hz; 0.37 mHz at tt, where the
+1e14 ohm shunt of the small-signal run sets it), its loop gain at 1 kHz 37.4 (at least 28), its
+static output common-mode error 2.55 mV at ss (at most 10 mV), the input level where its THD
+crosses -60 dB 172.8 mVpp at ss (at least 150 mVpp), its output common-mode shift at 40 mVpp
+0.07 mV (at most 20 mV), and the filter op-amp's recovery from a rail 4.35 mV (at most 20 mV).
+The code found is the nearest code at every corner and at 150 kHz.
 The three planted circuit faults below were each caught at tt, ss and ff in the same run.
 
-The drawn op-amp passes `signoff run signoff/filter_opamp.toml` (SIGNOFF PASS in the same CI run):
-DRC with no violation, LVS with 41 devices and 13 ports matched, extraction, and its input noise at
-1 kHz alone in a gain of -1, 89.5 nV/rtHz at tt, 86.2 at ss and 95.9 nV/rtHz at ff (extracted, at
-most 100), each from a Newton operating point. Its cell measures 123.1 by 298.2 um (36,711 um²,
-from its GDS). Its output stage carries 14 uA a side so that it settles the ADC's kick within the
+Each drawn cell passes its own configuration in the same CI run (SIGNOFF PASS): DRC with no
+violation, LVS, extraction, one row on the cell alone with a limit fixed from its schematic, and
+an electrical layout fault that LVS refuses. The sizes are from each GDS.
+
+| Cell | LVS | Area | Row on the cell alone (tt, ss, ff) | Limit |
+|---|---|---|---|---|
+| filter_opamp | 41 devices, 13 ports | 123.1 by 298.2 um, 36,711 um² | input noise at 1 kHz in a gain of -1: 89.5, 86.2, 95.9 nV/rtHz | 100 nV/rtHz |
+| lna_ota | 36 devices, 10 ports | 46,876 um² | input noise at 1 kHz in its own capacitive feedback: 43.3, 41.9, 46.0 nV/rtHz | 52 nV/rtHz |
+| comparator | 42 devices, 8 ports | 105.6 by 161.8 um, 17,094 um² | preamplifier gain: 20.6, 28.7, 12.8 | at least 12 |
+
+The op-amp's output stage carries 14 uA a side so that it settles the ADC's kick within the
 track (doc/notes/adc-load.md), and the halves of its sense resistors are interleaved. `make
-couplings` sums the extracted cell's coupling capacitors by twin nets: no two twins differ by more
-than 0.36 fF (o1p and o1n to vss; doc/notes/filter-opamp-layout-symmetry.md).
+couplings` sums its extracted coupling capacitors by twin nets: no two twins differ by more than
+0.36 fF (o1p and o1n to vss; doc/notes/filter-opamp-layout-symmetry.md). The OTA's input pair is
+a cross-quad with dummies, its sinks are interdigitated and the halves of each common-mode sense
+resistor are interleaved (doc/notes/lna-ota-layout.md). Its fold nodes couple unequally to their
+neighbours, which review item 40 keeps open. The comparator's cascodes keep at least 0.12 V of
+saturation margin at the trip point at every corner (doc/notes/comparator-cascodes.md,
+schematic), and its extracted latch decides in 38 ns at ff against 4.9 ns on the schematic,
+because of the wiring on its nodes (doc/notes/comparator-key.md).
+
+The CMRR stretch row, which gates nothing, missed at one of its ten samples: 69.85 dB at sample
+1, against 70.31 dB as the lowest of ten on the schematic OTA and comparator of CI 5fb10a2. The
+extracted cells draw other mismatch samples than the schematics, so the two sets compare only
+in distribution. In a run of two samples with the mismatch of the OTA's input pair alone turned
+off (mm_ok=0 in a scratch copy of the merged netlist), the two samples gave 87.8 and 89.8 dB.
+Whether those runs kept the other devices' draws was not checked, so the pair is a suspect and
+not a finding (doc/notes/cmrr-extracted-cells.md). The miss is kept open with review item 40.
 
 THD figures below about -90 dB are at the level of the transient's own accuracy (reltol of 1e-4,
 steps of at most 0.5 us), so they show only that the distortion is far below the limit. The
@@ -106,11 +125,12 @@ capacitor at the instant its track gate starts to fall, so the ADC switches' own
 (2 to 2.5 mV, printed by the bench) is left out of the row.
 
 The sign-off run's benches took these CPU minutes over tt, ss and ff, each ngspice run on one
-thread, read from the start and end of each run's log in build/signoff/mairo (CI 5fb10a2, eight
-runs at a time): startup 28.8 (12 runs), trim 25.1 (48), cmrr 24.3 (10), comparator 22.7 (33),
-adc_load 20.0 (3), channel 13.6 (3), model 10.7 (3), lfp 7.1 (3), flow 1.5, filter_loop 1.2,
-opamp_rail 1.0, lna_swing 0.7, lna_loop 0.1, lna_ac and logic below 0.1, 156.9 in all; the faults'
-reruns took 304 s of wall time.
+thread, read from the start and end of each run's log in build/signoff/mairo (CI f98c36e, eight
+runs at a time): startup 27.7 (12 runs), trim 23.5 (48), adc_load 20.4 (3), comparator 18.0 (33),
+channel 11.5 (3), cmrr 10.9 (10), model 9.6 (3), lfp 6.9 (3), flow 1.3, filter_loop 1.1,
+lna_swing 0.8, opamp_rail 0.7, lna_loop 0.1, lna_ac and logic below 0.1, 132.5 in all; the
+faults' reruns took 377 s of wall time. The whole of `bash .ci/run` took 25.2 minutes on 8 cores,
+with all four configurations ending SIGNOFF PASS.
 
 The drawn comparator passes `signoff run signoff/comparator.toml` in the same CI run: DRC, LVS,
 extraction, its preamplifier gain alone (at least 12, fixed from the schematic before drawing) and
@@ -134,23 +154,23 @@ three steps of a block's ladder follow the cube, its term is an upper bound (doc
 
 | Figure (model bench) | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Dynamic range, 14.1 mVrms over the model's noise, 300 Hz to 7.5 kHz | 71.03 dB | 71.23 dB | 70.62 dB | at least 64 dB |
-| Model's noise against the channel's .noise in the same run | 0.011 dB | 0.007 dB | 0.004 dB | at most 1 dB |
-| Model's noise / channel's .noise | 3.962 / 3.967 uVrms | 3.872 / 3.875 uVrms | 4.150 / 4.152 uVrms | |
-| Model's gain at 1 kHz | 31.80 dB | 31.82 dB | 31.77 dB | 31 to 33 dB (row model_gain) |
+| Dynamic range, 14.1 mVrms over the model's noise, 300 Hz to 7.5 kHz | 71.04 dB | 71.24 dB | 70.65 dB | at least 64 dB |
+| Model's noise against the channel's .noise in the same run | 0.013 dB | 0.008 dB | 0.005 dB | at most 1 dB |
+| Model's noise / channel's .noise | 3.954 / 3.960 uVrms | 3.867 / 3.870 uVrms | 4.138 / 4.141 uVrms | |
+| Model's gain at 1 kHz | 31.86 dB | 31.87 dB | 31.83 dB | 31 to 33 dB (row model_gain) |
 | Model's cutoff | 7.592 kHz | 6.901 kHz | 8.448 kHz | |
-| Model's THD at 40 mVpp, 1 kHz | ≤ -114.7 dB | ≤ -113.1 dB | -101.6 dB | |
-| Fitted Cin/Cf, loop gain at DC, noise gain | 19.98, 35.4, 1.205 | 19.98, 37.7, 1.190 | 19.98, 31.5, 1.224 | |
+| Model's THD at 40 mVpp, 1 kHz | ≤ -114.7 dB | ≤ -115.1 dB | -100.7 dB | |
+| Fitted Cin/Cf, loop gain at DC, noise gain | 20.10, 36.1, 1.170 | 20.09, 38.3, 1.160 | 20.11, 32.2, 1.184 | |
 
-These figures come from `make sweeps` at ee49ee6 (`signoff sim signoff/mairo.toml model --corner
-tt,ss,ff`, schematic with the extracted op-amp), as do sweeps/linearity.md, sweeps/model/ and
-doc/plots/; the circuits have not changed since, and the first three rows agree with CI 5fb10a2.
+These figures come from `make sweeps` on the circuits of f98c36e (`signoff sim signoff/mairo.toml
+model --corner tt,ss,ff`, with the OTA, the comparator and the op-amp extracted and merged), as do
+sweeps/linearity.md, sweeps/model/ and doc/plots/, and the first three rows agree with CI f98c36e.
 A THD marked ≤ is an upper bound, because the filter's term is a bound at tt and ss: its own
 fifth-order term steepens the top of its ladder and the transient's residue flattens the bottom,
 so no three steps follow the cube. At ff the input amplifier's third harmonic grows more slowly
 than the cube above about 15 mVpp, so the model's THD at large inputs is an upper bound there too.
 With two of the twenty Cin units left out of each half (the planted fault) the model's gain falls
-to 30.91, 30.92 and 30.88 dB at tt, ss and ff, so row model_gain refuses it.
+to 30.97, 30.97 and 30.94 dB at tt, ss and ff (faults of CI f98c36e), so row model_gain refuses it.
 
 `make sweeps` records the model's THD and gain from 1 mVpp to full scale and from 1 Hz to 20 kHz
 at tt, ss and ff in sweeps/linearity.md and doc/plots/, and compares the model's THD at 40 mVpp
