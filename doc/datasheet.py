@@ -3,6 +3,7 @@
 fitted parameters (sweeps/model), the tables of make corners and make sweeps, and the drawn cells."""
 
 import csv
+import functools
 import re
 import sys
 from pathlib import Path
@@ -131,6 +132,7 @@ def drawn_sentence(cell, title):
             f"and passes DRC, LVS and extraction in its own sign-off ({checks}; {origin}).")
 
 
+@functools.cache
 def layout_keys():
     """The cells that the channel's configuration simulates from their extracted layout."""
     import tomllib
@@ -382,7 +384,7 @@ def main():
         "## Area", "",
         " ".join(drawn_sentence(cell, title) for cell, title in DRAWN) + " "
         + ("The channel's benches simulate the extracted netlists of the drawn cells with their parallel "
-           "fingers merged (make reduced). " if set(cell for cell, _ in DRAWN) <= layout_keys() else
+           "fingers merged (make reduced). " if set(CHANNEL) <= layout_keys() else
            "Only the drawn cells with a layout key in the channel's configuration are simulated from their "
            "extracted netlists in the channel's benches. ") +
         f"The other blocks are not drawn. The channel's devices alone (gate, resistor and capacitor areas with "

@@ -19,10 +19,14 @@ import sys
 from collections import OrderedDict
 from pathlib import Path
 
+from mairo.couplings import CouplingError
+from mairo.couplings import number as spice_number
+
 MOS = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_(?:hv|lv)_[np]mos)\s+(.*)$", re.I)
 PARAMETER = re.compile(r"(\w+)=(\S+)")
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 DIFFUSION = ("ad", "as", "pd", "ps")
+# a finger with drain and source the other way round puts its source diffusion on the drain node
+SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 
 
 class ReduceError(RuntimeError):
@@ -30,10 +34,10 @@ class ReduceError(RuntimeError):
 
 
 def number(text):
-    match = re.fullmatch(r"([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?)([fpnum]?)", text)
-    if not match:
-        raise ReduceError(f"unreadable value {text!r}")
-    return float(match[1]) * SCALE.get(match[2], 1.0)
+    try:
+        return spice_number(text)
+    except CouplingError as error:
+        raise ReduceError(str(error)) from None
 
 
 def device(line):
@@ -71,17 +75,8 @@ def merged(fingers):
     width = 0.0
     count = 0
     for finger in fingers:
-        values = {key: number(finger["parameters"][key]) for key in DIFFUSION}
-        if finger["d"] == drain:
-            total["ad"] += values["ad"]
-            total["pd"] += values["pd"]
-            total["as"] += values["as"]
-            total["ps"] += values["ps"]
-        else:
-            total["ad"] += values["as"]
-            total["pd"] += values["ps"]
-            total["as"] += values["ad"]
-            total["ps"] += values["pd"]
+        for key in DIFFUSION:
+            total[key if finger["d"] == drain else SWAPPED[key]] += number(finger["parameters"][key])
         width += number(finger["parameters"]["w"])
         count += finger["ng"]
     parameters = OrderedDict(first["parameters"])
