@@ -93,20 +93,15 @@ datasheet: gds
 test:
 	$(PYTHON) -m pytest -q tests
 
-# The channel's configuration runs in the foreground; the drawn cells' own configurations run
-# beside it, each into its own log, which is printed when it ends. The summary comes last, so
-# that the end of the output names every failed item.
-CELL_RUNS := $(filter-out signoff/mairo.toml,$(RUNS))
+# One configuration at a time: the kit's PCell library writes a fixed file in /tmp when KLayout
+# loads it, so two drawn cells' fault builds at once can break each other. The summary comes
+# last, so that the end of the output names every failed item.
 JOBS ?= 8
-CELL_JOBS ?= 3
 
 signoff: build gds reduced
-	@mkdir -p build; pids=""; for config in $(CELL_RUNS); do \
-	  $(SIGNOFF) run $$config -j $(CELL_JOBS) > build/signoff-$$(basename $$config .toml).txt 2>&1 & pids="$$pids $$!"; \
+	@mkdir -p build; for config in $(RUNS); do \
+	  $(SIGNOFF) run $$config -j $(JOBS) 2>&1 | tee build/signoff-$$(basename $$config .toml).txt; \
 	done; \
-	$(SIGNOFF) run signoff/mairo.toml -j $(JOBS) 2>&1 | tee build/signoff-mairo.txt; \
-	for pid in $$pids; do wait $$pid || true; done; \
-	for config in $(CELL_RUNS); do cat build/signoff-$$(basename $$config .toml).txt; done; \
 	status=0; echo "sign-off summary:"; for config in $(RUNS); do \
 	  log=build/signoff-$$(basename $$config .toml).txt; \
 	  grep -E '^ +(fail|error) |^(FAIL|ERROR) ' $$log || true; \

@@ -243,7 +243,7 @@ make model       # the model bench at tt: block runs, fits, prints the dynamic r
 make sweeps      # the model's linearity at tt, ss and ff into sweeps/linearity.md and doc/plots/
 make logic       # the controller's testbench and reset test in Icarus
 make corners     # corners, crossings and mismatch outside CI, recorded in sweeps/ (hours on 8 cores)
-make check       # measurement tests, signoff run on every configuration (the drawn cells beside the channel), a summary of failed items, signoff/pending
+make check       # measurement tests, signoff run on every configuration in turn, a summary of failed items, signoff/pending
 make record      # after make check: the sign-off values into doc/records/ for the datasheet
 make datasheet   # doc/datasheet.md from doc/records/, sweeps/ and the drawn cells
 ```
