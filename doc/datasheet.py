@@ -25,7 +25,7 @@ CHANNEL = ("lna_ota", "filter_opamp", "comparator")
 HELD = {"channel": CHANNEL, "cmrr": CHANNEL, "model": CHANNEL, "startup": CHANNEL, "lfp": CHANNEL,
         "adc_load": CHANNEL, "trim": ("comparator",), "comparator": ("comparator",),
         "lna_loop": ("lna_ota",), "lna_ac": ("lna_ota",), "lna_swing": ("lna_ota",),
-        "filter_loop": ("filter_opamp",), "opamp_rail": ("filter_opamp",)}
+        "filter_loop": CHANNEL, "opamp_rail": ("filter_opamp",)}
 BENCH = {"gain": "channel", "cutoff_typical": "channel", "thd": "channel", "noise": "channel",
          "supply_current": "channel", "trim": "trim", "trim_low_reference": "trim", "trim_high_reference": "trim",
          "trim_fast_clock": "trim", "pm_lna": "lna_loop", "pm_lna_cm": "lna_loop", "pm_filter": "filter_loop",
@@ -247,7 +247,8 @@ def main():
         ("Phase margin, input amplifier", "differential and common-mode loops",
          f"{typical('pm_lna'):.0f} and {typical('pm_lna_cm'):.0f} deg",
          f"{lowest('pm_lna'):.0f} and {lowest('pm_lna_cm'):.0f} deg", "50 deg", source("pm_lna")),
-        ("Phase margin, filter op-amp", "differential, stage-1 and output CM loops",
+        ("Phase margin, filter op-amp", "differential, stage-1 and output CM loops, in the channel with vcm and "
+         "bias from the bias block, both settings, ADC tracking and holding",
          f"{typical('pm_filter'):.0f}, {typical('pm_filter_cm1'):.0f}, {typical('pm_filter_cm2'):.0f} deg",
          f"{lowest('pm_filter'):.0f}, {lowest('pm_filter_cm1'):.0f}, {lowest('pm_filter_cm2'):.0f} deg", "50 deg",
          source("pm_filter")),

@@ -387,3 +387,9 @@ that covers it. An item marked open has no repair yet, and names the test that w
        CI f98c36e, with the redrawn OTA and the drawn comparator, 69.85 dB. The netlists draw
        different samples, so they compare in distribution only (note on CMRR with the drawn cells
        extracted, which also records a longer input pair that did worse).
+   * - 41
+     - In the spike setting the switched-out C2 extensions drove vcm, the common-mode loops' reference:
+       32 to 40 degrees in the channel.
+     - Breaks pm_filter_cm1 and pm_filter_cm2
+     - Extensions held at c2hold, 2 Mohm to vcm.
+     - ``filter_loop`` in the channel as built.

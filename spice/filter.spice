@@ -66,16 +66,22 @@ xs2pp sump lfpb c2p vdd sg13_hv_pmos w=1u l=0.4u as=0.6p ad=0.6p ps=3.2u pd=3.2u
 xs2nn sumn lfp c2n vss sg13_hv_nmos w=0.5u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 xs2np sumn lfpb c2n vdd sg13_hv_pmos w=1u l=0.4u as=0.6p ad=0.6p ps=3.2u pd=3.2u
 
-* hold gates to vcm
+* hold gates to c2hold
 * The switched-out extension keeps the output's charge against vcm, close to what it needs
 * against the summing node, so a change to lfp under signal is seamless. Shorted to the output
 * instead, it would step the output by about 70 % of its value at the change, and the filter
-* would take a few hundred microseconds to recover. The cost is 7.67 pF on each output in the
-* spike setting.
-xh2pn c2p lfpb vcm vss sg13_hv_nmos w=0.5u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
-xh2pp c2p lfp vcm vdd sg13_hv_pmos w=1u l=0.4u as=0.6p ad=0.6p ps=3.2u pd=3.2u
-xh2nn c2n lfpb vcm vss sg13_hv_nmos w=0.5u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
-xh2np c2n lfp vcm vdd sg13_hv_pmos w=1u l=0.4u as=0.6p ad=0.6p ps=3.2u pd=3.2u
+* would take a few hundred microseconds to recover. The cost is 7.67 pF on each output for the
+* differential signal in the spike setting.
+xh2pn c2p lfpb c2hold vss sg13_hv_nmos w=0.5u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+xh2pp c2p lfp c2hold vdd sg13_hv_pmos w=1u l=0.4u as=0.6p ad=0.6p ps=3.2u pd=3.2u
+xh2nn c2n lfpb c2hold vss sg13_hv_nmos w=0.5u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+xh2np c2n lfp c2hold vdd sg13_hv_pmos w=1u l=0.4u as=0.6p ad=0.6p ps=3.2u pd=3.2u
+
+* c2hold to vcm, 2 Mohm
+* The differential signal leaves c2hold at rest, but the outputs' common mode reaches it through
+* 15.3 pF, and vcm is the reference of both common-mode loops. 2 Mohm passes vcm about an eighth
+* of that drive near the loops' crossovers (about 100 kHz) and holds c2hold at vcm at DC.
+xrhold c2hold vcm vss rhigh w=0.5u l=617.6u b=0
 
 * wire and bottom plates
 cw_xp xp vss 130f
@@ -90,6 +96,7 @@ cw_c1ap c1ap vss 10f
 cw_c1bp c1bp vss 10f
 cw_c2p c2p vss 10f
 cw_c2n c2n vss 10f
+cw_c2hold c2hold vss 10f
 cw_lfp lfp vss 30f
 cw_lfpb lfpb vss 30f
 

@@ -268,8 +268,10 @@ The static pin `lfp` selects the local-field-potential setting when high. It is 
 once, and its transmission gates switch extra cap_cmim in parallel with C1 and C2 of the filter,
 3.75 times each, so the cutoff moves from 7.5 to 2 kHz while the gain, the Butterworth shape and
 the calibration code stay. A capacitor switched out has its floating plate held at vcm, so the C2
-extension already carries the output's voltage when it is switched in. The setting may change
-while the channel runs, even under signal, and no new calibration is needed.
+extension already carries the output's voltage when it is switched in. The two C2 extensions are
+held through one 2 Mohm rhigh, so that the outputs' common mode does not drive vcm, which is the
+reference of the op-amp's common-mode loops. The setting may change while the channel runs, even
+under signal, and no new calibration is needed.
 
 The outputs drive a sampling ADC. The figures of bench adc_load hold for each output sampled onto
 2 pF through a transmission gate (nMOS 2u/0.45u with pMOS 4u/0.4u, gates driven from the 3.3 V

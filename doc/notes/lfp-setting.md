@@ -14,15 +14,18 @@ by kit transmission gates (sg13_hv, nMOS gate on lfp, pMOS gate on lfpb).
 | Extension | Value | Series gates | Held when out |
 |---|---|---|---|
 | C1, two halves turned opposite ways, between xp and xn | 2 x 15.45 pF (101.5 um square) | one at each plate, 1u/0.45u with 2u/0.4u | both plates to vcm, 0.5u/0.45u with 1u/0.4u |
-| C2, summing node to output, each side | 7.67 pF (71.5 um square), bottom plate on the output | at the summing-node plate, 0.5u/0.45u with 1u/0.4u | summing-node plate to vcm, 0.5u/0.45u with 1u/0.4u |
+| C2, summing node to output, each side | 7.67 pF (71.5 um square), bottom plate on the output | at the summing-node plate, 0.5u/0.45u with 1u/0.4u | summing-node plate to c2hold, 0.5u/0.45u with 1u/0.4u, and c2hold to vcm through 2 Mohm of rhigh |
 
 The extension of C1 has a gate at both plates because xp and xn are equally quiet. In the spike
 setting both plates sit at vcm, so xp and xn see only the junctions of the off gates and the
 bottom plates hang on vcm. The extension of C2 has its gate on the summing-node side, where the
-signal is smallest, and in the spike setting its summing-node plate is held at vcm while its
-bottom plate stays on the output. It therefore loads each output with 7.67 pF in the spike
-setting, and in exchange it already carries the output's charge when it is switched in (see the
-next section). No plate is left floating in either setting, so none can drift to a rail.
+signal is smallest, and in the spike setting its summing-node plate is held at c2hold while its
+bottom plate stays on the output. Both extensions share c2hold, which a 2 Mohm rhigh ties to vcm,
+so that the outputs' common mode does not drive vcm, the reference of the op-amp's common-mode
+loops (note on the filter op-amp's common-mode loops and vcm). The extension therefore loads each
+output with 7.67 pF for the differential signal in the spike setting, and in exchange it already
+carries the output's charge when it is switched in (see the next section). No plate is left
+floating in either setting, so none can drift to a rail.
 
 The cmim PCell stops at 8 pF, so each 15.45 pF half of the C1 extension (xc1xa, xc1xb) must be
 split into smaller units when the extensions are drawn. The extensions add about 30 800 um² of
@@ -80,9 +83,11 @@ The shorted design's loop margins at ss and ff are 121.53, 61.09 and 87.65 degre
 57.89 and 80.02 degrees (differential, stage-1 and output common mode). The lfp and filter_loop
 figures were made by `signoff sim signoff/mairo.toml lfp --corner tt` and `signoff sim
 signoff/mairo.toml filter_loop --corner tt,ss,ff`, the sampler's by `signoff sim
-signoff/mairo.toml adc_load --corner tt`, each design from its own copy of the project.
+signoff/mairo.toml adc_load --corner tt`, each design from its own copy of the project. filter_loop
+then drove vcm from an ideal source, which hid what the vcm hold did to the common-mode loops in
+the channel (note on the filter op-amp's common-mode loops and vcm).
 
-The plate is held at vcm. The change is then seamless in both directions at every corner. Both
+The plate is held at vcm, through c2hold and 2 Mohm. The change is then seamless in both directions at every corner. Both
 designs meet every row measured here, but the shorted design drops about 0.4 ms of recording after
 each change to LFP, which a closed-loop stimulator would see as an artifact of its own. The vcm hold
 costs 9 to 15 degrees of differential phase margin (tt 12, ss 15, ff 9), which still leaves more
