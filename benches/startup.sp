@@ -47,6 +47,10 @@ xdut inp inn outp outn iref rext clk rst_n lfp vdd vddd 0 channel
 cloadp outp 0 2p
 cloadn outn 0 2p
 
+* KLU: with both supplies together the ten level shifters flip at once near 19.4 us, where the
+* sparse solver stalled with a time step too small at tt in both settings
+.option klu
+
 .control
 save v(vdd) v(vddd) v(outp) v(outn) v(xdut.done)
 tran 0.5u 1.2m 0 1u uic

@@ -85,3 +85,23 @@ At tt the channel, lfp and adc_load benches gave the same gain, cutoff, THD and 
 f98c36e, and the same setting-change departures (0.93 and 1.19 mV). adc_load's settling error
 rose from 0.126 to 0.132 mV and its sampled THD moved from -85.8 to -85.4 dB, because the
 extensions no longer take the common-mode part of the sampler's kick.
+
+## Benches that the repair upset
+
+The first clean-clone CI run of the repair (commit c70d71e) failed two benches at tt, both in
+ngspice's solver rather than in a row's figure.
+
+The model bench's filter deck lost its operating point. From ground, Newton's iteration and gmin
+stepping failed, and the transient fallback settled with the outputs near 1.1 V, which the bench
+refuses. The C2 extensions' plates and c2hold now start from node sets at vcm, where they sit at
+DC, in the filter deck and the filter's tone deck. Dynamic gmin stepping then converges at tt, ss
+and ff, to the same outputs as before within 4 uV, and the model bench at tt gives the figures of
+CI f98c36e (71.04 dB, 0.013 dB, 31.861 dB).
+
+Start-up with both supplies together stopped at 19.41 us with a time step too small. In that
+case all ten level shifters (code, settle, cal_en, strobe and lfp) power up with their outputs
+high and flip together when vddd reaches about 0.57 V, which also switches the C2 extensions from
+the summing nodes to c2hold. The sparse solver stalled there with the repaired filter, and with
+a maximum step of 0.2 us or a shunt of 1e14 ohm the LFP setting still stalled. With KLU both
+settings pass at tt, and the start-up bench runs about a quarter faster, so the start-up deck now
+uses KLU. Its twelve runs at tt, ss and ff end 427.01 to 437.02 us after the supply, as before.
