@@ -30,49 +30,58 @@ Three cells are drawn: the filter op-amp (layout/filter_opamp.py), the input amp
 them simulates the netlist that signoff extracts from its GDS, with its parallel fingers merged
 and its shorted dummies dropped (`make reduced`, doc/notes/merged-fingers.md). Every other block
 is simulated from its schematic. Unless its Run column says otherwise, a figure below comes from
-the one `signoff run signoff/mairo.toml` of `bash .ci/run` in a clean clone of f98c36e with an
-empty HOME (run "CI f98c36e"), whose values `make record` copied to doc/records/. The channel
+the one `signoff run signoff/mairo.toml` of `bash .ci/run` in a clean clone of ffa8eb6 with an
+empty HOME (run "CI ffa8eb6"), whose values `make record` copied to doc/records/. The channel
 bench calibrates with the controller acting, applies a 40 mVpp differential 1 kHz tone after
 done and then runs .ac and .noise with the code it found. Typical is tt, 3.3 V and 27 C, and the
 worst is taken over tt, ss (3.0 V, 0 C, wcs) and ff (3.6 V, 70 C, bcs).
 
 | Figure | Bench | Typical | Worst of tt, ss, ff | Limit | Run |
 |---|---|---|---|---|---|
-| Gain at 1 kHz | channel | 31.85 dB | 31.82 dB | 31 to 33 dB | CI f98c36e |
-| Cutoff (-3 dB) | channel | 7.597 kHz | typical only | 7.125 to 7.875 kHz | CI f98c36e |
-| THD, 40 mVpp at 1 kHz | channel | -108.1 dB | -99.2 dB | -60 dB | CI f98c36e |
-| Input-referred noise, 300 Hz to 7.5 kHz | channel | 3.96 uVrms | 4.14 uVrms | 8 uVrms | CI f98c36e |
-| Supply current after calibration | channel | 78.1 uA | typical only | 90 uA | CI f98c36e |
-| Sampled THD into the ADC's sampler, 40 mVpp at 1 kHz | adc_load | -85.8 dB | -84.5 dB | -70 dB | CI f98c36e |
-| Sample error against the plain 2 pF at the end of the track | adc_load | 0.126 mV | 0.150 mV | 0.5 mV | CI f98c36e |
-| LFP cutoff (-3 dB) | lfp | 2.018 kHz | typical only | 1.90 to 2.10 kHz | CI f98c36e |
-| LFP gain at 100 Hz | lfp | 31.84 dB | 31.81 dB | 31 to 33 dB | CI f98c36e |
-| LFP input-referred noise, 1 Hz to 2 kHz | lfp | 4.89 uVrms | 6.30 uVrms | 8 uVrms | CI f98c36e |
-| LFP THD, 40 mVpp at 100 Hz | lfp | -108.4 dB | -84.5 dB | -60 dB | CI f98c36e |
-| Settling after a setting change at an output peak under a 40 mVpp 100 Hz tone, worse direction | lfp | 0 us | 0 us | 1000 us | CI f98c36e |
-| Input amplifier's high-pass corner at ff, 70 C | lna_ac | | 0.177 Hz | 0.7 Hz | CI f98c36e |
-| Trim error under mismatch, 10 samples a corner | trim | | 0.81 % | 3 % | CI f98c36e |
-| Trim error, reference 0.97 or 1.03 Mohm | trim | | 0.59 % | 3 % | CI f98c36e |
-| Phase margin, input amplifier | lna_loop | 119 deg | 114 deg | 50 deg | CI f98c36e |
-| Phase margin, input amplifier CM loop | lna_loop | 84 deg | 65 deg | 50 deg | CI f98c36e |
-| Phase margin, filter op-amp, both settings | filter_loop | 95.8 deg | 85.7 deg | 50 deg | CI f98c36e |
-| Phase margin, filter stage-1 CM loop, both settings | filter_loop | 58.2 deg | 57.9 deg | 50 deg | CI f98c36e |
-| Phase margin, filter output CM loop, both settings | filter_loop | 81.1 deg | 79.3 deg | 50 deg | CI f98c36e |
-| Start-up, supply at 90 % to settled, any supply order, both settings | startup | 427 us | 437 us | 1000 us | CI f98c36e |
-| CMRR at 1 kHz under mismatch, 10 samples (stretch) | cmrr | 69.9 to 103.7 dB, one sample below 70 dB | tt only | 70 dB | CI f98c36e |
-| Dynamic range, 14.1 mVrms over the model's noise, 300 Hz to 7.5 kHz | model | 71.04 dB | 70.65 dB | 64 dB | CI f98c36e |
-| Model's integrated noise against the channel's .noise | model | 0.013 dB | 0.013 dB | 1 dB | CI f98c36e |
-| Model's gain at 1 kHz (project row) | model | 31.86 dB | 31.83 dB | 31 to 33 dB | CI f98c36e |
-| Controller: failed checks of testbench and reset test | logic | 0 | | 0 | CI f98c36e |
-| Controller: worst slack, slow and fast corners, 5 % derate | flow | 0.34 and 0.111 ns | | 0 ns | CI f98c36e |
-| Controller: detailed-route and DRC violations | flow | 0 | | 0 | CI f98c36e |
+| Gain at 1 kHz | channel | 31.85 dB | 31.82 dB | 31 to 33 dB | CI ffa8eb6 |
+| Cutoff (-3 dB) | channel | 7.597 kHz | typical only | 7.125 to 7.875 kHz | CI ffa8eb6 |
+| THD, 40 mVpp at 1 kHz | channel | -108.2 dB | -99.1 dB | -60 dB | CI ffa8eb6 |
+| Input-referred noise, 300 Hz to 7.5 kHz | channel | 3.96 uVrms | 4.14 uVrms | 8 uVrms | CI ffa8eb6 |
+| Supply current after calibration | channel | 78.1 uA | typical only | 90 uA | CI ffa8eb6 |
+| Sampled THD into the ADC's sampler, 40 mVpp at 1 kHz | adc_load | -85.4 dB | -84.1 dB | -70 dB | CI ffa8eb6 |
+| Sample error against the plain 2 pF at the end of the track | adc_load | 0.132 mV | 0.156 mV | 0.5 mV | CI ffa8eb6 |
+| LFP cutoff (-3 dB) | lfp | 2.018 kHz | typical only | 1.90 to 2.10 kHz | CI ffa8eb6 |
+| LFP gain at 100 Hz | lfp | 31.84 dB | 31.81 dB | 31 to 33 dB | CI ffa8eb6 |
+| LFP input-referred noise, 1 Hz to 2 kHz | lfp | 4.89 uVrms | 6.30 uVrms | 8 uVrms | CI ffa8eb6 |
+| LFP THD, 40 mVpp at 100 Hz | lfp | -108.3 dB | -84.5 dB | -60 dB | CI ffa8eb6 |
+| Settling after a setting change at an output peak under a 40 mVpp 100 Hz tone, worse direction | lfp | 0 us | 0 us | 1000 us | CI ffa8eb6 |
+| Input amplifier's high-pass corner at ff, 70 C | lna_ac | | 0.177 Hz | 0.7 Hz | CI ffa8eb6 |
+| Trim error under mismatch, 10 samples a corner | trim | | 0.81 % | 3 % | CI ffa8eb6 |
+| Trim error, reference 0.97 or 1.03 Mohm | trim | | 0.59 % | 3 % | CI ffa8eb6 |
+| Phase margin, input amplifier | lna_loop | 119 deg | 114 deg | 50 deg | CI ffa8eb6 |
+| Phase margin, input amplifier CM loop | lna_loop | 84 deg | 65 deg | 50 deg | CI ffa8eb6 |
+| Phase margin, filter op-amp in the channel, both settings | filter_loop | 95.7 deg | 85.7 deg | 50 deg | CI ffa8eb6 |
+| Phase margin, filter stage-1 CM loop in the channel, both settings | filter_loop | 57.9 deg | 57.5 deg | 50 deg | CI ffa8eb6 |
+| Phase margin, filter output CM loop in the channel, both settings | filter_loop | 82.4 deg | 80.0 deg | 50 deg | CI ffa8eb6 |
+| Start-up, supply at 90 % to settled, any supply order, both settings | startup | 427 us | 437 us | 1000 us | CI ffa8eb6 |
+| CMRR at 1 kHz under mismatch, 10 samples (stretch) | cmrr | 69.9 to 103.7 dB, one sample below 70 dB | tt only | 70 dB | CI ffa8eb6 |
+| Dynamic range, 14.1 mVrms over the model's noise, 300 Hz to 7.5 kHz | model | 71.04 dB | 70.65 dB | 64 dB | CI ffa8eb6 |
+| Model's integrated noise against the channel's .noise | model | 0.013 dB | 0.013 dB | 1 dB | CI ffa8eb6 |
+| Model's gain at 1 kHz (project row) | model | 31.86 dB | 31.83 dB | 31 to 33 dB | CI ffa8eb6 |
+| Controller: failed checks of testbench and reset test | logic | 0 | | 0 | CI ffa8eb6 |
+| Controller: worst slack, slow and fast corners, 5 % derate | flow | 0.34 and 0.111 ns | | 0 ns | CI ffa8eb6 |
+| Controller: detailed-route and DRC violations | flow | 0 | | 0 | CI ffa8eb6 |
+
+The filter op-amp's three phase-margin rows come from filter_loop, which breaks each loop of the
+extracted op-amp in the channel as built: vcm and the bias currents from the bias block, the
+input amplifier (OTA extracted) ahead of the filter through 10 kohm electrodes, the code (0 and
+63) and lfp lines from their level shifters, channel_core's wire loads, and each output into the
+ADC's track gate and 2 pF, tracking and holding. Each figure is the worst of both settings.
 
 The setting change's 0 us was read twice: the same run prints each direction's largest departure
-from the held run after the change, 0.76 to 1.19 mV into LFP and 1.06 to 1.39 mV back into the
+from the held run after the change, 0.76 to 1.20 mV into LFP and 1.00 to 1.40 mV back into the
 spike setting, all inside the 20 mV band, so the output never leaves it. With the C2 extension
 shorted to the output instead of held at vcm, the same bench at tt gave 427.7 us and a departure of
 555 mV (doc/notes/lfp-setting.md). Start-up in both settings ends 427 to 437 us after the supply,
-which is when calibration ends. The outputs alone reach their band 5 to 18 us after the supply.
+which is when calibration ends. The outputs alone reach their band 5 to 32 us after the supply.
+In the spike setting with the logic supply first or both together, c2hold follows the outputs
+as they rise, overshoots vcm and returns through its 2 Mohm, which holds vcm up to 38 mV high for
+some tens of microseconds at tt (doc/notes/filter-cm-loops-vcm.md); calibration does not use vcm.
 
 The project's own rows hold the blocks to their design targets. Their worst figures in the same
 run are: comparator kickback 0.21 mV (at most 1 mV), preamplifier gain 12.8 (at least 10),
@@ -122,14 +131,14 @@ Newton's iteration reaches the transient's own state. Against 1e16 ohm the shunt
 integrated noise by less than 0.1 % at tt and ss, and it solves the cold corners where 1e16 ohm
 failed (doc/notes/channel-operating-point.md). The sampled THD is taken from each sampling
 capacitor at the instant its track gate starts to fall, so the ADC switches' own charge injection
-(2 to 2.5 mV, printed by the bench) is left out of the row.
+(1.9 to 2.4 mV, printed by the bench) is left out of the row.
 
 The sign-off run's benches took these CPU minutes over tt, ss and ff, each ngspice run on one
-thread, read from the start and end of each run's log in build/signoff/mairo (CI f98c36e, eight
-runs at a time): startup 27.7 (12 runs), trim 23.5 (48), adc_load 20.4 (3), comparator 18.0 (33),
-channel 11.5 (3), cmrr 10.9 (10), model 9.6 (3), lfp 6.9 (3), flow 1.3, filter_loop 1.1,
-lna_swing 0.8, opamp_rail 0.7, lna_loop 0.1, lna_ac and logic below 0.1, 132.5 in all; the
-faults' reruns took 377 s of wall time. The whole of `bash .ci/run` took 25.2 minutes on 8 cores,
+thread, read from the start and end of each run's log in build/signoff/mairo (CI ffa8eb6, eight
+runs at a time): trim 25.8 (48 runs), adc_load 25.2 (3), startup 25.2 (12), comparator 21.5 (33),
+cmrr 13.6 (10), channel 12.5 (3), model 10.8 (3), lfp 8.8 (3), filter_loop 8.0 (3), flow 1.6,
+lna_swing 0.9, opamp_rail 0.8, lna_loop 0.1, lna_ac and logic below 0.1, 154.8 in all; the
+faults' reruns took 387 s of wall time. The whole of `bash .ci/run` took 29.4 minutes on 8 cores,
 with all four configurations ending SIGNOFF PASS.
 
 The drawn comparator passes `signoff run signoff/comparator.toml` in the same CI run: DRC, LVS,
@@ -162,15 +171,15 @@ three steps of a block's ladder follow the cube, its term is an upper bound (doc
 | Model's THD at 40 mVpp, 1 kHz | ≤ -114.7 dB | ≤ -115.1 dB | -100.7 dB | |
 | Fitted Cin/Cf, loop gain at DC, noise gain | 20.10, 36.1, 1.170 | 20.09, 38.3, 1.160 | 20.11, 32.2, 1.184 | |
 
-These figures come from `make sweeps` on the circuits of f98c36e (`signoff sim signoff/mairo.toml
+These figures come from `make sweeps` on the circuits of ffa8eb6 (`signoff sim signoff/mairo.toml
 model --corner tt,ss,ff`, with the OTA, the comparator and the op-amp extracted and merged), as do
-sweeps/linearity.md, sweeps/model/ and doc/plots/, and the first three rows agree with CI f98c36e.
+sweeps/linearity.md, sweeps/model/ and doc/plots/, and the first three rows agree with CI ffa8eb6.
 A THD marked ≤ is an upper bound, because the filter's term is a bound at tt and ss: its own
 fifth-order term steepens the top of its ladder and the transient's residue flattens the bottom,
 so no three steps follow the cube. At ff the input amplifier's third harmonic grows more slowly
 than the cube above about 15 mVpp, so the model's THD at large inputs is an upper bound there too.
 With two of the twenty Cin units left out of each half (the planted fault) the model's gain falls
-to 30.97, 30.97 and 30.94 dB at tt, ss and ff (faults of CI f98c36e), so row model_gain refuses it.
+to 30.97, 30.97 and 30.94 dB at tt, ss and ff (faults of CI ffa8eb6), so row model_gain refuses it.
 
 `make sweeps` records the model's THD and gain from 1 mVpp to full scale and from 1 Hz to 20 kHz
 at tt, ss and ff in sweeps/linearity.md and doc/plots/, and compares the model's THD at 40 mVpp

@@ -47,4 +47,4 @@ The model's THD is its third harmonic alone, because even harmonics cancel in th
 
 ## Against the channel
 
-THD at 40 mVpp, 1 kHz and tt: both at the floor: model -114.7 dB, channel -108.1 dB, floor -90.0 dB, so the two cannot be compared (channel.thd_db from build/sweeps-channel/spec/values.csv, schematic).
+THD at 40 mVpp, 1 kHz and tt: both at the floor: model -114.7 dB, channel -108.2 dB, floor -90.0 dB, so the two cannot be compared (channel.thd_db from build/sweeps-channel/spec/values.csv, schematic).

@@ -105,3 +105,20 @@ the summing nodes to c2hold. The sparse solver stalled there with the repaired f
 a maximum step of 0.2 us or a shunt of 1e14 ohm the LFP setting still stalled. With KLU both
 settings pass at tt, and the start-up bench runs about a quarter faster, so the start-up deck now
 uses KLU. Its twelve runs at tt, ss and ff end 427.01 to 437.02 us after the supply, as before.
+
+## Start-up with c2hold
+
+In CI ffa8eb6 the start-up bench's band_us (vdd at 90 % until the outputs alone stay within their
+band) was 5.2 to 17.1 us in the LFP setting and with the analog supply first, and 9.6 to 16.5 us
+in the other spike cases, but 28.9 us (tt) and 32.3 us (ff) in the spike setting with the logic
+supply first, and 32.3 us at ff with both supplies together; settle_us, set by the end of
+calibration, stayed 427.01 to 437.02 us. A scratch copy of the start-up deck that also saved vcm
+and c2hold, run at tt in all four cases (`signoff sim signoff/mairo.toml startup --corner tt`, not
+committed), shows why. While the level shifters still hold the spike setting, c2hold rides on the
+outputs through the C2 extensions, lags vcm during the ramp (0.70 against 0.99 V at 28.5 us), then
+overshoots it (1.79 V at 45 us) and returns through its 2 Mohm with a time constant of about 30
+us. That current lifts vcm through the bias block's divider, to 1.688 V against 1.650 V at 50 to
+55 us, the outputs' common mode follows 37 mV high, and the differential output leaves its 20 mV
+band for a moment (20.3 mV at 55 us at tt), which sets band_us. In the LFP setting c2hold sits on
+vcm throughout (within 6 mV from 20 us on). Calibration does not use vcm, and settle_us of every
+start-up run is unchanged.

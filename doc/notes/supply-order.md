@@ -50,3 +50,5 @@ both settings settle_us is set by the end of calibration, because the outputs re
 within 20 us of vdd reaching 90 % while done rises 455 us after the start. The second command
 also runs the other orders in the LFP setting: settle_us is 437.01 to 437.02 us with the analog
 supply first and 427.01 to 427.02 us with both supplies together, at tt, ss and ff.
+The spike rows' band_us predate the C2 extensions' hold at c2hold; with it they are 16.5 to
+32.3 us (doc/notes/filter-cm-loops-vcm.md).
