@@ -47,8 +47,8 @@ xdut inp inn outp outn iref rext clk rst_n lfp vdd vddd 0 channel
 cloadp outp 0 2p
 cloadn outn 0 2p
 
-* KLU: with both supplies together the ten level shifters flip at once near 19.4 us, where the
-* sparse solver stalled with a time step too small at tt in both settings
+* KLU: with both supplies together the ten level shifters flip at once as vddd rises, where the
+* sparse solver stalled with a time step too small
 .option klu
 
 .control

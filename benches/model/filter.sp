@@ -32,8 +32,8 @@ rsn sn inn 1k noisy=0
 
 xfilter inp inn outp outn vcm code5 code4 code3 code2 code1 code0 codeb5 codeb4 codeb3 codeb2 codeb1 codeb0 lfp lfpb ibias1 ibias2 vdd 0 filter
 
-* The C2 extensions' plates and their hold node start at vcm, where they sit at DC. From ground,
-* gmin stepping failed at tt and the transient fallback settled with the outputs near 1.1 V.
+* The C2 extensions' plates and their hold node start at vcm, where they sit at DC: from ground,
+* gmin stepping failed and ngspice's transient fallback left the outputs far from vcm.
 .nodeset v(xfilter.xnet.c2hold)={vcm} v(xfilter.xnet.c2p)={vcm} v(xfilter.xnet.c2n)={vcm}
 
 * adc load
