@@ -24,7 +24,7 @@ CORNERS = ("tt", "ss", "ff")
 CHANNEL = ("lna_ota", "filter_opamp", "comparator")
 HELD = {"channel": CHANNEL, "cmrr": CHANNEL, "model": CHANNEL, "startup": CHANNEL, "lfp": CHANNEL,
         "adc_load": CHANNEL, "trim": ("comparator",), "comparator": ("comparator",),
-        "lna_loop": ("lna_ota",), "lna_ac": ("lna_ota",), "lna_swing": ("lna_ota",),
+        "lna_loop": CHANNEL, "lna_ac": ("lna_ota",), "lna_swing": ("lna_ota",),
         "filter_loop": CHANNEL, "opamp_rail": ("filter_opamp",)}
 BENCH = {"gain": "channel", "cutoff_typical": "channel", "thd": "channel", "noise": "channel",
          "supply_current": "channel", "trim": "trim", "trim_low_reference": "trim", "trim_high_reference": "trim",
