@@ -393,3 +393,9 @@ that covers it. An item marked open has no repair yet, and names the test that w
      - Breaks pm_filter_cm1 and pm_filter_cm2
      - Extensions held at c2hold, 2 Mohm to vcm.
      - ``filter_loop`` in the channel as built.
+   * - 42
+     - With the filter as its load, the input amplifier's common-mode loop crossed over near 4.5 MHz:
+       48.7 degrees at ff.
+     - Breaks pm_lna_cm
+     - 0.8 pF on each OTA output; vss shields the pair's gate tracks.
+     - ``lna_loop`` in the channel as built.

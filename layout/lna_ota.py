@@ -309,6 +309,7 @@ def quad(first, second):
 
 # passives' ends, which come down into the channel above the pair
 RESISTOR_ENDS = ["sa1", "sa2", "sb1", "sb2"]
+OUTPUT_CAPACITOR_ENDS = ["outn", "outp", "vss"]
 
 
 # channels
@@ -343,7 +344,12 @@ rows_items = [
 CHANNELS = [ordered(nets_down(rows_items[0]))]
 for below, above in zip(rows_items, rows_items[1:]):
     CHANNELS.append(ordered(nets_up(below) | nets_down(above)))
-CHANNELS.append(ordered(nets_up(rows_items[-1]) | set(RESISTOR_ENDS)))
+# In the top channel the pair's gates run between two vss tracks, which the twins meet at the
+# same spacing, mirrored. The upper one also keeps the output capacitors' ends away from the
+# gates: a coupling from an output would close a loop inside the cell, and any difference
+# between the summing nodes' capacitances turns the input's common mode into a difference.
+assert ordered(nets_up(rows_items[-1])) == ["inp", "inn"]
+CHANNELS.append(["vss", "inp", "inn"] + ordered(set(OUTPUT_CAPACITOR_ENDS)) + ordered(set(RESISTOR_ENDS)))
 
 tracks = []
 
@@ -452,6 +458,12 @@ def capacitor(x, y, size, top_tap, bottom_tap, nets):
 # sense capacitors beside the resistors
 size = 8.9
 capacitor(-8.0 - size, y + 4.0, size, -8.0 - size + 1.2, -8.0 - 0.9, (("sa1", "sa2"), ("sb1", "sb2")))
+
+# output capacitors outside them, bottom plates on vss
+OUTPUT_CAPACITOR = 23
+outer = -8.0 - size - 4.0 - OUTPUT_CAPACITOR
+capacitor(outer, y + 4.0, OUTPUT_CAPACITOR, outer + 1.2, outer + OUTPUT_CAPACITOR - 0.9,
+          (("outn", "vss"), ("outp", "vss")))
 
 # channel wiring
 # Trunks on Metal2 outside the rows carry a net from one channel to the next, the twins of a

@@ -75,6 +75,13 @@ xrb sb1 sb2 vss rhigh w=0.5u l=45u b=3
 xca sa1 sa2 cap_cmim w=8.9u l=8.9u
 xcb sb1 sb2 cap_cmim w=8.9u l=8.9u
 
+* output capacitors, about 0.8 pF each, bottom plate on vss
+* They set the dominant pole of both loops. The filter's input and the wiring add little to the
+* outputs, and without these the common-mode loop would cross over where the mirror and
+* folding-node poles leave too little phase.
+xcop outp vss cap_cmim w=23u l=23u
+xcon outn vss cap_cmim w=23u l=23u
+
 * sense difference into the sinks, 2 uA at balance
 * xns takes the output-side current that xnd mirrors from cm, so both sides of each pair act
 * and only xpc's current reaches xnf at balance. The sinks copy xnf 5:2.

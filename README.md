@@ -109,7 +109,10 @@ track (doc/notes/adc-load.md), and the halves of its sense resistors are interle
 couplings` sums its extracted coupling capacitors by twin nets: no two twins differ by more than
 0.36 fF (o1p and o1n to vss; doc/notes/filter-opamp-layout-symmetry.md). The OTA's input pair is
 a cross-quad with dummies, its sinks are interdigitated and the halves of each common-mode sense
-resistor are interleaved (doc/notes/lna-ota-layout.md). Its fold nodes couple unequally to their
+resistor are interleaved (doc/notes/lna-ota-layout.md). Its two output capacitors, 0.8 pF each,
+set the dominant pole of both its loops with the filter as load, and vss tracks run on both sides
+of the pair's gate tracks, so no output or sense node couples to a summing node
+(doc/notes/lna-cm-loop-filter-load.md). Its fold nodes couple unequally to their
 neighbours, which review item 40 keeps open. The comparator's cascodes keep at least 0.12 V of
 saturation margin at the trip point at every corner (doc/notes/comparator-cascodes.md,
 schematic), and its extracted latch decides in 38 ns at ff against 4.9 ns on the schematic,
