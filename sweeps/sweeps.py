@@ -130,8 +130,8 @@ def table(models, source, comparison):
              "the input amplifier's whole third harmonic is scaled as the pseudo-resistors' (by 1 kHz "
              "over the frequency), which over-states it wherever its OTA's own distortion dominates, "
              "so the THD there is an upper bound. At ff the input amplifier's third harmonic grows "
-             "more slowly than the cube above about 15 mVpp (doc/notes/model-fits.md), so the model's "
-             "THD at large inputs is an upper bound there too.", "",
+             "more slowly than the cube over its ladder (doc/notes/model-fits.md), so its term, and "
+             "the model's THD at every input, is an upper bound there.", "",
              f"## Amplitude at {TONE_HZ / 1e3:.0f} kHz", "",
              "| Input (mVpp) | " + " | ".join(f"THD {corner}, model (dB)" for corner in corners) + " | "
              + " | ".join(f"Gain {corner}, model (dB)" for corner in corners) + " |",

@@ -30,55 +30,58 @@ Three cells are drawn: the filter op-amp (layout/filter_opamp.py), the input amp
 them simulates the netlist that signoff extracts from its GDS, with its parallel fingers merged
 and its shorted dummies dropped (`make reduced`, doc/notes/merged-fingers.md). Every other block
 is simulated from its schematic. Unless its Run column says otherwise, a figure below comes from
-the one `signoff run signoff/mairo.toml` of `bash .ci/run` in a clean clone of ffa8eb6 with an
-empty HOME (run "CI ffa8eb6"), whose values `make record` copied to doc/records/. The channel
+the one `signoff run signoff/mairo.toml` of `bash .ci/run` in a clean clone of 76c6335 with an
+empty HOME (run "CI 76c6335"), whose values `make record` copied to doc/records/. The channel
 bench calibrates with the controller acting, applies a 40 mVpp differential 1 kHz tone after
 done and then runs .ac and .noise with the code it found. Typical is tt, 3.3 V and 27 C, and the
 worst is taken over tt, ss (3.0 V, 0 C, wcs) and ff (3.6 V, 70 C, bcs).
 
 | Figure | Bench | Typical | Worst of tt, ss, ff | Limit | Run |
 |---|---|---|---|---|---|
-| Gain at 1 kHz | channel | 31.85 dB | 31.82 dB | 31 to 33 dB | CI ffa8eb6 |
-| Cutoff (-3 dB) | channel | 7.597 kHz | typical only | 7.125 to 7.875 kHz | CI ffa8eb6 |
-| THD, 40 mVpp at 1 kHz | channel | -108.2 dB | -99.1 dB | -60 dB | CI ffa8eb6 |
-| Input-referred noise, 300 Hz to 7.5 kHz | channel | 3.96 uVrms | 4.14 uVrms | 8 uVrms | CI ffa8eb6 |
-| Supply current after calibration | channel | 78.1 uA | typical only | 90 uA | CI ffa8eb6 |
-| Sampled THD into the ADC's sampler, 40 mVpp at 1 kHz | adc_load | -85.4 dB | -84.1 dB | -70 dB | CI ffa8eb6 |
-| Sample error against the plain 2 pF at the end of the track | adc_load | 0.132 mV | 0.156 mV | 0.5 mV | CI ffa8eb6 |
-| LFP cutoff (-3 dB) | lfp | 2.018 kHz | typical only | 1.90 to 2.10 kHz | CI ffa8eb6 |
-| LFP gain at 100 Hz | lfp | 31.84 dB | 31.81 dB | 31 to 33 dB | CI ffa8eb6 |
-| LFP input-referred noise, 1 Hz to 2 kHz | lfp | 4.89 uVrms | 6.30 uVrms | 8 uVrms | CI ffa8eb6 |
-| LFP THD, 40 mVpp at 100 Hz | lfp | -108.3 dB | -84.5 dB | -60 dB | CI ffa8eb6 |
-| Settling after a setting change at an output peak under a 40 mVpp 100 Hz tone, worse direction | lfp | 0 us | 0 us | 1000 us | CI ffa8eb6 |
-| Input amplifier's high-pass corner at ff, 70 C | lna_ac | | 0.177 Hz | 0.7 Hz | CI ffa8eb6 |
-| Trim error under mismatch, 10 samples a corner | trim | | 0.81 % | 3 % | CI ffa8eb6 |
-| Trim error, reference 0.97 or 1.03 Mohm | trim | | 0.59 % | 3 % | CI ffa8eb6 |
-| Phase margin, input amplifier | lna_loop | 119 deg | 114 deg | 50 deg | CI ffa8eb6 |
-| Phase margin, input amplifier CM loop | lna_loop | 84 deg | 65 deg | 50 deg | CI ffa8eb6 |
-| Phase margin, filter op-amp in the channel, both settings | filter_loop | 95.7 deg | 85.7 deg | 50 deg | CI ffa8eb6 |
-| Phase margin, filter stage-1 CM loop in the channel, both settings | filter_loop | 57.9 deg | 57.5 deg | 50 deg | CI ffa8eb6 |
-| Phase margin, filter output CM loop in the channel, both settings | filter_loop | 82.4 deg | 80.0 deg | 50 deg | CI ffa8eb6 |
-| Start-up, supply at 90 % to settled, any supply order, both settings | startup | 427 us | 437 us | 1000 us | CI ffa8eb6 |
-| CMRR at 1 kHz under mismatch, 10 samples (stretch) | cmrr | 69.9 to 103.7 dB, one sample below 70 dB | tt only | 70 dB | CI ffa8eb6 |
-| Dynamic range, 14.1 mVrms over the model's noise, 300 Hz to 7.5 kHz | model | 71.04 dB | 70.65 dB | 64 dB | CI ffa8eb6 |
-| Model's integrated noise against the channel's .noise | model | 0.013 dB | 0.013 dB | 1 dB | CI ffa8eb6 |
-| Model's gain at 1 kHz (project row) | model | 31.86 dB | 31.83 dB | 31 to 33 dB | CI ffa8eb6 |
-| Controller: failed checks of testbench and reset test | logic | 0 | | 0 | CI ffa8eb6 |
-| Controller: worst slack, slow and fast corners, 5 % derate | flow | 0.34 and 0.111 ns | | 0 ns | CI ffa8eb6 |
-| Controller: detailed-route and DRC violations | flow | 0 | | 0 | CI ffa8eb6 |
+| Gain at 1 kHz | channel | 31.79 dB | 31.76 dB | 31 to 33 dB | CI 76c6335 |
+| Cutoff (-3 dB) | channel | 7.597 kHz | typical only | 7.125 to 7.875 kHz | CI 76c6335 |
+| THD, 40 mVpp at 1 kHz | channel | -121.1 dB | -104.6 dB | -60 dB | CI 76c6335 |
+| Input-referred noise, 300 Hz to 7.5 kHz | channel | 3.98 uVrms | 4.16 uVrms | 8 uVrms | CI 76c6335 |
+| Supply current after calibration | channel | 78.1 uA | typical only | 90 uA | CI 76c6335 |
+| Sampled THD into the ADC's sampler, 40 mVpp at 1 kHz | adc_load | -85.5 dB | -84.2 dB | -70 dB | CI 76c6335 |
+| Sample error against the plain 2 pF at the end of the track | adc_load | 0.130 mV | 0.154 mV | 0.5 mV | CI 76c6335 |
+| LFP cutoff (-3 dB) | lfp | 2.018 kHz | typical only | 1.90 to 2.10 kHz | CI 76c6335 |
+| LFP gain at 100 Hz | lfp | 31.78 dB | 31.75 dB | 31 to 33 dB | CI 76c6335 |
+| LFP input-referred noise, 1 Hz to 2 kHz | lfp | 4.90 uVrms | 6.31 uVrms | 8 uVrms | CI 76c6335 |
+| LFP THD, 40 mVpp at 100 Hz | lfp | -115.1 dB | -84.8 dB | -60 dB | CI 76c6335 |
+| Settling after a setting change at an output peak under a 40 mVpp 100 Hz tone, worse direction | lfp | 0 us | 0 us | 1000 us | CI 76c6335 |
+| Input amplifier's high-pass corner at ff, 70 C | lna_ac | | 0.176 Hz | 0.7 Hz | CI 76c6335 |
+| Trim error under mismatch, 10 samples a corner | trim | | 0.81 % | 3 % | CI 76c6335 |
+| Trim error, reference 0.97 or 1.03 Mohm | trim | | 0.59 % | 3 % | CI 76c6335 |
+| Phase margin, input amplifier in the channel, both settings | lna_loop | 117.8 deg | 114.0 deg | 50 deg | CI 76c6335 |
+| Phase margin, input amplifier CM loop in the channel, both settings | lna_loop | 84.9 deg | 65.9 deg | 50 deg | CI 76c6335 |
+| Phase margin, filter op-amp in the channel, both settings | filter_loop | 95.7 deg | 85.7 deg | 50 deg | CI 76c6335 |
+| Phase margin, filter stage-1 CM loop in the channel, both settings | filter_loop | 57.9 deg | 57.5 deg | 50 deg | CI 76c6335 |
+| Phase margin, filter output CM loop in the channel, both settings | filter_loop | 82.4 deg | 80.0 deg | 50 deg | CI 76c6335 |
+| Start-up, supply at 90 % to settled, any supply order, both settings | startup | 427 us | 437 us | 1000 us | CI 76c6335 |
+| CMRR at 1 kHz under mismatch, 10 samples (stretch) | cmrr | 69.8 to 99.0 dB, one sample below 70 dB | tt only | 70 dB | CI 76c6335 |
+| Dynamic range, 14.1 mVrms over the model's noise, 300 Hz to 7.5 kHz | model | 71.01 dB | 70.61 dB | 64 dB | CI 76c6335 |
+| Model's integrated noise against the channel's .noise | model | 0.013 dB | 0.013 dB | 1 dB | CI 76c6335 |
+| Model's gain at 1 kHz (project row) | model | 31.81 dB | 31.77 dB | 31 to 33 dB | CI 76c6335 |
+| Controller: failed checks of testbench and reset test | logic | 0 | | 0 | CI 76c6335 |
+| Controller: worst slack, slow and fast corners, 5 % derate | flow | 0.34 and 0.111 ns | | 0 ns | CI 76c6335 |
+| Controller: detailed-route and DRC violations | flow | 0 | | 0 | CI 76c6335 |
 
 The filter op-amp's three phase-margin rows come from filter_loop, which breaks each loop of the
 extracted op-amp in the channel as built: vcm and the bias currents from the bias block, the
 input amplifier (OTA extracted) ahead of the filter through 10 kohm electrodes, the code (0 and
 63) and lfp lines from their level shifters, channel_core's wire loads, and each output into the
 ADC's track gate and 2 pF, tracking and holding. Each figure is the worst of both settings.
+The input amplifier's two rows come from lna_loop, which breaks its loops at the OTA's output
+pins and at cm/cmg in the same channel as built, with the filter at the code that the search
+finds at each corner and the ADC tracking (doc/notes/lna-cm-loop-filter-load.md).
 
 The setting change's 0 us was read twice: the same run prints each direction's largest departure
-from the held run after the change, 0.76 to 1.20 mV into LFP and 1.00 to 1.40 mV back into the
+from the held run after the change, 0.75 to 1.19 mV into LFP and 1.00 to 1.39 mV back into the
 spike setting, all inside the 20 mV band, so the output never leaves it. With the C2 extension
 shorted to the output instead of held at vcm, the same bench at tt gave 427.7 us and a departure of
 555 mV (doc/notes/lfp-setting.md). Start-up in both settings ends 427 to 437 us after the supply,
-which is when calibration ends. The outputs alone reach their band 5 to 32 us after the supply.
+which is when calibration ends. The outputs alone reach their band 5 to 44 us after the supply.
 In the spike setting with the logic supply first or both together, c2hold follows the outputs
 as they rise, overshoots vcm and returns through its 2 Mohm, which holds vcm up to 38 mV high for
 some tens of microseconds at tt (doc/notes/filter-cm-loops-vcm.md); calibration does not use vcm.
@@ -86,10 +89,11 @@ some tens of microseconds at tt (doc/notes/filter-cm-loops-vcm.md); calibration 
 The project's own rows hold the blocks to their design targets. Their worst figures in the same
 run are: comparator kickback 0.21 mV (at most 1 mV), preamplifier gain 12.8 (at least 10),
 comparator offset 3.2 mV at three sigma of 30 samples at tt (at most 6 mV), the input
-amplifier's high-pass corner 0.177 Hz at ff, 70 C (at most 30 Hz; 0.37 mHz at tt, where the
-1e14 ohm shunt of the small-signal run sets it), its loop gain at 1 kHz 37.4 (at least 28), its
+amplifier's high-pass corner 0.176 Hz at ff, 70 C (at most 30 Hz; 0.36 mHz at tt, where the
+1e14 ohm shunt of the small-signal run sets it), its loop gain at 1 kHz 29.7 at ff in the channel
+(at least 28), its
 static output common-mode error 2.55 mV at ss (at most 10 mV), the input level where its THD
-crosses -60 dB 172.8 mVpp at ss (at least 150 mVpp), its output common-mode shift at 40 mVpp
+crosses -60 dB 179.5 mVpp at ss (at least 150 mVpp), its output common-mode shift at 40 mVpp
 0.07 mV (at most 20 mV), and the filter op-amp's recovery from a rail 4.35 mV (at most 20 mV).
 The code found is the nearest code at every corner and at 150 kHz.
 The three planted circuit faults below were each caught at tt, ss and ff in the same run.
@@ -101,7 +105,7 @@ an electrical layout fault that LVS refuses. The sizes are from each GDS.
 | Cell | LVS | Area | Row on the cell alone (tt, ss, ff) | Limit |
 |---|---|---|---|---|
 | filter_opamp | 41 devices, 13 ports | 123.1 by 298.2 um, 36,711 um² | input noise at 1 kHz in a gain of -1: 89.5, 86.2, 95.9 nV/rtHz | 100 nV/rtHz |
-| lna_ota | 36 devices, 10 ports | 46,876 um² | input noise at 1 kHz in its own capacitive feedback: 43.3, 41.9, 46.0 nV/rtHz | 52 nV/rtHz |
+| lna_ota | 38 devices, 10 ports | 47,802 um² | input noise at 1 kHz in its own capacitive feedback: 43.3, 41.9, 46.0 nV/rtHz | 52 nV/rtHz |
 | comparator | 42 devices, 8 ports | 105.6 by 161.8 um, 17,094 um² | preamplifier gain: 20.6, 28.7, 12.8 | at least 12 |
 
 The op-amp's output stage carries 14 uA a side so that it settles the ADC's kick within the
@@ -118,7 +122,7 @@ saturation margin at the trip point at every corner (doc/notes/comparator-cascod
 schematic), and its extracted latch decides in 38 ns at ff against 4.9 ns on the schematic,
 because of the wiring on its nodes (doc/notes/comparator-key.md).
 
-The CMRR stretch row, which gates nothing, missed at one of its ten samples: 69.85 dB at sample
+The CMRR stretch row, which gates nothing, missed at one of its ten samples: 69.78 dB at sample
 1, against 70.31 dB as the lowest of ten on the schematic OTA and comparator of CI 5fb10a2. The
 extracted cells draw other mismatch samples than the schematics, so the two sets compare only
 in distribution. In a run of two samples with the mismatch of the OTA's input pair alone turned
@@ -137,11 +141,11 @@ capacitor at the instant its track gate starts to fall, so the ADC switches' own
 (1.9 to 2.4 mV, printed by the bench) is left out of the row.
 
 The sign-off run's benches took these CPU minutes over tt, ss and ff, each ngspice run on one
-thread, read from the start and end of each run's log in build/signoff/mairo (CI ffa8eb6, eight
-runs at a time): trim 25.8 (48 runs), adc_load 25.2 (3), startup 25.2 (12), comparator 21.5 (33),
-cmrr 13.6 (10), channel 12.5 (3), model 10.8 (3), lfp 8.8 (3), filter_loop 8.0 (3), flow 1.6,
-lna_swing 0.9, opamp_rail 0.8, lna_loop 0.1, lna_ac and logic below 0.1, 154.8 in all; the
-faults' reruns took 387 s of wall time. The whole of `bash .ci/run` took 29.4 minutes on 8 cores,
+thread, read from the start and end of each run's log in build/signoff/mairo (CI 76c6335, eight
+runs at a time): startup 30.2 (12 runs), trim 28.9 (48), adc_load 25.1 (3), comparator 22.5 (33),
+channel 12.9 (3), cmrr 11.8 (10), model 11.0 (3), filter_loop 8.9 (3), lfp 7.6 (3), lna_loop 3.6
+(3), flow 1.9, lna_swing 1.0, opamp_rail 0.9, lna_ac and logic below 0.1, 166.4 in all; the
+faults' reruns took 394 s of wall time. The whole of `bash .ci/run` took 30.7 minutes on 8 cores,
 with all four configurations ending SIGNOFF PASS.
 
 The drawn comparator passes `signoff run signoff/comparator.toml` in the same CI run: DRC, LVS,
@@ -166,23 +170,23 @@ three steps of a block's ladder follow the cube, its term is an upper bound (doc
 
 | Figure (model bench) | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Dynamic range, 14.1 mVrms over the model's noise, 300 Hz to 7.5 kHz | 71.04 dB | 71.24 dB | 70.65 dB | at least 64 dB |
+| Dynamic range, 14.1 mVrms over the model's noise, 300 Hz to 7.5 kHz | 71.01 dB | 71.21 dB | 70.61 dB | at least 64 dB |
 | Model's noise against the channel's .noise in the same run | 0.013 dB | 0.008 dB | 0.005 dB | at most 1 dB |
-| Model's noise / channel's .noise | 3.954 / 3.960 uVrms | 3.867 / 3.870 uVrms | 4.138 / 4.141 uVrms | |
-| Model's gain at 1 kHz | 31.86 dB | 31.87 dB | 31.83 dB | 31 to 33 dB (row model_gain) |
-| Model's cutoff | 7.592 kHz | 6.901 kHz | 8.448 kHz | |
-| Model's THD at 40 mVpp, 1 kHz | ≤ -114.7 dB | ≤ -115.1 dB | -100.7 dB | |
-| Fitted Cin/Cf, loop gain at DC, noise gain | 20.10, 36.1, 1.170 | 20.09, 38.3, 1.160 | 20.11, 32.2, 1.184 | |
+| Model's noise / channel's .noise | 3.970 / 3.976 uVrms | 3.881 / 3.885 uVrms | 4.156 / 4.159 uVrms | |
+| Model's gain at 1 kHz | 31.81 dB | 31.82 dB | 31.77 dB | 31 to 33 dB (row model_gain) |
+| Model's cutoff | 7.592 kHz | 6.901 kHz | 8.447 kHz | |
+| Model's THD at 40 mVpp, 1 kHz | ≤ -116.6 dB | ≤ -116.0 dB | ≤ -97.6 dB | |
+| Fitted Cin/Cf, loop gain at DC, noise gain | 19.97, 36.3, 1.170 | 19.97, 38.6, 1.160 | 19.96, 32.5, 1.182 | |
 
-These figures come from `make sweeps` on the circuits of ffa8eb6 (`signoff sim signoff/mairo.toml
+These figures come from `make sweeps` on the circuits of 76c6335 (`signoff sim signoff/mairo.toml
 model --corner tt,ss,ff`, with the OTA, the comparator and the op-amp extracted and merged), as do
-sweeps/linearity.md, sweeps/model/ and doc/plots/, and the first three rows agree with CI ffa8eb6.
+sweeps/linearity.md, sweeps/model/ and doc/plots/, and the first three rows agree with CI 76c6335.
 A THD marked ≤ is an upper bound, because the filter's term is a bound at tt and ss: its own
 fifth-order term steepens the top of its ladder and the transient's residue flattens the bottom,
-so no three steps follow the cube. At ff the input amplifier's third harmonic grows more slowly
-than the cube above about 15 mVpp, so the model's THD at large inputs is an upper bound there too.
+so no three steps follow the cube. At ff the input amplifier's third harmonic grows by 21 to 37 dB
+a decade over its ladder, not 40, so its term, and the model's THD at every input, is a bound there.
 With two of the twenty Cin units left out of each half (the planted fault) the model's gain falls
-to 30.97, 30.97 and 30.94 dB at tt, ss and ff (faults of CI ffa8eb6), so row model_gain refuses it.
+to 30.91, 30.92 and 30.88 dB at tt, ss and ff (faults of CI 76c6335), so row model_gain refuses it.
 
 `make sweeps` records the model's THD and gain from 1 mVpp to full scale and from 1 Hz to 20 kHz
 at tt, ss and ff in sweeps/linearity.md and doc/plots/, and compares the model's THD at 40 mVpp

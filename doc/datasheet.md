@@ -48,28 +48,28 @@ At the 100 kHz bench clock the sequence takes 420 us. The search finds the neare
 
 ## Electrical characteristics
 
-Typical is tt, 3.3 V, 27 C. The worst figure is taken over tt, ss (3.0 V, 0 C, wcs passives) and ff (3.6 V, 70 C, bcs passives) and every mismatch sample of the run. The source column names the bench and the netlist: a drawn cell with a layout key is simulated from its extracted layout, with its parallel fingers merged, and every other block from its schematic. The transistor figures come from signoff run signoff/mairo.toml at commit ffa8eb6, copied by make record. The model's figures come from the fitted parameters that make sweeps recorded in sweeps/model.
+Typical is tt, 3.3 V, 27 C. The worst figure is taken over tt, ss (3.0 V, 0 C, wcs passives) and ff (3.6 V, 70 C, bcs passives) and every mismatch sample of the run. The source column names the bench and the netlist: a drawn cell with a layout key is simulated from its extracted layout, with its parallel fingers merged, and every other block from its schematic. The transistor figures come from signoff run signoff/mairo.toml at commit 76c6335, copied by make record. The model's figures come from the fitted parameters that make sweeps recorded in sweeps/model.
 
 | Parameter | Conditions | Typical | Over tt, ss and ff | Limit | Source |
 |---|---|---|---|---|---|
-| Gain at 1 kHz | after calibration | 31.85 dB | 31.82 to 31.86 dB | 31 to 33 dB | channel, lna_ota, filter_opamp, comparator extracted |
+| Gain at 1 kHz | after calibration | 31.79 dB | 31.76 to 31.81 dB | 31 to 33 dB | channel, lna_ota, filter_opamp, comparator extracted |
 | Cutoff frequency (-3 dB) | after calibration | 7.597 kHz | 6.90 to 8.45 kHz (model) | 7.125 to 7.875 kHz at tt | channel, lna_ota, filter_opamp, comparator extracted |
-| THD | 40 mVpp differential, 1 kHz | -108 dB | -99 dB | -60 dB | channel, lna_ota, filter_opamp, comparator extracted |
-| Input-referred noise | 300 Hz to 7.5 kHz, .noise | 3.96 uVrms | 4.14 uVrms | 8 uVrms | channel, lna_ota, filter_opamp, comparator extracted |
+| THD | 40 mVpp differential, 1 kHz | -121 dB | -105 dB | -60 dB | channel, lna_ota, filter_opamp, comparator extracted |
+| Input-referred noise | 300 Hz to 7.5 kHz, .noise | 3.98 uVrms | 4.16 uVrms | 8 uVrms | channel, lna_ota, filter_opamp, comparator extracted |
 | Dynamic range | 14.1 mVrms over the noise, 300 Hz to 7.5 kHz | 71.0 dB | 70.6 dB | 64 dB | model, fitted to block runs (lna_ota, filter_opamp, comparator extracted) |
 | Model noise against .noise | magnitude | 0.013 dB | 0.013 dB | 1 dB | model, fitted to block runs (lna_ota, filter_opamp, comparator extracted) |
-| Input amplifier alone at THD -60 dB | 1 kHz, loaded by the filter's R1 | 235 mVpp | 173 mVpp |  | lna_swing, lna_ota extracted |
-| CMRR at 1 kHz | 10 mismatch samples at tt |  | 69.9 dB, 1 of 10 samples below the limit | 70 dB (stretch) | cmrr, lna_ota, filter_opamp, comparator extracted |
+| Input amplifier alone at THD -60 dB | 1 kHz, loaded by the filter's R1 | 241 mVpp | 180 mVpp |  | lna_swing, lna_ota extracted |
+| CMRR at 1 kHz | 10 mismatch samples at tt |  | 69.8 dB, 1 of 10 samples below the limit | 70 dB (stretch) | cmrr, lna_ota, filter_opamp, comparator extracted |
 | Supply current | after calibration, vdd | 78.1 uA | tt only | 90 uA | channel, lna_ota, filter_opamp, comparator extracted |
 | Start-up | supply at 90 % to a calibrated, settled output, any supply order | 427 us | 437 us | 1000 us | startup, lna_ota, filter_opamp, comparator extracted |
 | Trim error | replica against rext, 10 mismatch samples a corner |  | 0.81 % | 3 % | trim, comparator extracted |
 | Trim error | rext at 0.97 and 1.03 Mohm |  | 0.59 % | 3 % | trim, comparator extracted |
-| High-pass corner | input amplifier, loaded | 0.00037 Hz | 0.18 Hz | 30 Hz | lna_ac, lna_ota extracted |
-| Phase margin, input amplifier | differential and common-mode loops | 119 and 84 deg | 114 and 65 deg | 50 deg | lna_loop, lna_ota extracted |
+| High-pass corner | input amplifier, loaded | 0.00036 Hz | 0.18 Hz | 30 Hz | lna_ac, lna_ota extracted |
+| Phase margin, input amplifier | differential and common-mode loops | 118 and 85 deg | 114 and 66 deg | 50 deg | lna_loop, lna_ota, filter_opamp, comparator extracted |
 | Phase margin, filter op-amp | differential, stage-1 and output CM loops, in the channel with vcm and bias from the bias block, both settings, ADC tracking and holding | 96, 58, 82 deg | 86, 57, 80 deg | 50 deg | filter_loop, lna_ota, filter_opamp, comparator extracted |
 | Op-amp input noise | 1 kHz, alone in a gain of -1 | 89.5 nV/rtHz | 95.9 nV/rtHz | 100 nV/rtHz | opamp_noise, extracted op-amp alone |
 
-THD figures below about -90 dB are below the accuracy of the channel bench's transient, so they show only that the distortion is far below the limit. The model's distortion transients run at a tighter tolerance, and at 40 mVpp and tt the two compare as follows: THD at 40 mVpp, 1 kHz and tt: both at the floor: model -114.7 dB, channel -108.2 dB, floor -90.0 dB, so the two cannot be compared (channel.thd_db from build/sweeps-channel/spec/values.csv, schematic).
+THD figures below about -90 dB are below the accuracy of the channel bench's transient, so they show only that the distortion is far below the limit. The model's distortion transients run at a tighter tolerance, and at 40 mVpp and tt the two compare as follows: THD at 40 mVpp, 1 kHz and tt: both at the floor: model -116.6 dB, channel -121.1 dB, floor -90.0 dB, so the two cannot be compared (channel.thd_db from build/sweeps-channel/spec/values.csv, schematic).
 
 The channel's input level for -60 dB of THD is not stated, because the model's cubic terms are fitted well below full scale and the model does not yet clip at the output swing that the transistors show, so an extrapolation would overstate it. The input amplifier alone, loaded by the filter, crosses -60 dB at the level in the table (lna_swing, transistors).
 
@@ -86,9 +86,9 @@ make corners ran the channel bench at 61 corners of process (tt, ss, ff, sf, fs)
 
 | Corner | Cutoff (kHz) | Noise (uVrms) | Dynamic range (dB) |
 |---|---|---|---|
-| tt | 7.592 | 3.954 | 71.0 |
-| ss | 6.901 | 3.867 | 71.2 |
-| ff | 8.447 | 4.138 | 70.6 |
+| tt | 7.592 | 3.970 | 71.0 |
+| ss | 6.901 | 3.881 | 71.2 |
+| ff | 8.447 | 4.156 | 70.6 |
 
 These three rows are the model's, fitted at each corner from block simulations of the schematic with the extracted op-amp. The calibration trims resistors only, so the capacitor spread of the ss and ff corners stays in their cutoff.
 
@@ -111,7 +111,7 @@ The controller is constrained at 1 MHz in its flow and runs at up to 150 kHz.
 
 ## Area
 
-The drawn filter op-amp measures 123.1 by 298.2 um (36,711 um²), from its GDS, and passes DRC, LVS and extraction in its own sign-off (DRC no violation, LVS 41 devices and 13 ports match; signoff run signoff/filter_opamp.toml at commit ffa8eb6, copied by make record). The drawn input amplifier's OTA measures 289.3 by 162.0 um (46,876 um²), from its GDS, and passes DRC, LVS and extraction in its own sign-off (DRC no violation, LVS 36 devices and 10 ports match; signoff run signoff/lna_ota.toml at commit ffa8eb6, copied by make record). The drawn comparator measures 105.6 by 161.8 um (17,094 um²), from its GDS, and passes DRC, LVS and extraction in its own sign-off (DRC no violation, LVS 42 devices and 8 ports match; signoff run signoff/comparator.toml at commit ffa8eb6, copied by make record). The channel's benches simulate the extracted netlists of the drawn cells with their parallel fingers merged (make reduced). The other blocks are not drawn. The channel's devices alone (gate, resistor and capacitor areas with their contacts and heads) add up to 0.099 mm², estimated from the schematics by mairo/area.py. The drawn op-amp takes 4.7 times its own device footprint (7,806 um²), and the same factor gives about 0.46 mm² for the whole channel. Both channel figures are estimates from the devices, not from a layout.
+The drawn filter op-amp measures 123.1 by 298.2 um (36,711 um²), from its GDS, and passes DRC, LVS and extraction in its own sign-off (DRC no violation, LVS 41 devices and 13 ports match; signoff run signoff/filter_opamp.toml at commit 76c6335, copied by make record). The drawn input amplifier's OTA measures 289.3 by 165.2 um (47,802 um²), from its GDS, and passes DRC, LVS and extraction in its own sign-off (DRC no violation, LVS 38 devices and 10 ports match; signoff run signoff/lna_ota.toml at commit 76c6335, copied by make record). The drawn comparator measures 105.6 by 161.8 um (17,094 um²), from its GDS, and passes DRC, LVS and extraction in its own sign-off (DRC no violation, LVS 42 devices and 8 ports match; signoff run signoff/comparator.toml at commit 76c6335, copied by make record). The channel's benches simulate the extracted netlists of the drawn cells with their parallel fingers merged (make reduced). The other blocks are not drawn. The channel's devices alone (gate, resistor and capacitor areas with their contacts and heads) add up to 0.100 mm², estimated from the schematics by mairo/area.py. The drawn op-amp takes 4.7 times its own device footprint (7,806 um²), and the same factor gives about 0.47 mm² for the whole channel. Both channel figures are estimates from the devices, not from a layout.
 
 ![Layout of the filter op-amp](filter_opamp_layout.png)
 

@@ -87,3 +87,15 @@ crossover 1.7, 1.5 and 2.1 MHz; differential margin 117.8, 120.8 and 114.0 deg; 
 common-mode shift at 40 mVpp 0.066 mV. lna_ac: highpass 0.176 Hz at ff. The OTA's own sign-off
 passes DRC and LVS, and the cell grows from 46,876 to 47,802 um². The figures of the release are
 in the README, from its CI run.
+
+## Start-up
+
+In CI 76c6335 the start-up bench's band_us, the time from vdd at 90 % until the outputs alone stay
+within their band, is 5.2 to 44.4 us (at most 32.3 us in CI ffa8eb6), the longest in the
+spike setting with the logic supply first; settle_us, set by the end of calibration, is unchanged
+at 427.01 to 437.02 us. A scratch copy of the start-up deck that also saved vcm, c2hold and the
+input amplifier's outputs, run at tt in that case (`signoff sim signoff/mairo.toml startup
+--corner tt`, not committed), shows the mechanism of the note on the filter's common-mode loops
+and vcm: c2hold peaks at 1.79 V at 45 us, vcm at 1.688 V at 53 us, and the filter's differential
+output last leaves its 20 mV band at 72 us (-20.3 mV), while the input amplifier's differential
+output there is 3 uV.
