@@ -90,11 +90,11 @@ The project's own rows hold the blocks to their design targets. Their worst figu
 run are: comparator kickback 0.21 mV (at most 1 mV), preamplifier gain 12.8 (at least 10),
 comparator offset 3.2 mV at three sigma of 30 samples at tt (at most 6 mV), the input
 amplifier's high-pass corner 0.176 Hz at ff, 70 C (at most 30 Hz; 0.36 mHz at tt, where the
-1e14 ohm shunt of the small-signal run sets it), its loop gain at 1 kHz 29.7 at ff in the channel
-(at least 28), its
-static output common-mode error 2.55 mV at ss (at most 10 mV), the input level where its THD
-crosses -60 dB 179.5 mVpp at ss (at least 150 mVpp), its output common-mode shift at 40 mVpp
-0.07 mV (at most 20 mV), and the filter op-amp's recovery from a rail 4.35 mV (at most 20 mV).
+1e14 ohm shunt of the small-signal run sets it), its loop gain at 1 kHz in the channel 29.7 at
+ff (at least 28), its static output common-mode error 2.55 mV at ss (at most 10 mV), the input
+level where its THD crosses -60 dB 179.5 mVpp at ss (at least 150 mVpp), its output common-mode
+shift at 40 mVpp 0.07 mV (at most 20 mV), and the filter op-amp's recovery from a rail 4.35 mV
+(at most 20 mV).
 The code found is the nearest code at every corner and at 150 kHz.
 The three planted circuit faults below were each caught at tt, ss and ff in the same run.
 
@@ -115,8 +115,8 @@ couplings` sums its extracted coupling capacitors by twin nets: no two twins dif
 a cross-quad with dummies, its sinks are interdigitated and the halves of each common-mode sense
 resistor are interleaved (doc/notes/lna-ota-layout.md). Its two output capacitors, 0.8 pF each,
 set the dominant pole of both its loops with the filter as load, and vss tracks run on both sides
-of the pair's gate tracks, so no output or sense node couples to a summing node
-(doc/notes/lna-cm-loop-filter-load.md). Its fold nodes couple unequally to their
+of the pair's gate tracks, so the outputs and the sense sources couple to the summing nodes by
+0.5 fF at most (doc/notes/lna-cm-loop-filter-load.md). Its fold nodes couple unequally to their
 neighbours, which review item 40 keeps open. The comparator's cascodes keep at least 0.12 V of
 saturation margin at the trip point at every corner (doc/notes/comparator-cascodes.md,
 schematic), and its extracted latch decides in 38 ns at ff against 4.9 ns on the schematic,
