@@ -109,9 +109,10 @@ csamplen holdn 0 2p
 * Newton cannot settle the summing nodes through the pseudo-resistors (about 1e-17 S at ss,
 * 0 C), so an inductor ties them to the outputs at dc; 1e24 H is open at every frequency
 * analysed. The shunt of 1e14 ohm on every node lets gmin stepping find the channel's operating
-* point from its own start, and leaves the loops above 100 Hz unchanged. noopiter starts each
-* solve with gmin stepping, which takes a quarter of the time of plain Newton failing first at
-* tt. With KLU gmin stepping failed, and the transient fallback left vcm at 1.29 V.
+* point from its own start, and leaves the loops above 100 Hz unchanged. Plain Newton fails
+* first and then gmin stepping finds the point, so noopiter starts each solve with gmin stepping.
+* With KLU gmin stepping failed and the transient fallback landed in a false state (note on the
+* input amplifier's common-mode loop with the filter as its load).
 .option rshunt=1e14 noopiter
 lholdp sumn loadp 1e24
 lholdn sump loadn 1e24

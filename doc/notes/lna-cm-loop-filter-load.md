@@ -21,6 +21,11 @@ filter output into the ADC's track gate and 2 pF, and 10 kohm electrodes. The co
 search finds, run bit by bit in the control section on copies of cal's replica bank and reference
 (codes 22, 3 and 57 at tt, ss and ff, as the trim bench finds). Both settings are measured with
 the ADC tracking; in a run with both phases, holding gave the same margins within 0.01 deg.
+At tt Newton failed at every solve from the channel's own start, and one operating point took
+about 35 s of plain Newton then gmin stepping against about 9 s of gmin stepping alone
+(noopiter; wall time of the whole run). With KLU
+gmin stepping and source stepping failed, and the transient fallback left vcm at 1.29 V and the
+filter's outputs near 0.99 V, so the deck keeps the sparse solver.
 
 ## Attempts
 
