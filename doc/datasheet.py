@@ -208,6 +208,12 @@ def main():
     def lowest(name):
         return pick(mairo, name, min)
 
+    def margins(*loops):
+        """Worst phase margins, each loop under 50 deg written out as failing."""
+        figures = ", ".join(f"{lowest(name):.0f}" for name, _ in loops) + " deg"
+        failing = [f"the {loop} loop fails the 50 deg limit" for name, loop in loops if lowest(name) < 50]
+        return figures + ("; " + ", ".join(failing) if failing else "")
+
     dr = {corner: model.dr_db() for corner, model in fitted.items()}
     noise_model = {corner: model.noise_vrms() * 1e6 for corner, model in fitted.items()}
     cutoff_model = {corner: model.cutoff_khz() for corner, model in fitted.items()}
@@ -234,7 +240,8 @@ def main():
          "70 dB (stretch)", source("cmrr")),
         ("Supply current", "after calibration, vdd", f"{typical('supply_current'):.1f} uA", "tt only", "90 uA",
          source("supply_current")),
-        ("Start-up", "supply at 90 % to a calibrated, settled output, any supply order", f"{typical('startup'):.0f} us",
+        ("Start-up", "supply at 90 % to a calibrated, settled output, any supply order, rst_n released after "
+         "both supplies (10 us after the later one is full)", f"{typical('startup'):.0f} us",
          f"{max(highest(name) for name in ('startup', 'startup_analog_first', 'startup_supplies_together')):.0f} us",
          "1000 us", source("startup")),
         ("Trim error", "replica against rext, 10 mismatch samples a corner", "",
@@ -244,14 +251,16 @@ def main():
          source("trim_low_reference")),
         ("High-pass corner", "input amplifier, loaded", f"{typical('highpass'):.2g} Hz", f"{highest('highpass'):.2g} Hz",
          "30 Hz", source("highpass")),
-        ("Phase margin, input amplifier", "differential and common-mode loops",
-         f"{typical('pm_lna'):.0f} and {typical('pm_lna_cm'):.0f} deg",
-         f"{lowest('pm_lna'):.0f} and {lowest('pm_lna_cm'):.0f} deg", "50 deg", source("pm_lna")),
+        ("Phase margin, input amplifier", "differential and common-mode loops, in the channel with vcm and bias "
+         "from the bias block, loaded by the filter at the calibrated code, ADC tracking, both settings",
+         f"{typical('pm_lna'):.0f}, {typical('pm_lna_cm'):.0f} deg",
+         margins(("pm_lna", "differential"), ("pm_lna_cm", "common-mode")), "50 deg", source("pm_lna")),
         ("Phase margin, filter op-amp", "differential, stage-1 and output CM loops, in the channel with vcm and "
-         "bias from the bias block, both settings, ADC tracking and holding",
+         "bias from the bias block, driven by the input amplifier, codes 0 and 63, both settings, ADC tracking "
+         "and holding",
          f"{typical('pm_filter'):.0f}, {typical('pm_filter_cm1'):.0f}, {typical('pm_filter_cm2'):.0f} deg",
-         f"{lowest('pm_filter'):.0f}, {lowest('pm_filter_cm1'):.0f}, {lowest('pm_filter_cm2'):.0f} deg", "50 deg",
-         source("pm_filter")),
+         margins(("pm_filter", "differential"), ("pm_filter_cm1", "stage-1 CM"), ("pm_filter_cm2", "output CM")),
+         "50 deg", source("pm_filter")),
         ("Op-amp input noise", "1 kHz, alone in a gain of -1", f"{pick(opamp, 'opamp_noise', None, 'tt'):.1f} nV/rtHz",
          f"{pick(opamp, 'opamp_noise', max):.1f} nV/rtHz", "100 nV/rtHz", "opamp_noise, extracted op-amp alone"),
     ]
@@ -287,10 +296,11 @@ def main():
         "| outp, outn | output | vdd/2 | to the ADC, 2 pF a side |",
         "| iref | input | 1 uA into the pin | bias reference |",
         "| rext | analog | about 1 V | off-chip 1 Mohm ± 3 % to vss, at most 20 pF in all |",
-        "| clk | input | vddd | calibration clock, 50 to 150 kHz |",
-        "| rst_n | input | vddd | reset, active low; calibration starts when it rises |",
+        "| clk | input | vddd | calibration clock, 100 to 150 kHz |",
+        "| rst_n | input | vddd | reset, active low; calibration starts when it rises. It must rise after vdd and vddd "
+        "are both up; released while vdd is down, calibration holds a wrong code until the next reset |",
         "| lfp | input | vddd, static | high for the 2 kHz local-field-potential setting |",
-        "| vdd, vddd, vss | supply | 3.0 to 3.6 V, 1.08 to 1.32 V, 0 V | in any order |", "",
+        "| vdd, vddd, vss | supply | 3.0 to 3.6 V, 1.08 to 1.32 V, 0 V | in any order, rst_n released after both |", "",
         "## Operation", "",
         "When rst_n rises the controller asserts settle and cal_en. Settle closes a switch across each "
         "feedback capacitor of the input amplifier, so its inputs reach their operating point in "
@@ -302,6 +312,11 @@ def main():
         "until the next reset, and the comparator is clocked only during the search. A signal applied "
         "before done can be frozen across the pseudo-resistors when settle opens, so the application "
         "should start its input after done.", "",
+        "The supplies may come up in any order, but rst_n must rise only after vdd and vddd are both up. The "
+        "replica, its currents and the comparator run on vdd: released while vdd is down, the search runs on "
+        "an unpowered replica and comparator, and the code that it ends with, not the trimmed one, holds until "
+        "the next reset. Every run that ramps the supplies (benches startup and trim) releases rst_n 10 us "
+        "after the later supply is full; no run releases it earlier.", "",
         "| Step | Clock cycles | Outputs |",
         "|---|---|---|",
         "| wait for rext | 24 | settle, cal_en high |",

@@ -53,12 +53,12 @@ worst is taken over tt, ss (3.0 V, 0 C, wcs) and ff (3.6 V, 70 C, bcs).
 | Input amplifier's high-pass corner at ff, 70 C | lna_ac | | 0.176 Hz | 0.7 Hz | CI 76c6335 |
 | Trim error under mismatch, 10 samples a corner | trim | | 0.81 % | 3 % | CI 76c6335 |
 | Trim error, reference 0.97 or 1.03 Mohm | trim | | 0.59 % | 3 % | CI 76c6335 |
-| Phase margin, input amplifier in the channel, both settings | lna_loop | 117.8 deg | 114.0 deg | 50 deg | CI 76c6335 |
-| Phase margin, input amplifier CM loop in the channel, both settings | lna_loop | 84.9 deg | 65.9 deg | 50 deg | CI 76c6335 |
-| Phase margin, filter op-amp in the channel, both settings | filter_loop | 95.7 deg | 85.7 deg | 50 deg | CI 76c6335 |
-| Phase margin, filter stage-1 CM loop in the channel, both settings | filter_loop | 57.9 deg | 57.5 deg | 50 deg | CI 76c6335 |
-| Phase margin, filter output CM loop in the channel, both settings | filter_loop | 82.4 deg | 80.0 deg | 50 deg | CI 76c6335 |
-| Start-up, supply at 90 % to settled, any supply order, both settings | startup | 427 us | 437 us | 1000 us | CI 76c6335 |
+| Phase margin, input amplifier in the channel, vcm from the bias block, filter at the calibrated code, both settings | lna_loop | 117.8 deg | 114.0 deg | 50 deg | CI 76c6335 |
+| Phase margin, input amplifier CM loop in the channel, vcm from the bias block, filter at the calibrated code, both settings | lna_loop | 84.9 deg | 65.9 deg | 50 deg | CI 76c6335 |
+| Phase margin, filter op-amp in the channel, vcm from the bias block, codes 0 and 63, both settings | filter_loop | 95.7 deg | 85.7 deg | 50 deg | CI 76c6335 |
+| Phase margin, filter stage-1 CM loop in the channel, vcm from the bias block, codes 0 and 63, both settings | filter_loop | 57.9 deg | 57.5 deg | 50 deg | CI 76c6335 |
+| Phase margin, filter output CM loop in the channel, vcm from the bias block, codes 0 and 63, both settings | filter_loop | 82.4 deg | 80.0 deg | 50 deg | CI 76c6335 |
+| Start-up, supply at 90 % to settled, any supply order, rst_n released after both supplies, both settings | startup | 427 us | 437 us | 1000 us | CI 76c6335 |
 | CMRR at 1 kHz under mismatch, 10 samples (stretch) | cmrr | 69.8 to 99.0 dB, one sample below 70 dB | tt only | 70 dB | CI 76c6335 |
 | Dynamic range, 14.1 mVrms over the model's noise, 300 Hz to 7.5 kHz | model | 71.01 dB | 70.61 dB | 64 dB | CI 76c6335 |
 | Model's integrated noise against the channel's .noise | model | 0.013 dB | 0.013 dB | 1 dB | CI 76c6335 |
@@ -74,7 +74,8 @@ input amplifier (OTA extracted) ahead of the filter through 10 kohm electrodes, 
 ADC's track gate and 2 pF, tracking and holding. Each figure is the worst of both settings.
 The input amplifier's two rows come from lna_loop, which breaks its loops at the OTA's output
 pins and at cm/cmg in the same channel as built, with the filter at the code that the search
-finds at each corner and the ADC tracking (doc/notes/lna-cm-loop-filter-load.md).
+finds at each corner and the ADC tracking (doc/notes/lna-cm-loop-filter-load.md). Every loop
+of both amplifiers meets its 50 deg limit in these benches at tt, ss and ff.
 
 The setting change's 0 us was read twice: the same run prints each direction's largest departure
 from the held run after the change, 0.75 to 1.19 mV into LFP and 1.00 to 1.39 mV back into the
@@ -278,7 +279,11 @@ successive-approximation search of two cycles a bit: the trial code is applied, 
 is strobed for the next cycle, and the bit is kept when the replica voltage is below the
 reference. The final code is held for two cycles, cal_en falls, settle is released four cycles
 later and `done` rises, 42 cycles after reset (420 us at 100 kHz). The clock may run at up to
-150 kHz. The supplies may come up in either order or together.
+150 kHz. The supplies may come up in either order or together, but `rst_n` must rise only after
+`vdd` and `vddd` are both up: released while `vdd` is down, the search runs on an unpowered
+replica and comparator, and the code that it ends with, not the trimmed one, holds until the
+next reset. Every run that ramps the supplies (benches startup and trim) releases `rst_n` 10 us
+after the later supply is full; no run releases it earlier.
 
 The static pin `lfp` selects the local-field-potential setting when high. It is level-shifted
 once, and its transmission gates switch extra cap_cmim in parallel with C1 and C2 of the filter,
@@ -300,9 +305,10 @@ reset to vdd/2 for 2.3 us before each track.
 | outp, outn | out | vdd/2 ± 0.4 V | to the ADC, 2 pF a side |
 | iref | in | 1 uA into the pin | bias reference |
 | rext | analog | about 1 V | off-chip 1 Mohm ± 3 % to vss, at most 20 pF in total |
-| clk, rst_n | in | vddd | calibration clock (100 to 150 kHz) and reset |
+| clk | in | vddd | calibration clock, 100 to 150 kHz |
+| rst_n | in | vddd | reset, active low; calibration starts when it rises. It must rise after vdd and vddd are both up; released while vdd is down, calibration holds a wrong code until the next reset |
 | lfp | in | vddd, static | high for the 2 kHz setting, low for 7.5 kHz |
-| vdd, vddd, vss | supply | 3.3 V, 1.2 V, 0 V | |
+| vdd, vddd, vss | supply | 3.3 V, 1.2 V, 0 V | in any order, rst_n released after both |
 
 ## Files
 

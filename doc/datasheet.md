@@ -27,14 +27,16 @@ MAIRO is one neural-recording front-end channel for IHP SG13G2, for a head-worn 
 | outp, outn | output | vdd/2 | to the ADC, 2 pF a side |
 | iref | input | 1 uA into the pin | bias reference |
 | rext | analog | about 1 V | off-chip 1 Mohm ± 3 % to vss, at most 20 pF in all |
-| clk | input | vddd | calibration clock, 50 to 150 kHz |
-| rst_n | input | vddd | reset, active low; calibration starts when it rises |
+| clk | input | vddd | calibration clock, 100 to 150 kHz |
+| rst_n | input | vddd | reset, active low; calibration starts when it rises. It must rise after vdd and vddd are both up; released while vdd is down, calibration holds a wrong code until the next reset |
 | lfp | input | vddd, static | high for the 2 kHz local-field-potential setting |
-| vdd, vddd, vss | supply | 3.0 to 3.6 V, 1.08 to 1.32 V, 0 V | in any order |
+| vdd, vddd, vss | supply | 3.0 to 3.6 V, 1.08 to 1.32 V, 0 V | in any order, rst_n released after both |
 
 ## Operation
 
 When rst_n rises the controller asserts settle and cal_en. Settle closes a switch across each feedback capacitor of the input amplifier, so its inputs reach their operating point in microseconds. Cal_en turns on two matched 1 uA currents, one into a replica of the filter's bank and one through a half-LSB rhigh segment into rext. After a wait for the rext node, a six-bit successive-approximation search keeps each trial bit while the replica's voltage is below the reference's, and the half-LSB segment makes it round to the nearest code. The code then sets every bank of the filter, the calibration currents switch off, and done rises. The code holds until the next reset, and the comparator is clocked only during the search. A signal applied before done can be frozen across the pseudo-resistors when settle opens, so the application should start its input after done.
+
+The supplies may come up in any order, but rst_n must rise only after vdd and vddd are both up. The replica, its currents and the comparator run on vdd: released while vdd is down, the search runs on an unpowered replica and comparator, and the code that it ends with, not the trimmed one, holds until the next reset. Every run that ramps the supplies (benches startup and trim) releases rst_n 10 us after the later supply is full; no run releases it earlier.
 
 | Step | Clock cycles | Outputs |
 |---|---|---|
@@ -61,12 +63,12 @@ Typical is tt, 3.3 V, 27 C. The worst figure is taken over tt, ss (3.0 V, 0 C, w
 | Input amplifier alone at THD -60 dB | 1 kHz, loaded by the filter's R1 | 241 mVpp | 180 mVpp |  | lna_swing, lna_ota extracted |
 | CMRR at 1 kHz | 10 mismatch samples at tt |  | 69.8 dB, 1 of 10 samples below the limit | 70 dB (stretch) | cmrr, lna_ota, filter_opamp, comparator extracted |
 | Supply current | after calibration, vdd | 78.1 uA | tt only | 90 uA | channel, lna_ota, filter_opamp, comparator extracted |
-| Start-up | supply at 90 % to a calibrated, settled output, any supply order | 427 us | 437 us | 1000 us | startup, lna_ota, filter_opamp, comparator extracted |
+| Start-up | supply at 90 % to a calibrated, settled output, any supply order, rst_n released after both supplies (10 us after the later one is full) | 427 us | 437 us | 1000 us | startup, lna_ota, filter_opamp, comparator extracted |
 | Trim error | replica against rext, 10 mismatch samples a corner |  | 0.81 % | 3 % | trim, comparator extracted |
 | Trim error | rext at 0.97 and 1.03 Mohm |  | 0.59 % | 3 % | trim, comparator extracted |
 | High-pass corner | input amplifier, loaded | 0.00036 Hz | 0.18 Hz | 30 Hz | lna_ac, lna_ota extracted |
-| Phase margin, input amplifier | differential and common-mode loops | 118 and 85 deg | 114 and 66 deg | 50 deg | lna_loop, lna_ota, filter_opamp, comparator extracted |
-| Phase margin, filter op-amp | differential, stage-1 and output CM loops, in the channel with vcm and bias from the bias block, both settings, ADC tracking and holding | 96, 58, 82 deg | 86, 57, 80 deg | 50 deg | filter_loop, lna_ota, filter_opamp, comparator extracted |
+| Phase margin, input amplifier | differential and common-mode loops, in the channel with vcm and bias from the bias block, loaded by the filter at the calibrated code, ADC tracking, both settings | 118, 85 deg | 114, 66 deg | 50 deg | lna_loop, lna_ota, filter_opamp, comparator extracted |
+| Phase margin, filter op-amp | differential, stage-1 and output CM loops, in the channel with vcm and bias from the bias block, driven by the input amplifier, codes 0 and 63, both settings, ADC tracking and holding | 96, 58, 82 deg | 86, 57, 80 deg | 50 deg | filter_loop, lna_ota, filter_opamp, comparator extracted |
 | Op-amp input noise | 1 kHz, alone in a gain of -1 | 89.5 nV/rtHz | 95.9 nV/rtHz | 100 nV/rtHz | opamp_noise, extracted op-amp alone |
 
 THD figures below about -90 dB are below the accuracy of the channel bench's transient, so they show only that the distortion is far below the limit. The model's distortion transients run at a tighter tolerance, and at 40 mVpp and tt the two compare as follows: THD at 40 mVpp, 1 kHz and tt: both at the floor: model -116.6 dB, channel -121.1 dB, floor -90.0 dB, so the two cannot be compared (channel.thd_db from build/sweeps-channel/spec/values.csv, schematic).
