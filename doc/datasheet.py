@@ -315,8 +315,8 @@ def main():
         "The supplies may come up in any order, but rst_n must rise only after vdd and vddd are both up. The "
         "replica, its currents and the comparator run on vdd: released while vdd is down, the search runs on "
         "an unpowered replica and comparator, and the code that it ends with, not the trimmed one, holds until "
-        "the next reset. Every run that ramps the supplies (benches startup and trim) releases rst_n 10 us "
-        "after the later supply is full; no run releases it earlier.", "",
+        "the next reset. Every run that releases rst_n (start-up, trim and each transient of the whole "
+        "channel) does so 10 us after the later supply is full; no run releases it earlier.", "",
         "| Step | Clock cycles | Outputs |",
         "|---|---|---|",
         "| wait for rext | 24 | settle, cal_en high |",

@@ -282,8 +282,8 @@ later and `done` rises, 42 cycles after reset (420 us at 100 kHz). The clock may
 150 kHz. The supplies may come up in either order or together, but `rst_n` must rise only after
 `vdd` and `vddd` are both up: released while `vdd` is down, the search runs on an unpowered
 replica and comparator, and the code that it ends with, not the trimmed one, holds until the
-next reset. Every run that ramps the supplies (benches startup and trim) releases `rst_n` 10 us
-after the later supply is full; no run releases it earlier.
+next reset. Every bench that releases `rst_n` (startup, trim, and the channel's transients through
+benches/channel/start.inc) does so 10 us after the later supply is full; none releases it earlier.
 
 The static pin `lfp` selects the local-field-potential setting when high. It is level-shifted
 once, and its transmission gates switch extra cap_cmim in parallel with C1 and C2 of the filter,

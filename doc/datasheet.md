@@ -36,7 +36,7 @@ MAIRO is one neural-recording front-end channel for IHP SG13G2, for a head-worn 
 
 When rst_n rises the controller asserts settle and cal_en. Settle closes a switch across each feedback capacitor of the input amplifier, so its inputs reach their operating point in microseconds. Cal_en turns on two matched 1 uA currents, one into a replica of the filter's bank and one through a half-LSB rhigh segment into rext. After a wait for the rext node, a six-bit successive-approximation search keeps each trial bit while the replica's voltage is below the reference's, and the half-LSB segment makes it round to the nearest code. The code then sets every bank of the filter, the calibration currents switch off, and done rises. The code holds until the next reset, and the comparator is clocked only during the search. A signal applied before done can be frozen across the pseudo-resistors when settle opens, so the application should start its input after done.
 
-The supplies may come up in any order, but rst_n must rise only after vdd and vddd are both up. The replica, its currents and the comparator run on vdd: released while vdd is down, the search runs on an unpowered replica and comparator, and the code that it ends with, not the trimmed one, holds until the next reset. Every run that ramps the supplies (benches startup and trim) releases rst_n 10 us after the later supply is full; no run releases it earlier.
+The supplies may come up in any order, but rst_n must rise only after vdd and vddd are both up. The replica, its currents and the comparator run on vdd: released while vdd is down, the search runs on an unpowered replica and comparator, and the code that it ends with, not the trimmed one, holds until the next reset. Every run that releases rst_n (start-up, trim and each transient of the whole channel) does so 10 us after the later supply is full; no run releases it earlier.
 
 | Step | Clock cycles | Outputs |
 |---|---|---|
