@@ -1,3 +1,4 @@
+import math
 import os
 
 import klayout.db as db
@@ -145,12 +146,19 @@ def mos(row, x, model, w, l, strips, gate, fingers=1):
     return row.boxes[-1].right
 
 
+# LU.a, LU.b: every part of an active lies within 20 um of a tie of its well or of the substrate
+LATCHUP_REACH = 20.0
+substrate_ties = []
+
+
 def tap(row, x, kind, net):
     place(pcell(kind, w="1u", l="3u"), db.DTrans(x, row.y))
     via("Metal1", "Metal2", x + 0.50, row.y + 0.50)
     row.down.append((x + 0.50, row.y + 0.50, net))
     row.top = max(row.top, row.y + 3.0)
     row.boxes.append(db.DBox(x, row.y, x + 1.0, row.y + 3.0))
+    if kind == "ptap1":
+        substrate_ties.append(row.boxes[-1])
     return x + 1.0
 
 
@@ -167,10 +175,50 @@ def group(row, items, left=None, right=None, centre=None, gap=1.0):
     first = len(row.boxes)
     for item in items:
         x = (tap(row, x, *item[1:]) if item[0] == "tap" else mos(row, x, *item)) + gap
+    placed = list(zip(items, row.boxes[first:]))
+    for n, (item, active) in enumerate(placed):
+        if item[0] == "tap":
+            continue
+        # an nMOS body is the substrate, tied in every row drawn so far; a pMOS body is its well
+        ties = substrate_ties if item[0] == HN else [b for other, b in placed if other[0] == "tap"]
+        far, distance = far_part(active, ties)
+        if distance > LATCHUP_REACH:
+            beside = [k for k in (n - 1, n + 1) if 0 <= k < len(placed) and placed[k][0][0] == "tap"]
+            assert beside, "a tie's link would pass over another device"
+            near = min(beside, key=lambda k: abs(placed[k][1].center().x - far))
+            tie_above(row, active, far, placed[near][1], placed[near][0][1])
     whole = db.DBox()
     for b in row.boxes[first:]:
         whole += b
     return whole
+
+
+def far_part(active, ties):
+    """The x of the part of an active farthest from the ties, on a grid of 0.1 by 0.25 um at
+    most, and its distance."""
+    def distance(x, y):
+        return min((math.hypot(max(b.left - x, x - b.right, 0.0), max(b.bottom - y, y - b.top, 0.0)) for b in ties),
+                   default=math.inf)
+    across, up = int(active.width() / 0.1) + 1, int(active.height() / 0.25) + 1
+    points = [(active.left + active.width() * i / across, active.bottom + active.height() * j / up)
+              for i in range(across + 1) for j in range(up + 1)]
+    x, y = max(points, key=lambda point: distance(*point))
+    return x, distance(x, y)
+
+
+def tie_above(row, active, x, tie, kind):
+    """A tie above a gate too long for the ties at its ends, over the gate's part farthest from
+    them and joined on Metal1 to the nearer one."""
+    bottom = active.top + 1.0  # clear of the gate's contact bar, which ends 0.6 um above the active
+    place(pcell(kind, w="1u", l="1u"), db.DTrans(x - 0.5, bottom))
+    level = bottom + 0.5
+    assert level + 0.2 < tie.top - 0.2, "the link would miss the tie's Metal1"
+    ends = sorted((tie.center().x, x))
+    box("Metal1", ends[0] - 0.3, level - 0.2, ends[1] + 0.3, level + 0.2)
+    row.top = max(row.top, bottom + 1.0)
+    row.boxes.append(db.DBox(x - 0.5, bottom, x + 0.5, bottom + 1.0))
+    if kind == "ptap1":
+        substrate_ties.append(row.boxes[-1])
 
 
 def wells(boxes, nwell):

@@ -109,6 +109,15 @@ an electrical layout fault that LVS refuses. The sizes are from each GDS.
 | lna_ota | 38 devices, 10 ports | 47,802 um² | input noise at 1 kHz in its own capacitive feedback: 43.3, 41.9, 46.0 nV/rtHz | 52 nV/rtHz |
 | comparator | 42 devices, 8 ports | 105.6 by 161.8 um, 17,094 um² | preamplifier gain: 20.6, 28.7, 12.8 | at least 12 |
 
+The kit's rule LU.b asks that no part of an N+ active in the substrate lie more than 20 um from a
+substrate tie. The kit's DRC deck, as the sign-off runs it, flags an N+ active only when the
+whole of it lies out of reach, so a long gate tied at its ends passes there with its middle out
+of reach. `make test` therefore draws the three cells and measures every part of their N+
+active (mairo/latchup.py, tests/test_latchup.py): no part lies farther than 20 um from a
+substrate tie, and the layout script of the OTA without the tie above xn8's 40 um gate, a
+planted patch (tests/faults/lna_ota_long_gate_untied.patch), fails the measure
+(doc/notes/lna-ota-layout.md).
+
 The op-amp's output stage carries 14 uA a side so that it settles the ADC's kick within the
 track (doc/notes/adc-load.md), and the halves of its sense resistors are interleaved. `make
 couplings` sums its extracted coupling capacitors by twin nets: no two twins differ by more than
@@ -225,6 +234,7 @@ leaves them out of violations. The kit's larger deck found no other marker on th
 | Cross-quad row of the op-amp's input pair on the other row's drains | tests/faults/layout_pair_drain_swapped.patch | LVS of filter_opamp |
 | One unit of the comparator's preamplifier pair (xmp1, row 4) draining into db | tests/faults/comparator_pair_drain_swapped.patch | LVS of comparator |
 | One unit of the OTA's input pair (xp2, row 7) draining into foldn | tests/faults/lna_ota_pair_finger_swapped.patch | LVS of lna_ota |
+| No tie above the OTA's 40 um gate of xn8 (row 3), whose middle then lies 21.3 um from a substrate tie | tests/faults/lna_ota_long_gate_untied.patch | tests/test_latchup.py (the sign-off's DRC passes it) |
 | Controller's wait shortened from 24 to 16 cycles | tests/faults/cal_ctrl_wait_short.patch | row logic |
 
 ### Corners and mismatch
@@ -319,8 +329,8 @@ reset to vdd/2 for 2.3 us before each track.
 | rtl/ | the calibration controller, its one-vector wrapper for d_cosim, and its testbenches (rtl/tb/) |
 | flow/ | the controller's OpenROAD flow: configuration, constraints and the script of bench flow |
 | benches/ | ngspice decks; the command benches channel, lfp, adc_load, cmrr, model and logic, and the decks that they fill in (benches/channel/, benches/lfp/, benches/model/), with the ADC's sampler in benches/channel/sampler.inc; the post script of lna_swing; filter_ac and cal_dc are block decks for design work, which no row reads |
-| mairo/ | THD of records and of sampled data, noise integration, settling time and cutoff, the error and noise model, the deck runner of the command benches, the device-area estimate, the sum of the extracted op-amp's couplings by twin nets, and the merge of parallel fingers in the extracted netlists |
-| tests/ | known-answer tests of that code, test inputs (tests/cases/) and the planted faults (tests/faults/) |
+| mairo/ | THD of records and of sampled data, noise integration, settling time and cutoff, the error and noise model, the deck runner of the command benches, the device-area estimate, the sum of the extracted op-amp's couplings by twin nets, the merge of parallel fingers in the extracted netlists, and the parts of a drawn cell's N+ active beyond 20 um of a substrate tie |
+| tests/ | known-answer tests of that code, the latch-up reach of the drawn cells, test inputs (tests/cases/) and the planted faults (tests/faults/) |
 | sweeps/ | make corners and make sweeps, the generated corners configuration, and their recorded tables and model parameters |
 | signoff/ | the channel's configuration, one for each drawn cell, the locked limits and the pending list |
 | doc/ | the datasheet and its generator, the sign-off records, the design-review table, notes on design failures, and plots |

@@ -11,7 +11,7 @@ rows' device lists, so a device moved between rows takes its nets along.
 | Row | Devices | Arrangement |
 |---|---|---|
 | 1, 2 | fixed sinks xn1, xn2 | single fingers alternating a-b in row 1 and b-a in row 2, a substrate tie after every two |
-| 3 | xn8, xn9, xn7, cascodes xn5 and xn6, common-mode sinks xn3 and xn4, xnf, xns, xnd | the common-mode sink fingers alternate a-b between the two cascodes |
+| 3 | xn8, xn9, xn7, cascodes xn5 and xn6, common-mode sinks xn3 and xn4, xnf, xns, xnd | the common-mode sink fingers alternate a-b between the two cascodes; a substrate tie above the middle of xn8's 40 um gate |
 | 4 | pMOS mirrors, cascodes xp5 and xp6, tails xpt and the four sense tails, xpc | one vdd well |
 | 5 | sense pairs xa1, xa2, xb2, xb1 | each in its own well on its source, 6 um apart |
 | 6, 7 | input pair xp1 (a) and xp2 (b), each unit half a device's fingers | cross-quad d-a-b-d over d-b-a-d in one vdd well, a tie between the units and at both ends |
@@ -29,6 +29,34 @@ redrawn for the second (doc/notes/lna-common-mode-loop.md) by four edits of the 
 common-mode sinks at 12 um, wider sense tails, xpc, xnd, xns and xnf) and the two 120 fF
 capacitors across the sense resistors, which sit beside the resistors with nothing under
 them.
+
+## Latch-up reach
+
+The kit's rule LU.b asks that no part of an N+ active in the substrate lie more than 20 um from
+a substrate tie. xn8's gate is 40 um long, so with ties only at its ends its middle lies 21.3 um
+from both. The kit's DRC deck, as `signoff run signoff/lna_ota.toml` runs it, grows the ties by
+20 um and flags only an N+ active that none of them touches. It passes the cell without a tie
+above the gate: on the GDS that the planted patch below draws, `signoff run signoff/lna_ota.toml
+--only drc,lvs` in a scratch folder gave DRC with no violation. The layout script measures, for
+every device of a row, the part of its active farthest from the ties (for an nMOS, every
+substrate tie of the rows drawn so far; for a pMOS, the ties of its own well in its row). Where
+that part lies beyond 20 um it draws a 1 um by 1 um tie 1 um above the active over that part,
+joined on Metal1 to the nearer tie at the device's end. Only xn8 takes one. The link and the tie
+lie above the device, clear of its gate's contact bar, and cross no other device.
+
+mairo/latchup.py measures every part of the drawn N+ active against the ties grown by a 20 um
+disc (an inscribed 64-sided polygon, at most 0.025 um stricter than the disc), and
+tests/test_latchup.py runs it on the three cells that make gds draws, and on the OTA's script
+with the planted patch tests/faults/lna_ota_long_gate_untied.patch, which draws no such tie and
+must fail. Bisecting the measure's reach to 0.01 um on the three GDS (a one-off run, on the
+layout scripts as they stand with this section) puts their farthest N+ active at 19.88 to 19.89
+um from a tie in lna_ota (the middle finger of a group of three common-mode sinks in row 3,
+which the ties of row 2 reach), 16.37 to 16.38 um in filter_opamp and 11.05 um in comparator.
+Without the tie above xn8 the OTA's farthest part lies 21.34 to 21.35 um away, at the middle of
+the gate. With the tie, `signoff run signoff/lna_ota.toml --only drc,lvs,pex` gives DRC with no
+violation, 38 devices and 10 ports matched, and 1,345 fF of wiring, the same to the fF as
+without it. In the merged netlist vbnc, xn8's gate and drain, couples 28.31 fF to vss against
+27.91 fF without the tie, and no other coupling moves by more than 0.012 fF (vdd to vss).
 
 ## Noise row
 
