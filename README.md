@@ -30,42 +30,42 @@ Three cells are drawn: the filter op-amp (layout/filter_opamp.py), the input amp
 them simulates the netlist that signoff extracts from its GDS, with its parallel fingers merged
 and its shorted dummies dropped (`make reduced`, doc/notes/merged-fingers.md). Every other block
 is simulated from its schematic. Unless its Run column says otherwise, a figure below comes from
-the one `signoff run signoff/mairo.toml` of `bash .ci/run` in a clean clone of 76c6335 with an
-empty HOME (run "CI 76c6335"), whose values `make record` copied to doc/records/. The channel
+the one `signoff run signoff/mairo.toml` of `bash .ci/run` in a clean clone of df8a2d6 with an
+empty HOME (run "CI df8a2d6"), whose values `make record` copied to doc/records/. The channel
 bench calibrates with the controller acting, applies a 40 mVpp differential 1 kHz tone after
 done and then runs .ac and .noise with the code it found. Typical is tt, 3.3 V and 27 C, and the
 worst is taken over tt, ss (3.0 V, 0 C, wcs) and ff (3.6 V, 70 C, bcs).
 
 | Figure | Bench | Typical | Worst of tt, ss, ff | Limit | Run |
 |---|---|---|---|---|---|
-| Gain at 1 kHz | channel | 31.79 dB | 31.76 dB | 31 to 33 dB | CI 76c6335 |
-| Cutoff (-3 dB) | channel | 7.597 kHz | typical only | 7.125 to 7.875 kHz | CI 76c6335 |
-| THD, 40 mVpp at 1 kHz | channel | -121.1 dB | -104.6 dB | -60 dB | CI 76c6335 |
-| Input-referred noise, 300 Hz to 7.5 kHz | channel | 3.98 uVrms | 4.16 uVrms | 8 uVrms | CI 76c6335 |
-| Supply current after calibration | channel | 78.1 uA | typical only | 90 uA | CI 76c6335 |
-| Sampled THD into the ADC's sampler, 40 mVpp at 1 kHz | adc_load | -85.5 dB | -84.2 dB | -70 dB | CI 76c6335 |
-| Sample error against the plain 2 pF at the end of the track | adc_load | 0.130 mV | 0.154 mV | 0.5 mV | CI 76c6335 |
-| LFP cutoff (-3 dB) | lfp | 2.018 kHz | typical only | 1.90 to 2.10 kHz | CI 76c6335 |
-| LFP gain at 100 Hz | lfp | 31.78 dB | 31.75 dB | 31 to 33 dB | CI 76c6335 |
-| LFP input-referred noise, 1 Hz to 2 kHz | lfp | 4.90 uVrms | 6.31 uVrms | 8 uVrms | CI 76c6335 |
-| LFP THD, 40 mVpp at 100 Hz | lfp | -115.1 dB | -84.8 dB | -60 dB | CI 76c6335 |
-| Settling after a setting change at an output peak under a 40 mVpp 100 Hz tone, worse direction | lfp | 0 us | 0 us | 1000 us | CI 76c6335 |
-| Input amplifier's high-pass corner at ff, 70 C | lna_ac | | 0.176 Hz | 0.7 Hz | CI 76c6335 |
-| Trim error under mismatch, 10 samples a corner | trim | | 0.81 % | 3 % | CI 76c6335 |
-| Trim error, reference 0.97 or 1.03 Mohm | trim | | 0.59 % | 3 % | CI 76c6335 |
-| Phase margin, input amplifier in the channel, vcm from the bias block, filter at the calibrated code, both settings | lna_loop | 117.8 deg | 114.0 deg | 50 deg | CI 76c6335 |
-| Phase margin, input amplifier CM loop in the channel, vcm from the bias block, filter at the calibrated code, both settings | lna_loop | 84.9 deg | 65.9 deg | 50 deg | CI 76c6335 |
-| Phase margin, filter op-amp in the channel, vcm from the bias block, codes 0 and 63, both settings | filter_loop | 95.7 deg | 85.7 deg | 50 deg | CI 76c6335 |
-| Phase margin, filter stage-1 CM loop in the channel, vcm from the bias block, codes 0 and 63, both settings | filter_loop | 57.9 deg | 57.5 deg | 50 deg | CI 76c6335 |
-| Phase margin, filter output CM loop in the channel, vcm from the bias block, codes 0 and 63, both settings | filter_loop | 82.4 deg | 80.0 deg | 50 deg | CI 76c6335 |
-| Start-up, supply at 90 % to settled, any supply order, rst_n released after both supplies, both settings | startup | 427 us | 437 us | 1000 us | CI 76c6335 |
-| CMRR at 1 kHz under mismatch, 10 samples (stretch) | cmrr | 69.8 to 99.0 dB, one sample below 70 dB | tt only | 70 dB | CI 76c6335 |
-| Dynamic range, 14.1 mVrms over the model's noise, 300 Hz to 7.5 kHz | model | 71.01 dB | 70.61 dB | 64 dB | CI 76c6335 |
-| Model's integrated noise against the channel's .noise | model | 0.013 dB | 0.013 dB | 1 dB | CI 76c6335 |
-| Model's gain at 1 kHz (project row) | model | 31.81 dB | 31.77 dB | 31 to 33 dB | CI 76c6335 |
-| Controller: failed checks of testbench and reset test | logic | 0 | | 0 | CI 76c6335 |
-| Controller: worst slack, slow and fast corners, 5 % derate | flow | 0.34 and 0.111 ns | | 0 ns | CI 76c6335 |
-| Controller: detailed-route and DRC violations | flow | 0 | | 0 | CI 76c6335 |
+| Gain at 1 kHz | channel | 31.79 dB | 31.76 dB | 31 to 33 dB | CI df8a2d6 |
+| Cutoff (-3 dB) | channel | 7.597 kHz | typical only | 7.125 to 7.875 kHz | CI df8a2d6 |
+| THD, 40 mVpp at 1 kHz | channel | -121.2 dB | -104.6 dB | -60 dB | CI df8a2d6 |
+| Input-referred noise, 300 Hz to 7.5 kHz | channel | 3.98 uVrms | 4.16 uVrms | 8 uVrms | CI df8a2d6 |
+| Supply current after calibration | channel | 78.1 uA | typical only | 90 uA | CI df8a2d6 |
+| Sampled THD into the ADC's sampler, 40 mVpp at 1 kHz | adc_load | -85.5 dB | -84.2 dB | -70 dB | CI df8a2d6 |
+| Sample error against the plain 2 pF at the end of the track | adc_load | 0.130 mV | 0.154 mV | 0.5 mV | CI df8a2d6 |
+| LFP cutoff (-3 dB) | lfp | 2.018 kHz | typical only | 1.90 to 2.10 kHz | CI df8a2d6 |
+| LFP gain at 100 Hz | lfp | 31.78 dB | 31.75 dB | 31 to 33 dB | CI df8a2d6 |
+| LFP input-referred noise, 1 Hz to 2 kHz | lfp | 4.90 uVrms | 6.31 uVrms | 8 uVrms | CI df8a2d6 |
+| LFP THD, 40 mVpp at 100 Hz | lfp | -115.0 dB | -84.8 dB | -60 dB | CI df8a2d6 |
+| Settling after a setting change at an output peak under a 40 mVpp 100 Hz tone, worse direction | lfp | 0 us | 0 us | 1000 us | CI df8a2d6 |
+| Input amplifier's high-pass corner at ff, 70 C | lna_ac | | 0.176 Hz | 0.7 Hz | CI df8a2d6 |
+| Trim error under mismatch, 10 samples a corner | trim | | 0.81 % | 3 % | CI df8a2d6 |
+| Trim error, reference 0.97 or 1.03 Mohm | trim | | 0.59 % | 3 % | CI df8a2d6 |
+| Phase margin, input amplifier in the channel, vcm from the bias block, filter at the calibrated code, both settings | lna_loop | 117.8 deg | 114.0 deg | 50 deg | CI df8a2d6 |
+| Phase margin, input amplifier CM loop in the channel, vcm from the bias block, filter at the calibrated code, both settings | lna_loop | 84.9 deg | 65.9 deg | 50 deg | CI df8a2d6 |
+| Phase margin, filter op-amp in the channel, vcm from the bias block, codes 0 and 63, both settings | filter_loop | 95.7 deg | 85.7 deg | 50 deg | CI df8a2d6 |
+| Phase margin, filter stage-1 CM loop in the channel, vcm from the bias block, codes 0 and 63, both settings | filter_loop | 57.9 deg | 57.5 deg | 50 deg | CI df8a2d6 |
+| Phase margin, filter output CM loop in the channel, vcm from the bias block, codes 0 and 63, both settings | filter_loop | 82.4 deg | 80.0 deg | 50 deg | CI df8a2d6 |
+| Start-up, supply at 90 % to settled, any supply order, rst_n released after both supplies, both settings | startup | 427 us | 437 us | 1000 us | CI df8a2d6 |
+| CMRR at 1 kHz under mismatch, 10 samples (stretch) | cmrr | 69.8 to 99.0 dB, one sample below 70 dB | tt only | 70 dB | CI df8a2d6 |
+| Dynamic range, 14.1 mVrms over the model's noise, 300 Hz to 7.5 kHz | model | 71.01 dB | 70.61 dB | 64 dB | CI df8a2d6 |
+| Model's integrated noise against the channel's .noise | model | 0.013 dB | 0.013 dB | 1 dB | CI df8a2d6 |
+| Model's gain at 1 kHz (project row) | model | 31.81 dB | 31.77 dB | 31 to 33 dB | CI df8a2d6 |
+| Controller: failed checks of testbench and reset test | logic | 0 | | 0 | CI df8a2d6 |
+| Controller: worst slack, slow and fast corners, 5 % derate | flow | 0.34 and 0.111 ns | | 0 ns | CI df8a2d6 |
+| Controller: detailed-route and DRC violations | flow | 0 | | 0 | CI df8a2d6 |
 
 The filter op-amp's three phase-margin rows come from filter_loop, which breaks each loop of the
 extracted op-amp in the channel as built: vcm and the bias currents from the bias block, the
@@ -151,12 +151,12 @@ capacitor at the instant its track gate starts to fall, so the ADC switches' own
 (1.9 to 2.4 mV, printed by the bench) is left out of the row.
 
 The sign-off run's benches took these CPU minutes over tt, ss and ff, each ngspice run on one
-thread, read from the start and end of each run's log in build/signoff/mairo (CI 76c6335, eight
-runs at a time): startup 30.2 (12 runs), trim 28.9 (48), adc_load 25.1 (3), comparator 22.5 (33),
-channel 12.9 (3), cmrr 11.8 (10), model 11.0 (3), filter_loop 8.9 (3), lfp 7.6 (3), lna_loop 3.6
-(3), flow 1.9, lna_swing 1.0, opamp_rail 0.9, lna_ac and logic below 0.1, 166.4 in all; the
-faults' reruns took 394 s of wall time. The whole of `bash .ci/run` took 30.7 minutes on 8 cores,
-with all four configurations ending SIGNOFF PASS.
+thread, read from the start and end of each run's log in build/signoff/mairo (CI df8a2d6, eight
+runs at a time): startup 34.1 (12 runs), trim 30.2 (48), adc_load 27.7 (3), comparator 20.9 (33),
+channel 14.7 (3), cmrr 13.9 (10), model 11.7 (3), lfp 9.5 (3), filter_loop 9.4 (3), lna_loop 3.4
+(3), flow 2.0, opamp_rail 1.2, lna_swing 1.0, lna_ac and logic below 0.1, 179.8 in all; the
+faults' reruns took 394 s of wall time. The whole of `bash .ci/run` took 33.8 minutes on 8 cores,
+more than the 30 minutes that CI allows, with all four configurations ending SIGNOFF PASS.
 
 The drawn comparator passes `signoff run signoff/comparator.toml` in the same CI run: DRC, LVS,
 extraction, its preamplifier gain alone (at least 12, fixed from the schematic before drawing) and

@@ -50,7 +50,7 @@ At the 100 kHz bench clock the sequence takes 420 us. The search finds the neare
 
 ## Electrical characteristics
 
-Typical is tt, 3.3 V, 27 C. The worst figure is taken over tt, ss (3.0 V, 0 C, wcs passives) and ff (3.6 V, 70 C, bcs passives) and every mismatch sample of the run. The source column names the bench and the netlist: a drawn cell with a layout key is simulated from its extracted layout, with its parallel fingers merged, and every other block from its schematic. The transistor figures come from signoff run signoff/mairo.toml at commit 76c6335, copied by make record. The model's figures come from the fitted parameters that make sweeps recorded in sweeps/model.
+Typical is tt, 3.3 V, 27 C. The worst figure is taken over tt, ss (3.0 V, 0 C, wcs passives) and ff (3.6 V, 70 C, bcs passives) and every mismatch sample of the run. The source column names the bench and the netlist: a drawn cell with a layout key is simulated from its extracted layout, with its parallel fingers merged, and every other block from its schematic. The transistor figures come from signoff run signoff/mairo.toml at commit df8a2d6, copied by make record. The model's figures come from the fitted parameters that make sweeps recorded in sweeps/model.
 
 | Parameter | Conditions | Typical | Over tt, ss and ff | Limit | Source |
 |---|---|---|---|---|---|
@@ -113,7 +113,7 @@ The controller is constrained at 1 MHz in its flow and runs at up to 150 kHz.
 
 ## Area
 
-The drawn filter op-amp measures 123.1 by 298.2 um (36,711 um²), from its GDS, and passes DRC, LVS and extraction in its own sign-off (DRC no violation, LVS 41 devices and 13 ports match; signoff run signoff/filter_opamp.toml at commit 76c6335, copied by make record). The drawn input amplifier's OTA measures 289.3 by 165.2 um (47,802 um²), from its GDS, and passes DRC, LVS and extraction in its own sign-off (DRC no violation, LVS 38 devices and 10 ports match; signoff run signoff/lna_ota.toml at commit 76c6335, copied by make record). The drawn comparator measures 105.6 by 161.8 um (17,094 um²), from its GDS, and passes DRC, LVS and extraction in its own sign-off (DRC no violation, LVS 42 devices and 8 ports match; signoff run signoff/comparator.toml at commit 76c6335, copied by make record). The channel's benches simulate the extracted netlists of the drawn cells with their parallel fingers merged (make reduced). The other blocks are not drawn. The channel's devices alone (gate, resistor and capacitor areas with their contacts and heads) add up to 0.100 mm², estimated from the schematics by mairo/area.py. The drawn op-amp takes 4.7 times its own device footprint (7,806 um²), and the same factor gives about 0.47 mm² for the whole channel. Both channel figures are estimates from the devices, not from a layout.
+The drawn filter op-amp measures 123.1 by 298.2 um (36,711 um²), from its GDS, and passes DRC, LVS and extraction in its own sign-off (DRC no violation, LVS 41 devices and 13 ports match; signoff run signoff/filter_opamp.toml at commit df8a2d6, copied by make record). The drawn input amplifier's OTA measures 289.3 by 165.2 um (47,802 um²), from its GDS, and passes DRC, LVS and extraction in its own sign-off (DRC no violation, LVS 38 devices and 10 ports match; signoff run signoff/lna_ota.toml at commit df8a2d6, copied by make record). The drawn comparator measures 105.6 by 161.8 um (17,094 um²), from its GDS, and passes DRC, LVS and extraction in its own sign-off (DRC no violation, LVS 42 devices and 8 ports match; signoff run signoff/comparator.toml at commit df8a2d6, copied by make record). The channel's benches simulate the extracted netlists of the drawn cells with their parallel fingers merged (make reduced). The other blocks are not drawn. The channel's devices alone (gate, resistor and capacitor areas with their contacts and heads) add up to 0.100 mm², estimated from the schematics by mairo/area.py. The drawn op-amp takes 4.7 times its own device footprint (7,806 um²), and the same factor gives about 0.47 mm² for the whole channel. Both channel figures are estimates from the devices, not from a layout.
 
 ![Layout of the filter op-amp](filter_opamp_layout.png)
 
