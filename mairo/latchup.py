@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 """Parts of a drawn cell's N+ active in the substrate that lie farther than 20 um from every
 substrate tie.
 
@@ -11,10 +10,10 @@ stricter than the rule by no more than that), and what is left of the N+ active 
 reach. Layers are the kit's: PWell is the cell's box less NWell and the PWell block, N+ active
 is Activ less pSD and the nSD block, a tie is Activ under pSD in PWell."""
 
-import argparse
 import math
-import sys
 from pathlib import Path
+
+import klayout.db as db
 
 REACH = 20.0
 SIDES = 64
@@ -28,8 +27,6 @@ class LatchupError(ValueError):
 def far_parts(gds, reach=REACH):
     """The boxes in um around each part of N+ active in the substrate of gds's one top cell
     that lies farther than reach from every substrate tie."""
-    import klayout.db as db
-
     path = Path(gds)
     if not path.is_file():
         raise LatchupError(f"{path} is missing")
@@ -56,21 +53,3 @@ def far_parts(gds, reach=REACH):
     reached = ties.minkowski_sum(disc)
     return [part.bbox().to_dtype(layout.dbu) for part in (n_active - reached).each_merged()]
 
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("gds", nargs="+")
-    args = parser.parse_args(argv)
-    status = 0
-    for gds in args.gds:
-        parts = far_parts(gds)
-        for part in parts:
-            print(f"{gds}: N+ active farther than {REACH:g} um from a substrate tie in {part}")
-        status |= bool(parts)
-        if not parts:
-            print(f"{gds}: every part of the N+ active lies within {REACH:g} um of a substrate tie")
-    return status
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -39,7 +39,7 @@ from both. The kit's DRC deck, as `signoff run signoff/lna_ota.toml` runs it, gr
 above the gate: on the GDS that the planted patch below draws, `signoff run signoff/lna_ota.toml
 --only drc,lvs` in a scratch folder gave DRC with no violation. The layout script measures, for
 every device of a row, the part of its active farthest from the ties (for an nMOS, every
-substrate tie of the rows drawn so far; for a pMOS, the ties of its own well in its row). Where
+substrate tie of the rows drawn so far; for a pMOS, the ties beside it in its own well). Where
 that part lies beyond 20 um it draws a 1 um by 1 um tie 1 um above the active over that part,
 joined on Metal1 to the nearer tie at the device's end. Only xn8 takes one. The link and the tie
 lie above the device, clear of its gate's contact bar, and cross no other device.
