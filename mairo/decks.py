@@ -2,9 +2,9 @@
 
 import os
 import re
-import shutil
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -40,11 +40,22 @@ def fill(deck, **values):
     return PLACEHOLDER.sub(lambda match: str(values.get(match[1], match[0])), text)
 
 
+def replaced(path, data, mode=None):
+    """Write path whole under a name of its own, then rename it into place. A bench's threads
+    write the same copies into the run folder while their ngspice runs read them, and a rename
+    never shows a reader a file half written."""
+    part = path.with_name(f".{path.name}.{os.getpid()}.{threading.get_ident()}")
+    part.write_bytes(data)
+    if mode is not None:
+        os.chmod(part, mode)
+    os.replace(part, path)
+    return path
+
+
 def own_copy(folder, name):
     """A block file with the controller's image linked here, because ngspice lowers the case of sim_args."""
     text = (ROOT / "spice" / name).read_text().replace("$ROOT/build/cal_ctrl.vvp", "cal_ctrl.vvp")
-    (folder / name).write_text(text)
-    return folder / name
+    return replaced(folder / name, text.encode())
 
 
 def includes(env, folder, blocks=BLOCKS, channel=True):
@@ -55,7 +66,7 @@ def includes(env, folder, blocks=BLOCKS, channel=True):
         vvp = ROOT / "build" / "cal_ctrl.vvp"
         if not vvp.exists():
             raise BenchError(f"{vvp} is missing: run make build first")
-        shutil.copy(vvp, folder / "cal_ctrl.vvp")
+        replaced(folder / "cal_ctrl.vvp", vvp.read_bytes(), vvp.stat().st_mode)
         lines += [f".include {own_copy(folder, name)}" for name in ("cal_ctrl.spice", "channel.spice")]
     return "\n".join(lines)
 

@@ -330,7 +330,7 @@ reset to vdd/2 for 2.3 us before each track.
 | flow/ | the controller's OpenROAD flow: configuration, constraints and the script of bench flow |
 | benches/ | ngspice decks; the command benches channel, lfp, adc_load, cmrr, model and logic, and the decks that they fill in (benches/channel/, benches/lfp/, benches/model/), with the ADC's sampler in benches/channel/sampler.inc; the post script of lna_swing; filter_ac and cal_dc are block decks for design work, which no row reads |
 | mairo/ | THD of records and of sampled data, noise integration, settling time and cutoff, the error and noise model, the deck runner of the command benches, the device-area estimate, the sum of the extracted op-amp's couplings by twin nets, the merge of parallel fingers in the extracted netlists, and the parts of a drawn cell's N+ active beyond 20 um of a substrate tie |
-| tests/ | known-answer tests of that code, the latch-up reach of the drawn cells, test inputs (tests/cases/) and the planted faults (tests/faults/) |
+| tests/ | known-answer tests of that code, the run folder's copies written whole while other threads read them (doc/notes/run-folder-copies.md), the latch-up reach of the drawn cells, test inputs (tests/cases/) and the planted faults (tests/faults/) |
 | sweeps/ | make corners and make sweeps, the generated corners configuration, and their recorded tables and model parameters |
 | signoff/ | the channel's configuration, one for each drawn cell, the locked limits and the pending list |
 | doc/ | the datasheet and its generator, the sign-off records, the design-review table, notes on design failures, and plots |
