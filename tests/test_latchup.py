@@ -80,8 +80,9 @@ def test_missing_or_empty_layouts_fail(tmp_path):
 
 
 def draw(script, gds):
-    """Runs a layout script of the project as make gds does, into gds."""
-    env = dict(os.environ, KLAYOUT_PATH=f"{os.environ.get('PDK_ROOT', '/opt/pdk')}/ihp-sg13g2/libs.tech/klayout")
+    """Runs a layout script of the project as make gds does, into gds. The kit is the one that
+    PDK_ROOT names, as for make; with PDK_ROOT unset the test fails."""
+    env = dict(os.environ, KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout")
     subprocess.run(["klayout", "-zz", "-r", str(script), "-rd", f"gds={gds}"], env=env, check=True,
                    cwd=ROOT, capture_output=True, timeout=300)
     return gds
